@@ -1,0 +1,41 @@
+aol: OTA open loop with the channel's loads
+.include circuit/mbf_channel.spice
+.include benches/electrode.spice
+
+VDD vdd 0 {vdd}
+XREF vdd iref reference
+XBIAS vdd 0 iref vbn vbp vb4 vbs mbf_bias
+XVCM vdd 0 vnb vcm vpb mbf_vcm
+
+* INPUT NETWORKS, LOOP OPENED AT CF
+VED emfp 0 0 ac 1
+XEP emfp elec electrode
+XFNN elec innn vcm vnb mbf_feedback
+XFNP elec innp vcm vpb mbf_feedback
+XFPN 0 inpn vcm vnb mbf_feedback
+XFPP 0 inpp vcm vpb mbf_feedback
+
+* OUTPUT LOADS
+XLN 0 loadn out vnb mbf_feedback
+XLP 0 loadp out vpb mbf_feedback
+CLOAD out 0 1p
+XSERVO vdd 0 out vcm vsload vbs mbf_servo
+
+* BENCH DC LOOP
+* A lossy ideal integrator holds OUT at VCM through VS. Its DC gain is 1000 and the loop
+* crosses over near 0.1 uHz, far below the 10 Hz reading.
+GINT vs vcm out vcm 1n
+RINT vs vcm 1t
+CINT vs vcm 1
+XOTA vdd 0 inpn inpp innn innp out vs vcm vbn vbp vb4 mbf_ota
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(innn) v(inpn) v(innp) v(inpp)
+ac dec 20 1 100meg
+let vout = v(out)
+let vin = (v(innn) - v(inpn) + v(innp) - v(inpp)) / 2
+wrdata aol.dat vout vin
+.endc
+.end

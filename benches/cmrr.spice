@@ -1,0 +1,33 @@
+cmrr: differential and common-mode gain at 50 Hz
+.include circuit/mbf_channel.spice
+.include benches/electrode.spice
+
+VDD vdd 0 {vdd}
+XREF vdd iref reference
+VCMS emfn 0 0 ac 0
+VED emfp emfn 0 ac 1
+XEP emfp elec electrode
+XEN emfn elref electrode
+XDUT vdd 0 elec elref iref out vcm mbf_channel
+CLOAD out 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vdd) v(vcm) v(xdut.vs)
+op
+let vout_dc = v(out)
+let vdd = v(vdd)
+let vs_dc = v(xdut.vs)
+let vcm_dc = v(vcm)
+wrdata op.dat vout_dc vdd vs_dc vcm_dc
+ac lin 3 40 60
+let vdm = v(out)
+alter @vcms[acmag] = 1
+alter @ved[acmag] = 0
+ac lin 3 40 60
+let vcmo = v(out)
+let vdm = ac1.vdm
+wrdata cmrr.dat vdm vcmo
+.endc
+.end

@@ -1,0 +1,62 @@
+loop: main and servo loop gains by Middlebrook injection
+.include circuit/mbf_channel.spice
+.include benches/electrode.spice
+
+VDD vdd 0 {vdd}
+XREF vdd iref reference
+VCMS emfn 0 0
+VED emfp emfn 0
+XEP emfp elec electrode
+XEN emfn elref electrode
+CLOAD out 0 1p
+
+* CHANNEL, OPENED AT OUT AND VS
+* The blocks are placed as in mbf_channel with a zero-volt source at each break.
+XBIAS vdd 0 iref vbn vbp vb4 vbs mbf_bias
+XVCM vdd 0 vnb vcm vpb mbf_vcm
+XFNN elec innn out vnb mbf_feedback
+XFNP elec innp out vpb mbf_feedback
+XFPN elref inpn vcm vnb mbf_feedback
+XFPP elref inpp vcm vpb mbf_feedback
+XOTA vdd 0 inpn inpp innn innp outa vs vcm vbn vbp vb4 mbf_ota
+XSERVO vdd 0 out vcm vsa vbs mbf_servo
+
+* INJECTION
+VIM outa out 0 ac 0
+IIM 0 out 0 ac 0
+VIS vsa vs 0 ac 0
+IIS 0 vs 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(outa) v(vs) v(vsa) i(vim) i(vis)
+
+alter @vim[acmag] = 1
+ac dec 20 1m 10meg
+let va = v(out)
+let vb = v(outa)
+wrdata loop_v.dat va vb
+
+alter @vim[acmag] = 0
+alter @iim[acmag] = 1
+ac dec 20 1m 10meg
+let ia = i(vim) + 1
+let ib = i(vim)
+wrdata loop_i.dat ia ib
+
+alter @iim[acmag] = 0
+alter @vis[acmag] = 1
+ac dec 20 1m 10meg
+let va = v(vs)
+let vb = v(vsa)
+wrdata servo_v.dat va vb
+
+alter @vis[acmag] = 0
+alter @iis[acmag] = 1
+ac dec 20 1m 10meg
+let ia = i(vis) + 1
+let ib = i(vis)
+wrdata servo_i.dat ia ib
+.endc
+.end

@@ -1,0 +1,37 @@
+noise: input-referred noise from 10 Hz to 10 kHz
+.include circuit/mbf_channel.spice
+.include benches/electrode.spice
+
+VDD vdd 0 {vdd}
+XREF vdd iref reference
+VCMS emfn 0 0
+VED emfp emfn 0 ac 1
+XEP emfp elec electrode
+XEN emfn elref electrode
+XDUT vdd 0 elec elref iref out vcm mbf_channel
+CLOAD out 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* INPUT JUNCTIONS
+* BSIM4 in ngspice has no junction shot noise, so the post script adds 2qI for each input node.
+* A junction near zero bias carries forward and reverse currents that cancel in its net current,
+* so each junction counts as its net current plus 2nUT times its conductance (2nUT = 0.077 V, taken
+* at 70 C with n = 1.3, an overestimate at the cooler corners).
+op
+let ij_inpp = abs(@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[gbd])
+let ij_innp = abs(@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[gbd])
+let ij_inpn = abs(@m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[gbd])
+let ij_innn = abs(@m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[gbd])
+* Nominal input capacitor, 115 units of 5.5 um with the kit's 0.15 um edge growth
+let cin = 115 * 2e-15 * 5.65 * 5.65
+wrdata shot.dat ij_inpp ij_innp ij_inpn ij_innn cin
+
+noise v(out, vcm) ved dec 20 10 10k
+setplot noise1
+let inoise = inoise_spectrum
+wrdata noise.dat inoise
+.endc
+.end

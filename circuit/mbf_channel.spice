@@ -1,0 +1,16 @@
+.subckt mbf_channel VDD VSS ELEC ELREF IREF OUT VCM
+
+* BIAS AND ANALOG GROUND
+XBIAS VDD VSS IREF VBN VBP VB4 VBS mbf_bias
+XVCM VDD VSS VNB VCM VPB mbf_vcm
+
+* FEEDBACK NETWORKS
+XFNN ELEC INNN OUT VNB mbf_feedback
+XFNP ELEC INNP OUT VPB mbf_feedback
+XFPN ELREF INPN VCM VNB mbf_feedback
+XFPP ELREF INPP VCM VPB mbf_feedback
+
+* AMPLIFIER AND SERVO
+XOTA VDD VSS INPN INPP INNN INNP OUT VS VCM VBN VBP VB4 mbf_ota
+XSERVO VDD VSS OUT VCM VS VBS mbf_servo
+.ends mbf_channel

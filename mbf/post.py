@@ -1,0 +1,232 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mbf import measure
+from mbf.measure import MeasurementError
+from mbf.spicedata import SpiceDataError, read
+
+TONE_HZ = 1e3
+MAINS_HZ = 50.0
+AOL_LOW_HZ = 10.0
+NOISE_BAND_HZ = (10.0, 10e3)
+NEURAL_BAND_HZ = (10.0, 5e3)
+NEURAL_TRIM_S = 20e-3
+NEURAL_MAX_DELAY_S = 200e-6
+CHANNEL_GAIN_DB = (39.0, 41.0)
+RAIL_MARGIN_V = 0.05
+VDD_TOLERANCE = 0.01
+
+
+class PostError(Exception):
+    pass
+
+
+def _ratio(numerator, denominator, what):
+    denominator = np.asarray(denominator)
+    if np.any(denominator == 0):
+        raise PostError(f"{what} is zero at some point, ratio undefined")
+    return np.asarray(numerator) / denominator
+
+
+def _single(data, name):
+    values = data.real(name)
+    if len(values) != 1:
+        raise PostError(f"{data.path}: '{name}' has {len(values)} rows, one is expected")
+    return float(values[0])
+
+
+def _check_vdd(measured, expected, where):
+    if expected is not None and abs(measured - expected) > VDD_TOLERANCE * expected:
+        raise PostError(f"{where} supply is {measured:g} V but SIGNOFF_VDD is {expected:g} V")
+
+
+def _tone_gain_db(path):
+    data = read(path, ["vout", "vcm", "vemf"])
+    time = data.expect_scale("time")
+    vout, vcm, vemf = data.real("vout"), data.real("vcm"), data.real("vemf")
+    out = measure.fourier_amplitude(time, vout - vcm, TONE_HZ)
+    emf = measure.fourier_amplitude(time, vemf, TONE_HZ)
+    if out == 0 or emf == 0:
+        raise PostError(f"{path}: no {TONE_HZ:g} Hz tone at the input or the output")
+    return 20 * math.log10(out / emf), measure.average(time, vout)
+
+
+# BENCHES
+
+def gain(folder, vdd):
+    midband_db, out_dc_v = _tone_gain_db(folder / "gain.dat")
+    return [("midband_db", midband_db), ("out_dc_v", out_dc_v)]
+
+
+def startup(folder, vdd):
+    gain_db, _ = _tone_gain_db(folder / "startup.dat")
+    return [("gain_db", gain_db)]
+
+
+def ac(folder, vdd):
+    data = read(folder / "ac.dat", ["vout", "vemf"])
+    frequency = data.expect_scale("frequency")
+    response = _ratio(data["vout"], data["vemf"], "vemf")
+    flow, fhigh, peak = measure.band_edges(frequency, response)
+    return [("fhigh_hz", fhigh), ("flow_hz", flow), ("peak_db", 20 * math.log10(peak))]
+
+
+def cmrr(folder, vdd):
+    data = read(folder / "cmrr.dat", ["vdm", "vcmo"])
+    frequency = data.expect_scale("frequency")
+    op = read(folder / "op.dat", ["vout_dc", "vdd"])
+    vout_dc, supply = _single(op, "vout_dc"), _single(op, "vdd")
+    _check_vdd(supply, vdd, "op.dat")
+
+    differential = measure.magnitude_at(frequency, data["vdm"], MAINS_HZ)
+    common = measure.magnitude_at(frequency, data["vcmo"], MAINS_HZ)
+    dm_gain_db = 20 * math.log10(differential)
+
+    # A channel that does not work has no CMRR
+    if vout_dc < RAIL_MARGIN_V or vout_dc > supply - RAIL_MARGIN_V:
+        raise PostError(f"channel not working: vout_dc {vout_dc:g} V is within "
+                        f"{RAIL_MARGIN_V * 1e3:g} mV of a rail (vdd {supply:g} V), no CMRR")
+    low, high = CHANNEL_GAIN_DB
+    if not low <= dm_gain_db <= high:
+        raise PostError(f"channel not working: differential gain at {MAINS_HZ:g} Hz is "
+                        f"{dm_gain_db:.2f} dB, outside {low:g} to {high:g} dB, no CMRR")
+
+    return [("cmrr_db", float(measure.cmrr_db(differential, common))), ("dm_gain_db", dm_gain_db)]
+
+
+def noise(folder, vdd):
+    data = read(folder / "noise.dat", ["inoise"])
+    frequency = data.expect_scale("frequency")
+    shot = read(folder / "shot.dat", ["ij_inpn", "ij_innn", "ij_inpp", "ij_innp", "cin"])
+    currents = [_single(shot, name) for name in ("ij_inpn", "ij_innn", "ij_inpp", "ij_innp")]
+    cin = _single(shot, "cin")
+
+    f_lo, f_hi = NOISE_BAND_HZ
+    ota = measure.integrate_noise(frequency, data.real("inoise"), f_lo, f_hi)
+    added = measure.shot_noise_vrms(currents, cin, f_lo, f_hi)
+    total = math.hypot(ota, added)
+    return [("vin_uvrms", total * 1e6), ("vin_ota_uvrms", ota * 1e6), ("vin_shot_uvrms", added * 1e6)]
+
+
+def _middlebrook(folder, voltage_file, current_file):
+    voltage = read(folder / voltage_file, ["va", "vb"])
+    current = read(folder / current_file, ["ia", "ib"])
+    frequency = voltage.expect_scale("frequency")
+    other = current.expect_scale("frequency")
+    if len(frequency) != len(other) or not np.allclose(frequency, other, rtol=1e-6, atol=0):
+        raise PostError(f"{voltage_file} and {current_file} have different frequency points")
+
+    tv = -_ratio(voltage.complex("vb"), voltage.complex("va"), f"{voltage_file} va")
+    ti = -_ratio(current.complex("ib"), current.complex("ia"), f"{current_file} ia")
+    # Where abs(T) falls through 1 more than once, the highest crossing is taken.
+    return measure.crossover_and_margin(frequency, measure.loop_gain_middlebrook(tv, ti))
+
+
+def loop(folder, vdd):
+    fc, pm = _middlebrook(folder, "loop_v.dat", "loop_i.dat")
+    servo_fc, servo_pm = _middlebrook(folder, "servo_v.dat", "servo_i.dat")
+    return [("pm_deg", pm), ("fc_hz", fc), ("servo_pm_deg", servo_pm), ("servo_fc_hz", servo_fc)]
+
+
+def power(folder, vdd):
+    data = read(folder / "power.dat", ["ivdd", "vdd", "iout"])
+    time = data.expect_scale("time")
+    supply = data.real("vdd")
+    _check_vdd(measure.average(time, supply), vdd, "power.dat")
+
+    # ngspice reports the source current as negative when the circuit draws it
+    supply_w = measure.average(time, -data.real("ivdd") * supply)
+    return [("supply_uw", supply_w * 1e6), ("iout_ua", measure.average(time, data.real("iout")) * 1e6)]
+
+
+def aol(folder, vdd):
+    data = read(folder / "aol.dat", ["vout", "vin"])
+    frequency = data.expect_scale("frequency")
+    response = _ratio(data["vout"], data["vin"], "vin")
+    gain_db = 20 * math.log10(measure.magnitude_at(frequency, response, AOL_LOW_HZ))
+    gbw, _ = measure.falling_crossing(frequency, response)
+    return [("gain_db", gain_db), ("gbw_hz", gbw)]
+
+
+def neural(folder, vdd):
+    data = read(folder / "neural.dat", ["vout", "vcm", "vemf"])
+    time = data.expect_scale("time")
+    out = data.real("vout") - data.real("vcm")
+    emf = data.real("vemf")
+
+    # Both fit functions band-pass their inputs themselves
+    gain_fit, delay = measure.fit_gain_delay(time, emf, out, NEURAL_MAX_DELAY_S, NEURAL_TRIM_S, NEURAL_BAND_HZ)
+    if gain_fit == 0:
+        raise PostError("fitted gain is zero")
+    residual = measure.residual_pct(time, emf, out, gain_fit, delay, NEURAL_TRIM_S, NEURAL_BAND_HZ)
+    return [("residual_pct", residual), ("gain_fit_db", 20 * math.log10(abs(gain_fit))),
+            ("delay_us", delay * 1e6)]
+
+
+BENCHES = {
+    "gain": gain,
+    "ac": ac,
+    "cmrr": cmrr,
+    "noise": noise,
+    "loop": loop,
+    "power": power,
+    "aol": aol,
+    "neural": neural,
+    "startup": startup,
+}
+
+
+# ENTRY
+
+def _number(value):
+    return repr(float(f"{value:.6g}"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mbf.post", description="Print the figures of one bench.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply in volts to check the decks against (default: $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+
+    def fail(message):
+        print(f"mbf.post {args.bench}: {message}", file=sys.stderr)
+        return 1
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return fail("no run folder: SIGNOFF_DIR is not set and --dir is not given")
+    folder = Path(folder)
+    if not folder.is_dir():
+        return fail(f"run folder {folder} does not exist")
+
+    vdd = args.vdd
+    if vdd is None and os.environ.get("SIGNOFF_VDD"):
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except ValueError:
+            return fail(f"SIGNOFF_VDD '{os.environ['SIGNOFF_VDD']}' is not a number")
+    if vdd is not None and not (math.isfinite(vdd) and vdd > 0):
+        return fail(f"supply {vdd} V is not a positive number")
+
+    try:
+        figures = BENCHES[args.bench](folder, vdd)
+    except (SpiceDataError, MeasurementError, PostError) as error:
+        return fail(str(error))
+
+    # All figures are checked before any is printed
+    for name, value in figures:
+        if not math.isfinite(value):
+            return fail(f"{name} is not a finite number ({value})")
+    for name, value in figures:
+        print(f"{name} = {_number(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,372 @@
+import argparse
+import math
+import re
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+from mbf import tables
+from mbf.tables import TableError
+
+CORNER = "tt"
+TEMP = 27
+VDD = 0.5
+MIN_WIDTH = 0.42  # um, kit minimum
+JUNCTION_TOLERANCE = 0.005
+CELLS = ("mbf_ota", "mbf_bias", "mbf_servo")
+FREE_PREFIX = "XMR"  # pseudo-resistors, sized by hand
+REFERENCE_DIODE = "XMB1"  # carries IREF, which enters through a pin
+
+# DESIGN INTENT
+# A density device gets W from the table at its current, VGS, VBS and L. A mirror takes
+# ratio x W of its reference and shares its VGS and VBS. A fixed device keeps its W.
+# Currents are in nA, VGS and VBS are magnitudes in V with positive VBS forward, and
+# supply marks the devices whose source is on VDD.
+Intent = namedtuple("Intent", "cell name device L current vgs vbs width reference ratio supply")
+
+NFET = "nfet_01v8_lvt"
+PFET = "pfet_01v8_lvt"
+
+INTENT = [
+    #      cell         name     device  L   nA      VGS    VBS    W     reference ratio    supply
+    Intent("mbf_ota",   "XMPA1", PFET,   4,  713,    0.338, 0.025, None, None,     None,    True),
+    Intent("mbf_ota",   "XMPA2", PFET,   4,  713,    0.338, 0.025, None, None,     None,    True),
+    Intent("mbf_ota",   "XMPB1", PFET,   4,  713,    0.338, 0.025, None, None,     None,    True),
+    Intent("mbf_ota",   "XMPB2", PFET,   4,  713,    0.338, 0.025, None, None,     None,    True),
+    Intent("mbf_ota",   "XMNA1", NFET,   4,  744,    0.306, 0.023, None, None,     None,    False),
+    Intent("mbf_ota",   "XMNA2", NFET,   4,  744,    0.306, 0.023, None, None,     None,    False),
+    Intent("mbf_ota",   "XMNB1", NFET,   4,  744,    0.306, 0.023, None, None,     None,    False),
+    Intent("mbf_ota",   "XMNB2", NFET,   4,  744,    0.306, 0.023, None, None,     None,    False),
+    Intent("mbf_ota",   "XMNA3", NFET,   4,  None,   None,  None,  None, "XMB1",   7.5,     False),
+    Intent("mbf_ota",   "XMNB3", NFET,   4,  None,   None,  None,  None, "XMB1",   7.5,     False),
+    Intent("mbf_ota",   "XMPA3", PFET,   4,  None,   None,  None,  None, "XMB2",   7.906,   True),
+    Intent("mbf_ota",   "XMPB3", PFET,   4,  None,   None,  None,  None, "XMB2",   7.906,   True),
+    Intent("mbf_ota",   "XMNA4", NFET,   2,  50,     None,  0.34,  4,    None,     None,    False),  # body-diode load
+    Intent("mbf_ota",   "XMNB4", NFET,   2,  50,     None,  0.34,  4,    None,     None,    False),
+    Intent("mbf_ota",   "XMPS0", PFET,   4,  None,   None,  None,  None, "XMB2",   2,       True),   # steering tail
+    Intent("mbf_ota",   "XMPSA", PFET,   1,  71,     0.203, 0,     None, None,     None,    False),
+    Intent("mbf_ota",   "XMPSB", PFET,   1,  71,     0.203, 0,     None, None,     None,    False),
+    Intent("mbf_ota",   "XMN5",  NFET,   4,  330,    0.338, 0,     None, None,     None,    False),
+    Intent("mbf_ota",   "XMN6",  NFET,   4,  330,    0.338, 0,     None, None,     None,    False),
+    Intent("mbf_ota",   "XMP7",  PFET,   8,  330,    0.368, 0.15 , None, None,     None,    True),
+    Intent("mbf_ota",   "XMP8",  PFET,   8,  330,    0.368, 0.15 , None, None,     None,    True),
+    Intent("mbf_bias",  "XMB1",  NFET,   4,  100,    0.337, 0,     None, None,     None,    False),
+    Intent("mbf_bias",  "XMB2",  PFET,   4,  100,    0.368, 0,     None, None,     None,    True),
+    Intent("mbf_bias",  "XMB3",  NFET,   4,  None,   None,  None,  None, "XMB1",   1,       False),
+    Intent("mbf_bias",  "XMB4",  PFET,   4,  None,   None,  None,  None, "XMB2",   0.025,   True),   # servo bias
+    Intent("mbf_bias",  "XMB5",  NFET,   4,  2.5,    None,  0,     4,    None,     None,    False),  # servo bias diode
+    Intent("mbf_bias",  "XMB6",  PFET,   4,  None,   None,  None,  None, "XMB2",   1,       True),
+    Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,  None,  None, "XMN5",   1 / 3.3, False),  # MN5 replica
+    Intent("mbf_bias",  "XMB8",  PFET,   4,  None,   None,  None,  None, "XMB2",   0.3,     True),
+    Intent("mbf_bias",  "XMB9",  NFET,   2,  None,   None,  None,  None, "XMNA4",  1,       False),  # load replica
+    Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   1,       False),
+    Intent("mbf_servo", "XMS1",  NFET,   1,  2.3,    0.164, 0,     None, None,     None,    False),
+    Intent("mbf_servo", "XMS2",  NFET,   1,  2.3,    0.164, 0,     None, None,     None,    False),
+    Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
+    Intent("mbf_servo", "XMS4",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
+]
+
+Sized = namedtuple("Sized", "cell name device W L current vgs vbs gm gmb gds gm_id gmb_id ib gj note")
+Difference = namedtuple("Difference", "cell name text fatal")
+
+
+class SizeError(Exception):
+    pass
+
+
+# SIZING
+def round_width(width):
+    """Nearest 0.1 um below 4 um, nearest 1 um from there on, halves rounded up."""
+    step = width_step(width)
+    return round(math.floor(width / step + 0.5) * step, 6)
+
+
+def width_step(width):
+    return 0.1 if width < 4 else 1.0
+
+
+def load_tables(intent, folder):
+    return {device: tables.load(device, CORNER, TEMP, folder) for device in sorted({row.device for row in intent})}
+
+
+def check_intent(intent):
+    names = [row.name for row in intent]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise SizeError(f"intent lists {', '.join(repeated)} more than once")
+
+    by_name = dict(zip(names, intent))
+    for row in intent:
+        kinds = [row.reference is not None, row.width is not None, row.vgs is not None]
+        if sum(kinds) != 1:
+            raise SizeError(f"{row.name}: give exactly one of a reference, a fixed W or a VGS")
+        if row.reference is None:
+            if row.current is None or row.vbs is None:
+                raise SizeError(f"{row.name}: current and VBS are needed without a reference")
+            continue
+        reference = by_name.get(row.reference)
+        if reference is None:
+            raise SizeError(f"{row.name}: reference {row.reference} is not in the intent")
+        if (reference.device, reference.L) != (row.device, row.L):
+            raise SizeError(f"{row.name}: a mirror needs the device and L of {row.reference}")
+        if not row.ratio or row.ratio <= 0:
+            raise SizeError(f"{row.name}: ratio must be positive")
+    return by_name
+
+
+def size(intent=INTENT, folder="build/tables"):
+    by_name = check_intent(intent)
+    loaded = load_tables(intent, folder)
+    done = {}
+
+    def resolve(name, chain=()):
+        if name in done:
+            return done[name]
+        if name in chain:
+            raise SizeError(f"reference loop through {' -> '.join(chain + (name,))}")
+        row = by_name[name]
+        table = loaded[row.device]
+        note = ""
+
+        # Width and operating current
+        if row.reference is not None:
+            reference = resolve(row.reference, chain + (name,))
+            width = round_width(row.ratio * reference.W)
+            current, vbs = row.ratio * reference.current, reference.vbs
+        elif row.width is not None:
+            width, current, vbs = row.width, row.current, row.vbs
+        else:
+            try:
+                density = table.lookup("ID", row.L, row.vgs, row.vbs)
+            except TableError as error:
+                raise TableError(f"{row.name}: {error}") from None
+            width = round_width(row.current * 1e-9 / density)
+            current, vbs = row.current, row.vbs
+        if width < MIN_WIDTH:
+            note = f"clamped from {width:g} um to the {MIN_WIDTH:g} um minimum"
+            width = MIN_WIDTH
+
+        # The current is forced by the bias network, so VGS is solved at the rounded W.
+        # A bias the table does not cover leaves the small-signal columns empty.
+        try:
+            done[name] = operating_point(row, table, width, current, vbs, note)
+        except TableError as error:
+            if row.reference is None and row.width is None:
+                raise TableError(f"{row.name}: {error}") from None
+            done[name] = Sized(row.cell, row.name, row.device, width, row.L, current, None, vbs,
+                               *[None] * 7, join(note, f"no operating point: {error}"))
+        return done[name]
+
+    return [resolve(row.name) for row in intent]
+
+
+def join(*notes):
+    return "; ".join(note for note in notes if note)
+
+
+def operating_point(row, table, width, current, vbs, note):
+    vgs = table.vgs_for(row.L, vbs, current * 1e-9 / width)
+
+    def value(column):
+        return table.lookup(column, row.L, vgs, vbs) * width
+
+    return Sized(row.cell, row.name, row.device, width, row.L, current, vgs, vbs,
+                 value("GM"), value("GMB"), value("GDS"),
+                 table.lookup("GM_ID", row.L, vgs, vbs), table.lookup("GMB_ID", row.L, vgs, vbs),
+                 value("IB"), value("GJ"), note)
+
+
+def block_currents(sized, intent=INTENT):
+    supply = {row.name for row in intent if row.supply}
+    totals = {cell: 0.0 for cell in dict.fromkeys(row.cell for row in intent)}
+    for device in sized:
+        if device.name in supply:
+            totals[device.cell] += device.current
+    return totals
+
+
+# REPORT
+COLUMNS = (
+    # heading, width, format, scale
+    ("instance", 16, "s", None),
+    ("device", 14, "s", None),
+    ("W um", 7, "g", 1),
+    ("L um", 5, "g", 1),
+    ("ID nA", 7, "g", 1),
+    ("VGS V", 7, ".4f", 1),
+    ("VBS V", 7, ".3f", 1),
+    ("gm nS", 8, ".4g", 1e9),
+    ("gmb nS", 8, ".4g", 1e9),
+    ("gds nS", 8, ".3g", 1e9),
+    ("gm/ID", 6, ".2f", 1),
+    ("gmb/ID", 6, ".2f", 1),
+    ("IB pA", 9, ".3g", 1e12),
+    ("GJ nS", 9, ".3g", 1e9),
+)
+
+
+def format_rows(sized):
+    lines = ["  ".join(f"{heading:>{width}}" if scale else f"{heading:<{width}}"
+                       for heading, width, _, scale in COLUMNS) + "  note"]
+    for device in sized:
+        values = (f"{device.cell}/{device.name}", device.device, device.W, device.L, device.current,
+                  device.vgs, device.vbs, device.gm, device.gmb, device.gds, device.gm_id, device.gmb_id,
+                  device.ib, device.gj)
+        fields = []
+        for value, (_, width, style, scale) in zip(values, COLUMNS):
+            if scale is None:
+                fields.append(f"{value:<{width}{style}}")
+            elif value is None:
+                fields.append(f"{'-':>{width}}")
+            else:
+                fields.append(f"{value * scale:>{width}{style}}")
+        lines.append(("  ".join(fields) + "  " + device.note).rstrip())
+    return lines
+
+
+def format_summary(sized, intent=INTENT):
+    totals = block_currents(sized, intent)
+    total = sum(totals.values())
+    lines = [f"{cell:<10} {current:8.1f} nA from VDD" for cell, current in totals.items()]
+    reference = next((device.current for device in sized if device.name == REFERENCE_DIODE), None)
+    if reference is not None:
+        lines.append(f"{'IREF':<10} {reference:8.1f} nA into {REFERENCE_DIODE}")
+        total += reference
+    lines.append(f"{'total':<10} {total:8.1f} nA, {total * VDD:.0f} nW at {VDD:g} V")
+    empty = [device.name for device in sized if device.gm is None]
+    if empty:
+        lines.append(f"no operating point in the table for {', '.join(empty)}")
+    return lines
+
+
+# NETLIST
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PARAMETER = re.compile(rf"^(\w+)=({NUMBER})$")
+
+
+def logical_lines(path):
+    """Lines with comments dropped and + continuations joined, each with its first line number."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizeError(f"{path}: cannot read netlist ({error.strerror})") from None
+
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = re.split(r"[;$]", line, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise SizeError(f"{path}:{number}: continuation line with nothing to continue")
+            lines[-1][1] += " " + line.lstrip()[1:]
+        else:
+            lines.append([number, line.strip()])
+    return lines
+
+
+def netlist_sizes(path):
+    """{instance: (device, W, L, AS, AD, PS, PD)} for every MOS instance of a netlist, in um and um2."""
+    sizes = {}
+    for number, line in logical_lines(path):
+        line = re.sub(r"\s*=\s*", "=", line)
+        words = line.split()
+        if words[0][0].upper() not in "XM":
+            continue
+        models = [word for word in words[1:] if MOS_MODEL.fullmatch(word)]
+        if not models:
+            continue
+        if len(models) > 1:
+            raise SizeError(f"{path}:{number}: {words[0]} names more than one MOS model")
+        device = models[0].removeprefix("sky130_fd_pr__")
+
+        parameters = {}
+        for word in words[words.index(models[0]) + 1:]:
+            match = PARAMETER.match(word)
+            if not match:
+                raise SizeError(f"{path}:{number}: {words[0]}: unparsed parameter {word!r}")
+            parameters[match[1].upper()] = float(match[2])
+        for key in ("W", "L"):
+            if key not in parameters:
+                raise SizeError(f"{path}:{number}: {words[0]} has no {key}")
+        if words[0] in sizes:
+            raise SizeError(f"{path}:{number}: {words[0]} appears twice")
+        sizes[words[0]] = (device, *(parameters.get(key) for key in ("W", "L", "AS", "AD", "PS", "PD")))
+    return sizes
+
+
+# CHECK
+def compare(sized, folder="circuit", cells=CELLS):
+    """Every difference between the sizes and the netlists; fatal ones fail the check."""
+    differences = []
+    for cell in cells:
+        path = Path(folder) / f"{cell}.spice"
+        netlist = netlist_sizes(path)
+        wanted = {device.name: device for device in sized if device.cell == cell}
+
+        for name, device in wanted.items():
+            if name not in netlist:
+                differences.append(Difference(cell, name, f"missing from {path}", True))
+                continue
+            model, width, length = netlist[name][:3]
+            if model != device.device:
+                differences.append(Difference(cell, name, f"device {model}, intent {device.device}", True))
+            if not math.isclose(length, device.L, rel_tol=1e-9):
+                differences.append(Difference(cell, name, f"L {length:g}, intent {device.L:g}", True))
+            if not math.isclose(width, device.W, rel_tol=1e-9):
+                step = width_step(device.W)
+                beyond = abs(width - device.W) > step + 1e-9
+                differences.append(Difference(
+                    cell, name, f"W {width:g}, script {device.W:g} "
+                    f"({'beyond' if beyond else 'within'} the {step:g} um step)", beyond))
+
+        for name, (model, *_) in netlist.items():
+            if name not in wanted and not name.startswith(FREE_PREFIX):
+                differences.append(Difference(cell, name, f"{model} in {path} is not in the intent", True))
+
+        for name, (model, width, length, *areas) in netlist.items():
+            expected = tables.junctions(width)
+            for key, value in zip(("AS", "AD", "PS", "PD"), areas):
+                if value is None:
+                    differences.append(Difference(cell, name, f"{key} missing", True))
+                elif not math.isclose(value, expected[key], rel_tol=JUNCTION_TOLERANCE):
+                    differences.append(Difference(
+                        cell, name, f"{key} {value:g}, expected {expected[key]:g} for W={width:g}", True))
+    return differences
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mbf.size", description="Size the devices from the gm/ID tables.")
+    parser.add_argument("--tables", default="build/tables", help="table folder (default build/tables)")
+    parser.add_argument("--check", action="store_true", help="compare the sizes with the netlists")
+    parser.add_argument("--circuit", default="circuit", help="netlist folder for --check (default circuit)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        sized = size(INTENT, arguments.tables)
+        if arguments.check:
+            differences = compare(sized, arguments.circuit)
+    except (TableError, SizeError) as error:
+        print(f"mbf.size: {error}", file=sys.stderr)
+        return 1
+
+    if not arguments.check:
+        print(f"Sizes at {CORNER}, {TEMP} C from {arguments.tables}")
+        print("\n".join(format_rows(sized)))
+        print()
+        print("\n".join(format_summary(sized)))
+        return 0
+
+    for difference in differences:
+        mark = "FAIL" if difference.fatal else "note"
+        print(f"{mark}  {difference.cell}/{difference.name}: {difference.text}")
+    failures = sum(difference.fatal for difference in differences)
+    print(f"{len(differences)} differences, {failures} failing, against the netlists in {arguments.circuit}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+
+from mbf.stimulus import neural_record  # noqa: E402
+
+VCM = 0.25
+VDD = 0.5
+
+
+def write(path, scale_name, scale, vectors):
+    """Write columns as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names = [scale_name]
+    columns = [np.asarray(scale, dtype=float)]
+    for name, values in vectors:
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values.astype(float))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("".join(f" {name:<15}" for name in names) + "\n")
+        for row in zip(*columns):
+            handle.write("".join(f"{value: .8e} " for value in row) + "\n")
+
+
+def first_order(f, high_pass_hz, low_pass_hz):
+    s = 2j * np.pi * f
+    return (s / (2 * np.pi * high_pass_hz)) / (1 + s / (2 * np.pi * high_pass_hz)) / (1 + s / (2 * np.pi * low_pass_hz))
+
+
+def two_pole(f, gain, pole1_hz, pole2_hz):
+    s = 2j * np.pi * f
+    return gain / ((1 + s / (2 * np.pi * pole1_hz)) * (1 + s / (2 * np.pi * pole2_hz)))
+
+
+def tone_case(path, start, stop, step, gain):
+    t = start + np.arange(int(round((stop - start) / step)) + 1) * step
+    vemf = 0.5e-3 * np.sin(2 * np.pi * 1e3 * t + 0.3)
+    vout = VCM + 0.012 + gain * vemf + 1e-3 * np.sin(2 * np.pi * 3e3 * t)
+    write(path, "time", t, [("vout", vout), ("vcm", np.full_like(t, VCM)), ("vemf", vemf)])
+
+
+def middlebrook_case(folder, prefix, f, loop_gain):
+    # Zs/Zl of a resistor looking into a capacitor, so the split is frequency dependent
+    ratio = 2j * np.pi * f * 1e-4
+    tv = loop_gain * (1 + ratio) + ratio
+    ti = loop_gain * (1 + 1 / ratio) + 1 / ratio
+    va = 0.5 * np.exp(0.3j) * np.ones_like(f)
+    ia = 1e-6 * np.exp(-0.7j) * np.ones_like(f)
+    write(folder / f"{prefix}_v.dat", "frequency", f, [("va", va), ("vb", -tv * va)])
+    write(folder / f"{prefix}_i.dat", "frequency", f, [("ia", ia), ("ib", -ti * ia)])
+
+
+def cmrr_case(folder, dm_gain, vout_dc):
+    f = np.logspace(0, 4, 41)
+    vdm = dm_gain * np.exp(-0.01j * f / 50) * np.ones_like(f)
+    vcmo = 2e-5j * f
+    write(folder / "cmrr.dat", "frequency", f, [("vdm", vdm), ("vcmo", vcmo)])
+    write(folder / "op.dat", "vdd", [VDD], [("vout_dc", [vout_dc]), ("vdd", [VDD])])
+
+
+def main(root):
+    root = Path(root)
+
+    tone_case(root / "gain" / "gain.dat", 80e-3, 100e-3, 10e-6, -95.0)
+    tone_case(root / "startup" / "startup.dat", 0.4, 0.5, 20e-6, -102.0)
+
+    # AC
+    f = np.logspace(-3, 6, 181)
+    vemf = 1e-3 * np.exp(0.2j) * np.ones_like(f)
+    write(root / "ac" / "ac.dat", "frequency", f, [("vout", -100 * first_order(f, 2.0, 20e3) * vemf), ("vemf", vemf)])
+
+    # A run cut short while writing: the last row stops half way
+    garbled = root / "ac_garbled" / "ac.dat"
+    write(garbled, "frequency", f, [("vout", -100 * first_order(f, 2.0, 20e3) * vemf), ("vemf", vemf)])
+    text = garbled.read_text(encoding="ascii")
+    garbled.write_text(text[:-40], encoding="ascii")
+
+    # CMRR
+    cmrr_case(root / "cmrr", -100.0, 0.26)
+    cmrr_case(root / "cmrr_rail_high", -100.0, 0.47)
+    cmrr_case(root / "cmrr_rail_low", -100.0, 0.03)
+    cmrr_case(root / "cmrr_low_gain", -50.0, 0.26)
+
+    # NOISE
+    f = np.logspace(1, 4, 31)
+    write(root / "noise" / "noise.dat", "frequency", f, [("inoise", np.full_like(f, 1e-7))])
+    currents = [("ij_inpn", [0.2e-12]), ("ij_innn", [0.5e-12]), ("ij_inpp", [0.8e-12]), ("ij_innp", [0.5e-12])]
+    write(root / "noise" / "shot.dat", "ij_inpn", [0.2e-12], currents + [("cin", [6e-12])])
+
+    # LOOP
+    f = np.logspace(-3, 6, 451)
+    middlebrook_case(root / "loop", "loop", f, two_pole(f, 10.0, 1e3, 7e3))
+    middlebrook_case(root / "loop", "servo", f, two_pole(f, math.sqrt(20), 0.5, 1.5))
+
+    # POWER
+    t = np.concatenate((np.arange(101) * 0.1e-6, 20e-6 + np.arange(99) * 10e-6))
+    pulse = t <= 10e-6
+    ivdd = np.where(pulse, -108e-6, -8e-6)
+    iout = np.where(pulse, 3e-6, 2e-6)
+    write(root / "power" / "power.dat", "time", t, [("ivdd", ivdd), ("vdd", np.full_like(t, VDD)), ("iout", iout)])
+
+    # AOL
+    f = 1.3e-3 * 10 ** (np.arange(200) / 20)
+    vin = 1e-3 * np.exp(0.1j) * np.ones_like(f)
+    s = 2j * np.pi * f
+    write(root / "aol" / "aol.dat", "frequency", f, [("vout", 1000 / (1 + s / (2 * np.pi * 100)) * vin), ("vin", vin)])
+    low = f < 10e3
+    write(root / "aol_no_crossing" / "aol.dat", "frequency", f[low],
+          [("vout", (1000 / (1 + s / (2 * np.pi * 100)) * vin)[low]), ("vin", vin[low])])
+
+    # NEURAL
+    record = neural_record(11, 0.1)
+    t = np.arange(5001) * 20e-6
+    vout = VCM + 0.003 - 100 * record(t - 37e-6)
+    write(root / "neural" / "neural.dat", "time", t, [("vout", vout), ("vcm", np.full_like(t, VCM)), ("vemf", record(t))])
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent)

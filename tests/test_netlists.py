@@ -1,0 +1,65 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ["mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_ota", "mbf_servo", "mbf_channel"]
+OWN = set(CELLS)
+
+
+def element_lines(path):
+    joined = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def test_cells_hold_only_kit_devices_and_estimates():
+    problems = []
+    for cell in CELLS:
+        for line in element_lines(ROOT / "circuit" / f"{cell}.spice"):
+            if line.lower().startswith((".subckt", ".ends")):
+                continue
+            name = line.split()[0]
+            kind = name[0].upper()
+            if kind == "X":
+                tokens = [token for token in line.split()[1:] if "=" not in token]
+                model = tokens[-1]
+                if not (model.startswith("sky130_fd_pr__") or model in OWN):
+                    problems.append(f"{cell}: {name} uses {model}")
+            elif kind == "C" and re.match(r"C[WJ]\w+$", name):
+                continue                                   # wire and well estimates
+            else:
+                problems.append(f"{cell}: {name} is not a kit device")
+    assert not problems, "\n".join(problems)
+
+
+def test_no_multiplier_on_own_subcircuits():
+    for cell in CELLS:
+        for line in element_lines(ROOT / "circuit" / f"{cell}.spice"):
+            tokens = line.lower().split()
+            if tokens[0].startswith("x") and any(token.startswith(("m=", "mult=")) for token in tokens):
+                raise AssertionError(f"{cell}: {tokens[0]} carries a multiplier")
+
+
+def test_every_mos_has_junction_areas():
+    for cell in CELLS:
+        for line in element_lines(ROOT / "circuit" / f"{cell}.spice"):
+            if "fet_01v8" in line:
+                for key in ("AS=", "AD=", "PS=", "PD="):
+                    assert key in line, f"{cell}: {line.split()[0]} has no {key}"
+
+
+def test_feedback_netlist_is_current(tmp_path):
+    script = ROOT / "circuit" / "mbf_feedback.py"
+    copy = tmp_path / "mbf_feedback.py"
+    copy.write_text(script.read_text())
+    subprocess.run([sys.executable, str(copy)], check=True)
+    assert (tmp_path / "mbf_feedback.spice").read_text() == (ROOT / "circuit" / "mbf_feedback.spice").read_text()

@@ -1,0 +1,146 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "post"
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+
+# name: (expected, absolute tolerance)
+EXPECTED = {
+    "gain": {"midband_db": (20 * math.log10(95), 0.01), "out_dc_v": (0.262, 1e-4)},
+    "startup": {"gain_db": (20 * math.log10(102), 0.01)},
+    "ac": {"fhigh_hz": (20e3, 200.0), "flow_hz": (2.0, 0.02), "peak_db": (40.0, 0.01)},
+    "cmrr": {"cmrr_db": (100.0, 0.01), "dm_gain_db": (40.0, 0.01)},
+    # white 100 nV/sqrt(Hz) over 9990 Hz, and 2 pA of junction current into 6 pF
+    "noise": {
+        "vin_uvrms": (math.hypot(0.1 * math.sqrt(9990), 6.711766), 1e-3),
+        "vin_ota_uvrms": (0.1 * math.sqrt(9990), 1e-3),
+        "vin_shot_uvrms": (6.711766, 1e-3),
+    },
+    # main loop crosses at its second pole, servo likewise (see make_cases.py)
+    "loop": {
+        "pm_deg": (53.130102, 0.5),
+        "fc_hz": (7000.0, 35.0),
+        "servo_pm_deg": (63.434949, 0.5),
+        "servo_fc_hz": (1.5, 0.0075),
+    },
+    # 108 uA for 10 us, a 10 us ramp to 8 uA and 8 uA for 980 us: 9.5 uA over 1 ms at 0.5 V
+    "power": {"supply_uw": (4.75, 1e-4), "iout_ua": (2.015, 1e-5)},
+    "aol": {"gain_db": (60 - 10 * math.log10(1.01), 0.01), "gbw_hz": (100 * math.sqrt(1e6 - 1), 100.0)},
+    "neural": {"residual_pct": (0.0, 0.1), "gain_fit_db": (40.0, 0.01), "delay_us": (37.0, 1.0)},
+}
+
+
+def run_post(bench, folder=None, **environment):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment)
+    command = [sys.executable, "-m", "mbf.post", bench]
+    if folder is not None:
+        command += ["--dir", str(folder)]
+    return subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"unparsed line: {line!r}"
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def assert_refused(result, message):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1, result.stderr
+    assert message in lines[0]
+
+
+@pytest.mark.parametrize("bench", sorted(EXPECTED))
+def test_bench_figures(bench):
+    values = figures(run_post(bench, CASES / bench))
+    assert set(values) == set(EXPECTED[bench])
+    for name, (expected, tolerance) in EXPECTED[bench].items():
+        assert values[name] == pytest.approx(expected, abs=tolerance), name
+
+
+def tokens_match(fresh, kept):
+    # Numbers are compared to 1e-7, because libm's last bit may differ between machines
+    if len(fresh) != len(kept):
+        return False
+    for new, old in zip(fresh, kept):
+        try:
+            if new != old and not math.isclose(float(new), float(old), rel_tol=1e-7, abs_tol=1e-300):
+                return False
+        except ValueError:
+            return False
+    return True
+
+
+def test_cases_are_current(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True)
+    fresh = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.dat"))
+    kept = sorted(path.relative_to(CASES) for path in CASES.rglob("*.dat"))
+    assert fresh == kept
+    for name in fresh:
+        new = (tmp_path / name).read_text(encoding="ascii").split()
+        old = (CASES / name).read_text(encoding="ascii").split()
+        assert tokens_match(new, old), name
+
+
+@pytest.mark.parametrize("bench", sorted(EXPECTED))
+def test_empty_folder_is_refused(bench, tmp_path):
+    assert_refused(run_post(bench, tmp_path), "file not found")
+
+
+@pytest.mark.parametrize("bench, absent", [
+    ("loop", "servo_i.dat"),
+    ("loop", "loop_v.dat"),
+    ("noise", "shot.dat"),
+    ("cmrr", "op.dat"),
+])
+def test_one_missing_file_is_refused(bench, absent, tmp_path):
+    for path in (CASES / bench).iterdir():
+        if path.name != absent:
+            shutil.copy(path, tmp_path)
+    assert_refused(run_post(bench, tmp_path), f"{absent}: file not found")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cmrr_rail_high", "within 50 mV of a rail"),
+    ("cmrr_rail_low", "within 50 mV of a rail"),
+    ("cmrr_low_gain", "outside 39 to 41 dB"),
+])
+def test_cmrr_of_a_broken_channel_is_refused(case, message):
+    assert_refused(run_post("cmrr", CASES / case), message)
+
+
+def test_garbled_file_is_refused():
+    assert_refused(run_post("ac", CASES / "ac_garbled"), "3 fields, header has 5")
+
+
+def test_undefined_measurement_is_refused():
+    assert_refused(run_post("aol", CASES / "aol_no_crossing"), "never falls through 1")
+
+
+def test_run_folder_from_environment():
+    values = figures(run_post("power", SIGNOFF_DIR=str(CASES / "power"), SIGNOFF_VDD="0.5"))
+    assert values["supply_uw"] == pytest.approx(4.75, abs=1e-4)
+
+
+def test_no_run_folder_is_refused():
+    assert_refused(run_post("gain"), "SIGNOFF_DIR is not set")
+
+
+@pytest.mark.parametrize("bench", ["cmrr", "power"])
+def test_supply_other_than_signoff_vdd_is_refused(bench):
+    assert_refused(run_post(bench, CASES / bench, SIGNOFF_VDD="0.45"), "SIGNOFF_VDD is 0.45 V")
