@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "post"
+GENERATOR = ROOT / "tests" / "cases" / "post" / "make_cases.py"
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 # name: (expected, absolute tolerance)
@@ -36,6 +36,13 @@ EXPECTED = {
     "aol": {"gain_db": (60 - 10 * math.log10(1.01), 0.01), "gbw_hz": (100 * math.sqrt(1e6 - 1), 100.0)},
     "neural": {"residual_pct": (0.0, 0.1), "gain_fit_db": (40.0, 0.01), "delay_us": (37.0, 1.0)},
 }
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("post")
+    subprocess.run([sys.executable, str(GENERATOR), str(folder)], check=True)
+    return folder
 
 
 def run_post(bench, folder=None, **environment):
@@ -66,35 +73,11 @@ def assert_refused(result, message):
 
 
 @pytest.mark.parametrize("bench", sorted(EXPECTED))
-def test_bench_figures(bench):
-    values = figures(run_post(bench, CASES / bench))
+def test_bench_figures(bench, cases):
+    values = figures(run_post(bench, cases / bench))
     assert set(values) == set(EXPECTED[bench])
     for name, (expected, tolerance) in EXPECTED[bench].items():
         assert values[name] == pytest.approx(expected, abs=tolerance), name
-
-
-def tokens_match(fresh, kept):
-    # Numbers are compared to 1e-7, because libm's last bit may differ between machines
-    if len(fresh) != len(kept):
-        return False
-    for new, old in zip(fresh, kept):
-        try:
-            if new != old and not math.isclose(float(new), float(old), rel_tol=1e-7, abs_tol=1e-300):
-                return False
-        except ValueError:
-            return False
-    return True
-
-
-def test_cases_are_current(tmp_path):
-    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True)
-    fresh = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*.dat"))
-    kept = sorted(path.relative_to(CASES) for path in CASES.rglob("*.dat"))
-    assert fresh == kept
-    for name in fresh:
-        new = (tmp_path / name).read_text(encoding="ascii").split()
-        old = (CASES / name).read_text(encoding="ascii").split()
-        assert tokens_match(new, old), name
 
 
 @pytest.mark.parametrize("bench", sorted(EXPECTED))
@@ -108,8 +91,8 @@ def test_empty_folder_is_refused(bench, tmp_path):
     ("noise", "shot.dat"),
     ("cmrr", "op.dat"),
 ])
-def test_one_missing_file_is_refused(bench, absent, tmp_path):
-    for path in (CASES / bench).iterdir():
+def test_one_missing_file_is_refused(bench, absent, tmp_path, cases):
+    for path in (cases / bench).iterdir():
         if path.name != absent:
             shutil.copy(path, tmp_path)
     assert_refused(run_post(bench, tmp_path), f"{absent}: file not found")
@@ -120,20 +103,20 @@ def test_one_missing_file_is_refused(bench, absent, tmp_path):
     ("cmrr_rail_low", "within 50 mV of a rail"),
     ("cmrr_low_gain", "outside 39 to 41 dB"),
 ])
-def test_cmrr_of_a_broken_channel_is_refused(case, message):
-    assert_refused(run_post("cmrr", CASES / case), message)
+def test_cmrr_of_a_broken_channel_is_refused(case, message, cases):
+    assert_refused(run_post("cmrr", cases / case), message)
 
 
-def test_garbled_file_is_refused():
-    assert_refused(run_post("ac", CASES / "ac_garbled"), "3 fields, header has 5")
+def test_garbled_file_is_refused(cases):
+    assert_refused(run_post("ac", cases / "ac_garbled"), "3 fields, header has 5")
 
 
-def test_undefined_measurement_is_refused():
-    assert_refused(run_post("aol", CASES / "aol_no_crossing"), "never falls through 1")
+def test_undefined_measurement_is_refused(cases):
+    assert_refused(run_post("aol", cases / "aol_no_crossing"), "never falls through 1")
 
 
-def test_run_folder_from_environment():
-    values = figures(run_post("power", SIGNOFF_DIR=str(CASES / "power"), SIGNOFF_VDD="0.5"))
+def test_run_folder_from_environment(cases):
+    values = figures(run_post("power", SIGNOFF_DIR=str(cases / "power"), SIGNOFF_VDD="0.5"))
     assert values["supply_uw"] == pytest.approx(4.75, abs=1e-4)
 
 
@@ -142,5 +125,5 @@ def test_no_run_folder_is_refused():
 
 
 @pytest.mark.parametrize("bench", ["cmrr", "power"])
-def test_supply_other_than_signoff_vdd_is_refused(bench):
-    assert_refused(run_post(bench, CASES / bench, SIGNOFF_VDD="0.45"), "SIGNOFF_VDD is 0.45 V")
+def test_supply_other_than_signoff_vdd_is_refused(bench, cases):
+    assert_refused(run_post(bench, cases / bench, SIGNOFF_VDD="0.45"), "SIGNOFF_VDD is 0.45 V")

@@ -4,11 +4,10 @@ The cases for the post scripts, the data reader and the stimulus generator are w
 
 ## Post-script data sets
 
-`post/make_cases.py` writes every `post/*/*.dat` file in the ngspice wrdata layout. The known answer of each set is derived in `tests/test_post.py`. To regenerate after a change, run it from the project root:
-
-    python3 tests/cases/post/make_cases.py
-
-`test_cases_are_current` regenerates them into a temporary folder and fails when a kept file differs. The neural set is built from `mbf.stimulus`, so a change to the generator needs the cases written again.
+`post/make_cases.py` writes one data set per bench, plus a few broken ones, in the ngspice wrdata
+layout. `tests/test_post.py` runs it into a temporary folder once per session, so the data sets are
+not kept in the tree. The known answer of each set is derived in the test. The neural set is built
+from `mbf.stimulus`.
 
 ## Reader cases
 
