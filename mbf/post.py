@@ -59,8 +59,11 @@ def _tone_gain_db(path):
 # BENCHES
 
 def gain(folder, vdd):
-    midband_db, out_dc_v = _tone_gain_db(folder / "gain.dat")
-    return [("midband_db", midband_db), ("out_dc_v", out_dc_v)]
+    path = folder / "gain.dat"
+    midband_db, out_dc_v = _tone_gain_db(path)
+    data = read(path, ["vout", "vcm"])
+    offset = measure.average(data.expect_scale("time"), data.real("vout") - data.real("vcm"))
+    return [("midband_db", midband_db), ("out_dc_v", out_dc_v), ("out_offset_mv", abs(offset) * 1e3)]
 
 
 def startup(folder, vdd):
@@ -79,8 +82,9 @@ def ac(folder, vdd):
 def cmrr(folder, vdd):
     data = read(folder / "cmrr.dat", ["vdm", "vcmo"])
     frequency = data.expect_scale("frequency")
-    op = read(folder / "op.dat", ["vout_dc", "vdd"])
+    op = read(folder / "op.dat", ["vout_dc", "vdd", "vs_dc", "vcm_dc"])
     vout_dc, supply = _single(op, "vout_dc"), _single(op, "vdd")
+    vs_offset = _single(op, "vs_dc") - _single(op, "vcm_dc")
     _check_vdd(supply, vdd, "op.dat")
 
     differential = measure.magnitude_at(frequency, data["vdm"], MAINS_HZ)
@@ -96,7 +100,18 @@ def cmrr(folder, vdd):
         raise PostError(f"channel not working: differential gain at {MAINS_HZ:g} Hz is "
                         f"{dm_gain_db:.2f} dB, outside {low:g} to {high:g} dB, no CMRR")
 
-    return [("cmrr_db", float(measure.cmrr_db(differential, common))), ("dm_gain_db", dm_gain_db)]
+    return [("cmrr_db", float(measure.cmrr_db(differential, common))), ("dm_gain_db", dm_gain_db),
+            ("vs_offset_mv", abs(vs_offset) * 1e3)]
+
+
+def cin(folder, vdd):
+    nodes = ("c_inpn", "c_inpp", "c_innn", "c_innp")
+    data = read(folder / "cin.dat", list(nodes) + ["cin"])
+    largest = max(_single(data, name) for name in nodes)
+    reference = _single(data, "cin")
+    if largest <= 0 or reference <= 0:
+        raise PostError(f"cin.dat: capacitances must be positive, got {largest:g} F against {reference:g} F")
+    return [("cin_share_pct", 100 * largest / reference), ("cnode_pf", largest * 1e12)]
 
 
 def noise(folder, vdd):
@@ -178,6 +193,7 @@ BENCHES = {
     "aol": aol,
     "neural": neural,
     "startup": startup,
+    "cin": cin,
 }
 
 

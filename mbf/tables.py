@@ -20,7 +20,7 @@ WIDTH = 4.0  # um
 DIFFUSION = 0.29  # um, source and drain extension
 VDS = 0.25
 VGS_STEPS = (0.0, 0.5, 0.025)
-VBS_STEPS = (-0.3, 0.3, 0.025)
+VBS_STEPS = (-0.3, 0.4, 0.025)   # forward to 0.4 V for the body-diode loads
 GMIN = 1e-15
 
 COLUMNS = ("L", "VGS", "VBS", "VDS", "ID", "GM", "GMB", "GDS", "GM_ID", "GMB_ID", "IB", "GJ")
@@ -390,7 +390,7 @@ def build(out, jobs=None, only=None):
             current = table.lookup("ID", 1, VGS_GRID[-1], 0.0)
             junction = table.lookup("IB", 1, 0.0, VBS_GRID[-1])
             print(f"{path}: {rows} rows in {seconds:.1f} s, L=1 um: ID(0.5 V, 0 V) {current:.3e} A/um, "
-                  f"IB(VBS +0.3 V) {junction:.3e} A/um", flush=True)
+                  f"IB(VBS {VBS_GRID[-1]:+g} V) {junction:.3e} A/um", flush=True)
     print(f"{len(chosen) - failures} of {len(chosen)} tables in {time.monotonic() - started:.1f} s", flush=True)
     return failures
 

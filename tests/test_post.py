@@ -14,10 +14,10 @@ FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 
 # name: (expected, absolute tolerance)
 EXPECTED = {
-    "gain": {"midband_db": (20 * math.log10(95), 0.01), "out_dc_v": (0.262, 1e-4)},
+    "gain": {"midband_db": (20 * math.log10(95), 0.01), "out_dc_v": (0.262, 1e-4), "out_offset_mv": (12.0, 0.01)},
     "startup": {"gain_db": (20 * math.log10(102), 0.01)},
     "ac": {"fhigh_hz": (20e3, 200.0), "flow_hz": (2.0, 0.02), "peak_db": (40.0, 0.01)},
-    "cmrr": {"cmrr_db": (100.0, 0.01), "dm_gain_db": (40.0, 0.01)},
+    "cmrr": {"cmrr_db": (100.0, 0.01), "dm_gain_db": (40.0, 0.01), "vs_offset_mv": (21.0, 1e-6)},
     # white 100 nV/sqrt(Hz) over 9990 Hz, and 2 pA of junction current into 6 pF
     "noise": {
         "vin_uvrms": (math.hypot(0.1 * math.sqrt(9990), 6.711766), 1e-3),
@@ -127,3 +127,23 @@ def test_no_run_folder_is_refused():
 @pytest.mark.parametrize("bench", ["cmrr", "power"])
 def test_supply_other_than_signoff_vdd_is_refused(bench, cases):
     assert_refused(run_post(bench, cases / bench, SIGNOFF_VDD="0.45"), "SIGNOFF_VDD is 0.45 V")
+
+
+def write_cin(folder, values, cin=7.3e-12):
+    names = ["c_inpn", "c_inpp", "c_innn", "c_innp"]
+    header = " frequency " + " ".join(names) + " cin"
+    row = " 1.0e+03 " + " ".join(f"{value:.6e}" for value in values) + f" {cin:.6e}"
+    (folder / "cin.dat").write_text(header + "\n" + row + "\n")
+
+
+@pytest.mark.parametrize("values", [[0.4e-12, 0.5e-12, 0.73e-12, 0.6e-12], [0.73e-12, 0.6e-12, 0.5e-12, 0.4e-12]])
+def test_cin_share_takes_the_largest_node(values, tmp_path):
+    write_cin(tmp_path, values)
+    result = figures(run_post("cin", tmp_path))
+    assert result["cin_share_pct"] == pytest.approx(10.0, abs=1e-6)
+    assert result["cnode_pf"] == pytest.approx(0.73, abs=1e-9)
+
+
+def test_cin_negative_capacitance_is_refused(tmp_path):
+    write_cin(tmp_path, [-0.4e-12, -0.5e-12, -0.7e-12, -0.6e-12])
+    assert_refused(run_post("cin", tmp_path), "must be positive")

@@ -37,7 +37,7 @@ def test_deck_names_device_corner_and_junctions():
         assert f" l={length:g} " in line
         assert line.endswith("w=4 l=%g nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58" % length)
     assert "@m.xm5.msky130_fd_pr__pfet_01v8_lvt[gmbs]" in text
-    assert "dc VB 0.3 -0.3 -0.025 VG 0 -0.5 -0.025" in text
+    assert "dc VB 0.3 -0.4 -0.025 VG 0 -0.5 -0.025" in text
 
 
 def test_missing_model_file_stops(tmp_path):

@@ -64,7 +64,8 @@ def cmrr_case(folder, dm_gain, vout_dc):
     vdm = dm_gain * np.exp(-0.01j * f / 50) * np.ones_like(f)
     vcmo = 2e-5j * f
     write(folder / "cmrr.dat", "frequency", f, [("vdm", vdm), ("vcmo", vcmo)])
-    write(folder / "op.dat", "vdd", [VDD], [("vout_dc", [vout_dc]), ("vdd", [VDD])])
+    write(folder / "op.dat", "vdd", [VDD],
+          [("vout_dc", [vout_dc]), ("vdd", [VDD]), ("vs_dc", [VCM - 0.021]), ("vcm_dc", [VCM])])
 
 
 def main(root):
