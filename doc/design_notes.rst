@@ -62,8 +62,8 @@ about 4 ms. XA and XB oscillated in phase with 32 mV, Y with 33 mV and VBP with 
 about 25 pF of PMOS gates and the drain overlap of MP7 and MP8 couples the output swing onto it, so
 the common mode of XA and XB closed a loop through the bias line. The small-signal loop gain at the
 operating point showed only a bump of 0.08 at 316 kHz. A larger output capacitor (5 and 10 pF)
-did not remove it. A 5 pF MIM from VBP to VDD (with 1 pF on VB4 and R) did, and the 40 ms gain run
-now takes a few seconds of simulation.
+did not remove it. A 5 pF MIM from VBP to VDD (with 1 pF on VB4 and R) did. A whole
+``signoff run`` now takes about 90 s on 8 cores.
 
 A 2 pF output capacitor was added earlier for a different reason: before it the closed loop peaked
 by 6 dB at 355 kHz at 70 C, with a crossover of 63 kHz. With it the crossover is 31 kHz and the
@@ -84,8 +84,23 @@ CMRR across the mismatch run
 Attempt 1 for ``cmrr_mismatch``. At tt without mismatch the CMRR is 55.0 dB, and 10 of the 30
 mismatch samples fall below 40 dB (lowest 30.5 dB). Every sample keeps OUT off the rails and its
 differential gain within 39.4 to 40.2 dB, so the samples work and the loss is common-mode
-conversion in the OTA. The input pairs run in moderate inversion (gm/ID of 19 for the PMOS), where
-the ratio gmb/gm of a diode and its output device no longer tracks under threshold mismatch.
+conversion in the OTA. The low samples are mostly those where the servo pulls VS furthest from VCM
+(the correlation of CMRR with the magnitude of VS - VCM is -0.49 over the 30 samples). MNA4 and MNB4
+carry only about 30 nA, and a steering imbalance of tens of nA makes their conductances unequal, so
+the common-mode current of the two transconductors no longer cancels at the output. The input pairs
+also run in moderate inversion (gm/ID of 19 for the PMOS), where the common-mode cancellation of a
+non-tailed pair depends on matched gmb/gm.
+
+Input nodes far above their capacitance budget
+-----------------------------------------------
+
+The ``cin`` bench drives each OTA input node through a large capacitor and reads its capacitance at
+1 kHz. The largest node holds 6.6 pF at tt, 90% of Cin, where the architecture budgets 10%. The two
+body-driven gates on each node cover about 2000 um2, and their depletion capacitance is most of it,
+with the estimated well adding 0.7 pF. The noise gain Ctot/Cin is therefore about 1.9 instead of
+1.1. The input capacitor was centred with this loading (115 units), and the noise row is met at tt.
+A larger Cin, or smaller input devices with the flicker noise that brings, is the trade to make
+with the corners.
 
 Slow, ss_cold
 -------------

@@ -41,8 +41,8 @@ INTENT = [
     Intent("mbf_ota",   "XMNB3", NFET,   4,  None,   None,  None,  None, "XMB1",   7.5,     False),
     Intent("mbf_ota",   "XMPA3", PFET,   4,  None,   None,  None,  None, "XMB2",   7.906,   True),
     Intent("mbf_ota",   "XMPB3", PFET,   4,  None,   None,  None,  None, "XMB2",   7.906,   True),
-    Intent("mbf_ota",   "XMNA4", NFET,   2,  50,     None,  0.34,  4,    None,     None,    False),  # body-diode load
-    Intent("mbf_ota",   "XMNB4", NFET,   2,  50,     None,  0.34,  4,    None,     None,    False),
+    Intent("mbf_ota",   "XMNA4", NFET,   2,  30,     None,  0.32,  4,    None,     None,    False),  # body-diode load
+    Intent("mbf_ota",   "XMNB4", NFET,   2,  30,     None,  0.32,  4,    None,     None,    False),
     Intent("mbf_ota",   "XMPS0", PFET,   4,  None,   None,  None,  None, "XMB2",   2,       True),   # steering tail
     Intent("mbf_ota",   "XMPSA", PFET,   1,  71,     0.203, 0,     None, None,     None,    False),
     Intent("mbf_ota",   "XMPSB", PFET,   1,  71,     0.203, 0,     None, None,     None,    False),

@@ -52,6 +52,14 @@ Every figure below is from the schematic with estimated wire and well loads, fro
 | synthetic neural record, residual | at most 5 % | 0.36 % |
 | gain 0.4 s after power-up | 39 to 41 dB | 40.12 dB |
 
+The project adds rows of its own to the same run:
+
+| row | limit | tt |
+| --- | --- | --- |
+| output offset, OUT against VCM | at most 20 mV | 0.97 mV |
+| servo output against VCM, 30 mismatch samples | at most 60 mV | 34.2 mV largest |
+| largest OTA input node against Cin (stretch) | at most 10 % | 90.1 % |
+
 The slow and fast corners do not meet the specification yet. At ss_cold (0.45 V, 0 C) the PMOS bias
 collapses and the channel does not amplify, and at ff_hot the lower band edge rises to 56 Hz.
 `signoff/pending` lists every open row with its reason, and `doc/design_notes.rst` records the
