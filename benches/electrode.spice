@@ -1,10 +1,10 @@
 * Electrodes, reference current and the signal sources shared by the benches.
 
 * ELECTRODE
-.subckt electrode EMF TISSUE
+.subckt electrode EMF PAD
 RS EMF A 10k
-CDL A TISSUE 500p
-RCT A TISSUE 50meg
+CDL A PAD 500p
+RCT A PAD 50meg
 .ends electrode
 
 * REFERENCE CURRENT

@@ -3,22 +3,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+from mbf.size import logical_lines
+
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_ota", "mbf_servo", "mbf_channel"]
 OWN = set(CELLS)
 
 
 def element_lines(path):
-    joined = []
-    for raw in path.read_text().splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
+    return [line for _, line in logical_lines(path)]
 
 
 def test_cells_hold_only_kit_devices_and_estimates():
