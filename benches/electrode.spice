@@ -1,5 +1,3 @@
-* Electrodes, reference current and the signal sources shared by the benches.
-
 * ELECTRODE
 .subckt electrode EMF PAD
 RS EMF A 10k

@@ -29,7 +29,7 @@ Doubling the pair currents brought it to 25.1 uVrms. A per-device ``.noise`` sum
 servo amplifier as the largest contributor. In an active integrator the amplifier's input noise
 reaches its output with unity gain above the integrator corner, and VS reaches the OTA input
 through the steering pair. A 40 pF load at VS limits the amplifier's noise bandwidth to about 150 Hz,
-and the total fell to 18.6 uVrms from ``.noise`` (21.5 uVrms with the junction shot-noise estimate).
+and the total fell to 18.4 uVrms from ``.noise`` (21.5 uVrms with the junction shot-noise estimate).
 
 Class-AB output unbalanced
 --------------------------
