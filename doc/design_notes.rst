@@ -75,8 +75,21 @@ Lower band edge at 70 C
 Attempt 1 for ``lower_band_edge`` at ff_hot and ``lower_band_edge_hot_stretch``. The servo
 integrator resistor is a pair of lvt pseudo-resistors of about 0.5 TOhm at 27 C. It falls about 17
 times by 70 C, and the lower edge moves from 0.27 Hz at tt to 7.5 Hz at 70 C on tt devices, above
-the 5 Hz limit and the 1 Hz stretch row. A resistor whose conductance follows a replica current
-is the next step.
+the 5 Hz limit and the 1 Hz stretch row.
+
+Attempt 2 replaced the integrator with a gm-C stage whose tail follows IREF: a body-driven NMOS
+pair (gates on VCM, bodies on OUT and VCM) with a tail of 1/760 of a 2.5 nA diode and 20 pF split
+between the rails. The tail came out at 12 pA instead of 3.3 pA (narrow-width effect), which puts
+the lower edge near 15 Hz, and the pair's own offset moved OUT by 9.4 mV at tt. At ff_hot the
+forward-biased junction between OUT and the pair's source carried more than the 20 pA tail, and the
+servo latched with OUT at the rail. A gate-driven pair avoids the junction but needs a tail near
+0.2 pA for 1 Hz with 20 pF. Both confirm that a transconductor of a few pS is below what the devices
+leak at 70 C, and the design went back to the pseudo-resistor integrator.
+
+A resistor whose conductance follows a replica current remains the candidate. The servo loop needs
+R times C_s of about 7 s for 1 Hz (Ctot/Cf of about 220 and a steering ratio of 0.2), so with 100 pF
+the resistor is 70 GOhm and conducts about 0.5 pA at its operating point, an order of magnitude
+above the junction leakage of a minimum device at 70 C.
 
 CMRR across the mismatch run
 ----------------------------
