@@ -82,8 +82,10 @@ Findings
        leakage, and would slew too slowly for the start-up bench.
      - high
      - The integrator is an amplifier with a lvt pseudo-resistor (about 0.5 TOhm at 27 C) and a 20 pF
-       MIM capacitor, and a 40 pF load at VS limits the amplifier's noise. The pseudo-resistor spread
-       over temperature is still open (lower edge 7.4 Hz at 70 C), and no start-up shunt is built.
+       MIM capacitor, and a 40 pF load at VS limits the amplifier's noise. A gm-C stage with a 12 pA
+       tail was tried and latched at ff_hot, which confirms the case. The start-up bench meets
+       40.1 dB at tt without a shunt. The pseudo-resistor's spread is still open (lower edge 0.27 Hz
+       at tt, 56 Hz at ff_hot), and no start-up shunt is built.
      - ``ac.flow_hz``, ``loop.servo_pm_deg``, ``startup.gain_db``, pending rows
    * - S2
      - The steering pair covers far less than 50 mV of body offset, and the mismatch run judged only
