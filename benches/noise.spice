@@ -19,7 +19,9 @@ set wr_vecnames
 * BSIM4 in ngspice has no junction shot noise, so the post script adds 2qI for each input node.
 * A junction near zero bias carries forward and reverse currents that cancel in its net current,
 * so each junction counts as its net current plus 2nUT times its conductance (2nUT = 0.077 V, taken
-* at 70 C with n = 1.3, an overestimate at the cooler corners).
+* at 70 C with n = 1.3, an overestimate at the cooler corners). The post script refers each node
+* to the input through the whole Cin, as if that node alone took the input, which overestimates too,
+* because the NMOS and PMOS nodes of one side share the input about equally.
 op
 let ij_inpp = abs(@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[gbd])
 let ij_innp = abs(@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[gbd])
