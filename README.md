@@ -44,7 +44,7 @@ Every figure below is from the schematic with estimated wire and well loads, fro
 | lower band edge | at most 5 Hz | 0.27 Hz |
 | CMRR at 50 Hz | at least 40 dB | 55.0 dB |
 | CMRR at 50 Hz, 30 mismatch samples | at least 40 dB | 30.5 dB lowest, 10 samples below |
-| input noise, 10 Hz to 10 kHz | at most 25 uVrms | 21.5 uVrms (18.4 from .noise, 11.1 added junction shot-noise estimate) |
+| input noise, 10 Hz to 10 kHz | at most 25 uVrms | 21.5 uVrms (18.4 from .noise, 11.1 from an upper estimate of junction shot noise) |
 | phase margin, main loop | at least 50 deg | 74.0 deg at 30.8 kHz |
 | phase margin, servo loop | at least 50 deg | 66.8 deg at 0.34 Hz |
 | supply power | at most 5 uW | 2.68 uW |
