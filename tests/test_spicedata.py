@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +8,16 @@ import pytest
 from mbf.spicedata import SpiceDataError, read
 
 CASES = Path(__file__).parent / "cases" / "spicedata"
+
+
+@pytest.fixture(scope="module")
+def rc(tmp_path_factory):
+    """Folder holding rc_ac.dat, rc_op.dat and rc_new.dat from a real ngspice run of rc.sp."""
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(CASES / "rc.sp", folder)
+    result = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
 
 
 @pytest.mark.parametrize("name, message", [
@@ -30,8 +42,8 @@ def test_error_names_the_line():
         read(CASES / "non_numeric.dat")
 
 
-def test_complex_vector_reads_complex():
-    data = read(CASES / "rc_ac.dat", ["vout", "vin"])
+def test_complex_vector_reads_complex(rc):
+    data = read(rc / "rc_ac.dat", ["vout", "vin"])
     assert data.scale_name == "frequency"
     assert not np.iscomplexobj(data.scale)
     vout = data.complex("vout")
@@ -44,36 +56,36 @@ def test_complex_vector_reads_complex():
     assert np.allclose(data["vin"], 1)
 
 
-def test_absent_vector_raises():
+def test_absent_vector_raises(rc):
     with pytest.raises(SpiceDataError, match="no vector 'vemf'"):
-        read(CASES / "rc_ac.dat", ["vout", "vemf"])
-    data = read(CASES / "rc_ac.dat")
+        read(rc / "rc_ac.dat", ["vout", "vemf"])
+    data = read(rc / "rc_ac.dat")
     with pytest.raises(SpiceDataError, match="no vector 'vcm'"):
         data["vcm"]
 
 
-def test_kind_checks():
-    data = read(CASES / "rc_ac.dat")
+def test_kind_checks(rc):
+    data = read(rc / "rc_ac.dat")
     with pytest.raises(SpiceDataError, match="complex"):
         data.real("vout")
-    op = read(CASES / "rc_op.dat")
+    op = read(rc / "rc_op.dat")
     with pytest.raises(SpiceDataError, match="real"):
         op.complex("vdd")
     with pytest.raises(SpiceDataError, match="expected 'time'"):
         op.expect_scale("time")
 
 
-def test_op_scale_repeats_a_vector_name():
+def test_op_scale_repeats_a_vector_name(rc):
     # The op plot's scale is its first node, here vdd, which the deck also writes
-    data = read(CASES / "rc_op.dat", ["vout_dc", "vdd"])
+    data = read(rc / "rc_op.dat", ["vout_dc", "vdd"])
     assert data.scale_name == "vdd"
     assert list(data) == ["vout_dc", "vdd"]
     assert data.real("vout_dc")[0] == pytest.approx(0.5)
     assert data.real("vdd")[0] == pytest.approx(0.5)
 
 
-def test_new_plot_scale_is_first_vector():
-    data = read(CASES / "rc_new.dat", ["ij_inpn", "cin"])
+def test_new_plot_scale_is_first_vector(rc):
+    data = read(rc / "rc_new.dat", ["ij_inpn", "cin"])
     assert data.scale_name == "ij_inpn"
     assert not np.iscomplexobj(data["ij_inpn"])
     assert data["ij_inpn"][0] == pytest.approx(1.5e-12)

@@ -1,6 +1,6 @@
 # Test cases
 
-The cases for the post scripts, the data reader and the stimulus generator are written by hand or by a script kept beside them. Files that come from a real ngspice run are listed in a table under their heading.
+The cases for the post scripts, the data reader and the stimulus generator are written by hand or by a script kept beside them. No output of a simulation is kept: the tests run ngspice where they need its files.
 
 ## Post-script data sets
 
@@ -11,11 +11,8 @@ from `mbf.stimulus`.
 
 ## Reader cases
 
-The small files in `spicedata/` are written by hand, one defect each. The following were produced by a real ngspice run:
-
-| file | how it was made |
-| --- | --- |
-| `spicedata/rc_ac.dat`, `spicedata/rc_op.dat`, `spicedata/rc_new.dat` | `ngspice -b rc.sp` (ngspice-45) in a copy of `spicedata/` |
+The small files in `spicedata/` are written by hand, one defect each. `spicedata/rc.sp` is run by
+ngspice in a temporary folder during the tests, and the reader is checked on the files it writes.
 
 ## Stimulus
 
