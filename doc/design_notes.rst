@@ -1,9 +1,13 @@
 Design notes
 ============
 
-Each note gives a failure met while bringing the channel up, its cause and the fix. Figures are
-from schematic runs of ``signoff sim signoff/channel.toml BENCH --corner tt`` unless a note says
-otherwise.
+Each note gives a failure met while bringing the channel up, its cause and the fix. Every figure is
+from the schematic. Bench figures come from ``signoff sim signoff/channel.toml BENCH --corner tt``,
+or from the whole ``signoff run signoff/channel.toml`` where a note names ss_cold, ff_hot or the
+mismatch samples. Node voltages and device currents were read from a scratch operating-point deck
+run the same way, the per-device noise split from a ``.noise`` run with a summary, and the 326 kHz
+waveform from the gain deck run directly in ngspice with the same models. None of those scratch
+decks is kept.
 
 Well diode gave a false operating point
 ---------------------------------------

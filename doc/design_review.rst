@@ -5,7 +5,8 @@ The architecture was reviewed twice before transistor work started, each time by
 only the specification and the plan. They worked concrete cases by hand from the SKY130 model cards
 and reported faults with a failing case. The first review (R1 to R9) was folded into the plan. The
 second review (S1 to S3) reached the design after the first transistor cut, and its cases were rerun
-on the schematic.
+on the schematic. Figures in the table are from the schematic, in the whole run of
+``signoff run signoff/channel.toml``.
 
 Findings
 --------
