@@ -53,21 +53,18 @@ def _tone_gain_db(path):
     emf = measure.fourier_amplitude(time, vemf, TONE_HZ)
     if out == 0 or emf == 0:
         raise PostError(f"{path}: no {TONE_HZ:g} Hz tone at the input or the output")
-    return 20 * math.log10(out / emf), measure.average(time, vout)
+    return 20 * math.log10(out / emf), measure.average(time, vout), measure.average(time, vout - vcm)
 
 
 # BENCHES
 
 def gain(folder, vdd):
-    path = folder / "gain.dat"
-    midband_db, out_dc_v = _tone_gain_db(path)
-    data = read(path, ["vout", "vcm"])
-    offset = measure.average(data.expect_scale("time"), data.real("vout") - data.real("vcm"))
+    midband_db, out_dc_v, offset = _tone_gain_db(folder / "gain.dat")
     return [("midband_db", midband_db), ("out_dc_v", out_dc_v), ("out_offset_mv", abs(offset) * 1e3)]
 
 
 def startup(folder, vdd):
-    gain_db, _ = _tone_gain_db(folder / "startup.dat")
+    gain_db, _, _ = _tone_gain_db(folder / "startup.dat")
     return [("gain_db", gain_db)]
 
 
@@ -107,10 +104,11 @@ def cmrr(folder, vdd):
 def cin(folder, vdd):
     nodes = ("c_inpn", "c_inpp", "c_innn", "c_innp")
     data = read(folder / "cin.dat", list(nodes) + ["cin"])
-    largest = max(_single(data, name) for name in nodes)
-    reference = _single(data, "cin")
-    if largest <= 0 or reference <= 0:
-        raise PostError(f"cin.dat: capacitances must be positive, got {largest:g} F against {reference:g} F")
+    values = {name: _single(data, name) for name in nodes + ("cin",)}
+    negative = [f"{name} = {value:g} F" for name, value in values.items() if value <= 0]
+    if negative:
+        raise PostError(f"cin.dat: capacitances must be positive, got {', '.join(negative)}")
+    largest, reference = max(values[name] for name in nodes), values["cin"]
     return [("cin_share_pct", 100 * largest / reference), ("cnode_pf", largest * 1e12)]
 
 

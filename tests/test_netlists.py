@@ -56,3 +56,15 @@ def test_feedback_netlist_is_current(tmp_path):
     copy.write_text(script.read_text())
     subprocess.run([sys.executable, str(copy)], check=True)
     assert (tmp_path / "mbf_feedback.spice").read_text() == (ROOT / "circuit" / "mbf_feedback.spice").read_text()
+
+
+def test_benches_use_the_generated_input_capacitor():
+    generator = (ROOT / "circuit" / "mbf_feedback.py").read_text()
+    units = int(re.search(r"^UNITS_IN = (\d+)", generator, re.M).group(1))
+    side = float(re.search(r"^UNIT_W = ([\d.]+)", generator, re.M).group(1)) + 0.15
+    for deck in ("noise", "cin"):
+        text = (ROOT / "benches" / f"{deck}.spice").read_text()
+        match = re.search(r"^let cin = (\d+) \* 2e-15 \* ([\d.]+) \* ([\d.]+)$", text, re.M)
+        assert match, f"{deck}: no cin line"
+        assert int(match.group(1)) == units, f"{deck}: {match.group(1)} units, the network has {units}"
+        assert float(match.group(2)) == float(match.group(3)) == side, f"{deck}: unit side differs"

@@ -147,3 +147,8 @@ def test_cin_share_takes_the_largest_node(values, tmp_path):
 def test_cin_negative_capacitance_is_refused(tmp_path):
     write_cin(tmp_path, [-0.4e-12, -0.5e-12, -0.7e-12, -0.6e-12])
     assert_refused(run_post("cin", tmp_path), "must be positive")
+
+
+def test_cin_one_negative_node_is_refused(tmp_path):
+    write_cin(tmp_path, [0.4e-12, -0.5e-12, 0.7e-12, 0.6e-12])
+    assert_refused(run_post("cin", tmp_path), "c_inpp")
