@@ -1,5 +1,7 @@
 PYTHON ?= python3
 BENCHES = gain ac cmrr noise loop power aol neural startup
+CROSSING_BENCHES = aol ac loop power
+CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
 
 .PHONY: tables size netlists sim test signoff layout crossings plots
 
@@ -21,6 +23,13 @@ test: tables
 signoff:
 	signoff run signoff/channel.toml
 
-layout crossings plots:
+crossings:
+	$(PYTHON) -m mbf.crossings --out build/crossings/circuit
+	status=0; \
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/corners || status=1; \
+	signoff sim crossings/crossings.toml cmrr --corner tt --samples 0 --schematic -D circuit=build/crossings/circuit --out build/crossings/junctions || status=1; \
+	exit $$status
+
+layout plots:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
