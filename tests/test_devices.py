@@ -1,0 +1,81 @@
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from mbf import devices
+from mbf.devices import DeviceError
+from mbf.spicedata import read
+from tests.test_size import ROOT
+
+CASES = ROOT / "tests" / "cases" / "devices"
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("devices")
+    shutil.copy(CASES / "deck.spice", folder)
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
+                          env=environment, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return folder
+
+
+def test_devices_found_by_their_nets(simulated):
+    found = devices.load(simulated / "listing.txt", simulated / "show.txt")
+    outputs = devices.select(found, drain="n2", gate="n1", source="0", within="x2.")
+    reference = read(simulated / "reference.dat", ["i_out"]).real("i_out")[0]
+
+    assert len(found) == 8
+    assert sorted(device.path for device in outputs) == ["x2.xmout1", "x2.xmout2"]
+    assert devices.total(outputs, "id") == pytest.approx(reference, rel=1e-5)
+    assert devices.total(outputs, "id") > 0
+
+
+def test_cut_names_still_match_once(simulated):
+    found = devices.load(simulated / "listing.txt", simulated / "show.txt")
+    deep = devices.select(found, body="n2", within="x1.xdeep.")
+
+    assert [device.path for device in deep] == ["x1.xdeep.xmdiode"]
+
+
+def test_ambiguous_cut_names_fail():
+    listing = {"m.x1.xdeviceundertest.xma.msky130_fd_pr__nfet_01v8": ("a", "a", "0", "0"),
+               "m.x1.xdeviceundertest.xmb.msky130_fd_pr__nfet_01v8": ("b", "a", "0", "0")}
+    show = [("m.x1.xdeviceundertest", "x1.xdeviceundertest.x", {"id": 1.0}),
+            ("m.x1.xdeviceundertest", "x1.xdeviceundertest.x", {"id": 2.0})]
+    with pytest.raises(DeviceError, match="matches 2 devices"):
+        devices.join(listing, show)
+
+
+def test_selection_by_body_and_list_of_nets():
+    listing = devices.read_listing(CASES / "listing.txt")
+    show = [("m.xdut.xota.xmna1.ms", "xdut.xota.xmna1:nlowvt", {"id": 1e-7}),
+            ("m.xdut.xota.xmna12.m", "xdut.xota.xmna12:nlow", {"id": 2e-7})]
+    found = devices.join(listing, show)
+
+    assert [device.path for device in devices.select(found, body="xdut.inpn")] == ["xdut.xota.xmna1"]
+    assert len(devices.select(found, body=["xdut.inpn", "xdut.innn"])) == 2
+    assert devices.total(devices.select(found, source="0"), "id") == pytest.approx(3e-7)
+
+
+def test_bad_tables_fail(tmp_path):
+    listing = devices.read_listing(CASES / "listing.txt")
+    with pytest.raises(DeviceError, match="unparsed row"):
+        devices.read_show(CASES / "garbled_show.txt")
+    with pytest.raises(DeviceError, match="shown twice"):
+        devices.join(listing, devices.read_show(CASES / "ambiguous_show.txt"))
+    with pytest.raises(DeviceError, match="not shown"):
+        devices.join(listing, [("m.xdut.xota.xmna1.ms", "xdut.xota.xmna1:nlowvt", {"id": 1.0})])
+    with pytest.raises(DeviceError, match="cannot read"):
+        devices.read_listing(tmp_path / "missing.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(DeviceError, match="no MOS device"):
+        devices.read_listing(tmp_path / "empty.txt")
+    with pytest.raises(DeviceError, match="no device selected"):
+        devices.total([], "id")
+    with pytest.raises(DeviceError, match="was not shown"):
+        devices.total(devices.join(listing, [("m.xdut.xota.xmna1.ms", "xdut.xota.xmna1:n", {}),
+                                             ("m.xdut.xota.xmna12.m", "xdut.xota.xmna12:n", {})]), "gbs")
