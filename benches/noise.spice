@@ -21,15 +21,14 @@ set wr_vecnames
 * so each junction counts as its net current plus 2nUT times its conductance (2nUT = 0.077 V, taken
 * at 70 C with n = 1.3, an overestimate at the cooler corners). The post script refers each node
 * to the input through the whole Cin, as if that node alone took the input, which overestimates too,
-* because the NMOS and PMOS nodes of one side share the input about equally.
+* because the NMOS and PMOS nodes of one side share the input about equally. The devices on each
+* node are found by their body net, because an extracted OTA renumbers them.
 op
-let ij_inpp = abs(@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpb2.msky130_fd_pr__pfet_01v8_lvt[gbd])
-let ij_innp = abs(@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[gbd])
-let ij_inpn = abs(@m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[gbd])
-let ij_innn = abs(@m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[gbd])
+listing e > listing.txt
+show m : ibs ibd gbs gbd > show.txt
 * Nominal input capacitor, 115 units of 5.5 um with the kit's 0.15 um edge growth
 let cin = 115 * 2e-15 * 5.65 * 5.65
-wrdata shot.dat ij_inpp ij_innp ij_inpn ij_innn cin
+wrdata shot.dat cin
 
 noise v(out, vcm) ved dec 20 10 10k
 setplot noise1

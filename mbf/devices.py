@@ -19,6 +19,8 @@ class DeviceError(Exception):
 def _read(path):
     try:
         return Path(path).read_text()
+    except FileNotFoundError:
+        raise DeviceError(f"{path}: file not found") from None
     except OSError as error:
         raise DeviceError(f"{path}: cannot read ({error.strerror})") from None
 

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from mbf import measure
+from mbf import devices, measure
+from mbf.devices import DeviceError
 from mbf.measure import MeasurementError
 from mbf.spicedata import SpiceDataError, read
 
@@ -20,6 +21,9 @@ NEURAL_MAX_DELAY_S = 200e-6
 CHANNEL_GAIN_DB = (39.0, 41.0)
 RAIL_MARGIN_V = 0.05
 VDD_TOLERANCE = 0.01
+OTA_PATH = "xdut.xota."
+INPUT_NODES = ("xdut.inpn", "xdut.innn", "xdut.inpp", "xdut.innp")
+JUNCTION_2NUT_V = 0.077
 
 
 class PostError(Exception):
@@ -112,12 +116,25 @@ def cin(folder, vdd):
     return [("cin_share_pct", 100 * largest / reference), ("cnode_pf", largest * 1e12)]
 
 
+def junction_currents(found, nodes=INPUT_NODES, within=OTA_PATH):
+    """Net current plus 2nUT times conductance of the source and drain junctions on each node."""
+    currents = []
+    for node in nodes:
+        selected = devices.select(found, body=node, within=within)
+        if not selected:
+            raise PostError(f"no device of {within} has its body on {node}")
+        net = sum(abs(devices.total([device], kind)) for device in selected for kind in ("ibs", "ibd"))
+        conductance = devices.total(selected, "gbs") + devices.total(selected, "gbd")
+        currents.append(net + JUNCTION_2NUT_V * conductance)
+    return currents
+
+
 def noise(folder, vdd):
     data = read(folder / "noise.dat", ["inoise"])
     frequency = data.expect_scale("frequency")
-    shot = read(folder / "shot.dat", ["ij_inpn", "ij_innn", "ij_inpp", "ij_innp", "cin"])
-    currents = [_single(shot, name) for name in ("ij_inpn", "ij_innn", "ij_inpp", "ij_innp")]
-    cin = _single(shot, "cin")
+    found = devices.load(folder / "listing.txt", folder / "show.txt")
+    currents = junction_currents(found)
+    cin = _single(read(folder / "shot.dat", ["cin"]), "cin")
 
     f_lo, f_hi = NOISE_BAND_HZ
     ota = measure.integrate_noise(frequency, data.real("inoise"), f_lo, f_hi)
@@ -230,7 +247,7 @@ def main(argv=None):
 
     try:
         figures = BENCHES[args.bench](folder, vdd)
-    except (SpiceDataError, MeasurementError, PostError) as error:
+    except (SpiceDataError, MeasurementError, PostError, DeviceError) as error:
         return fail(str(error))
 
     # All figures are checked before any is printed

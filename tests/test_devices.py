@@ -69,7 +69,7 @@ def test_bad_tables_fail(tmp_path):
         devices.join(listing, devices.read_show(CASES / "ambiguous_show.txt"))
     with pytest.raises(DeviceError, match="not shown"):
         devices.join(listing, [("m.xdut.xota.xmna1.ms", "xdut.xota.xmna1:nlowvt", {"id": 1.0})])
-    with pytest.raises(DeviceError, match="cannot read"):
+    with pytest.raises(DeviceError, match="file not found"):
         devices.read_listing(tmp_path / "missing.txt")
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(DeviceError, match="no MOS device"):

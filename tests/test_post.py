@@ -89,6 +89,7 @@ def test_empty_folder_is_refused(bench, tmp_path):
     ("loop", "servo_i.dat"),
     ("loop", "loop_v.dat"),
     ("noise", "shot.dat"),
+    ("noise", "show.txt"),
     ("cmrr", "op.dat"),
 ])
 def test_one_missing_file_is_refused(bench, absent, tmp_path, cases):

@@ -31,6 +31,26 @@ def write(path, scale_name, scale, vectors):
             handle.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
+def device_tables(folder, rows):
+    """An ngspice listing and `show` table as a noise deck writes them."""
+    listing = ["     1 : noise: junction case"]
+    devices, models, values = [], [], {"ibs": [], "ibd": [], "gbs": [], "gbd": []}
+    for path, body, ibs, ibd, gbs, gbd in rows:
+        name = f"m.{path}.msky130_fd_pr__nfet_01v8_lvt"
+        listing.append(f"  2274 : {name} {path}.d {path}.g 0 {body} {path}:nlowvt_model l= 4 w= 10")
+        devices.append(name[:21])
+        models.append(f"{path}:nlowvt_model.2"[:21])
+        for key, value in zip(values, (ibs, ibd, gbs, gbd)):
+            values[key].append(value)
+    show = [" BSIM4v5: Berkeley Short Channel IGFET Model-4",
+            "     device " + " ".join(f"{name:>21}" for name in devices),
+            "      model " + " ".join(f"{name:>21}" for name in models)]
+    show += [f"{key:>11} " + " ".join(f"{value:>21.6g}" for value in column) for key, column in values.items()]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "listing.txt").write_text("\n".join(listing) + "\n")
+    (folder / "show.txt").write_text("\n".join(show) + "\n")
+
+
 def first_order(f, high_pass_hz, low_pass_hz):
     s = 2j * np.pi * f
     return (s / (2 * np.pi * high_pass_hz)) / (1 + s / (2 * np.pi * high_pass_hz)) / (1 + s / (2 * np.pi * low_pass_hz))
@@ -94,8 +114,15 @@ def main(root):
     # NOISE
     f = np.logspace(1, 4, 31)
     write(root / "noise" / "noise.dat", "frequency", f, [("inoise", np.full_like(f, 1e-7))])
-    currents = [("ij_inpn", [0.2e-12]), ("ij_innn", [0.5e-12]), ("ij_inpp", [0.8e-12]), ("ij_innp", [0.5e-12])]
-    write(root / "noise" / "shot.dat", "ij_inpn", [0.2e-12], currents + [("cin", [6e-12])])
+    write(root / "noise" / "shot.dat", "cin", [6e-12], [("cin", [6e-12])])
+    device_tables(root / "noise", [
+        # path, body, ibs, ibd, gbs, gbd: 0.2, 0.5, 0.8 and 0.5 pA on the four nodes
+        ("xdut.xota.xmna1", "xdut.inpn", -0.15e-12, 0.05e-12, 0, 0),
+        ("xdut.xota.x7", "xdut.innn", 0.1e-12, -0.1e-12, 0.3e-12 / 0.077, 0),
+        ("xdut.xota.x12", "xdut.inpp", 0.4e-12, 0, 0, 0.4e-12 / 0.077),
+        ("xdut.xota.x13", "xdut.innp", 0.5e-12, 0, 0, 0),
+        ("xdut.xservo.xmr1", "xdut.innp", 1e-9, 1e-9, 1e-6, 1e-6),      # outside the OTA
+    ])
 
     # LOOP
     f = np.logspace(-3, 6, 451)
