@@ -2,9 +2,14 @@ cin: capacitance of the OTA input nodes against the input capacitor
 .include circuit/mbf_channel.spice
 .include benches/electrode.spice
 
+* CONVERGENCE
+* A 10 POhm shunt on every node lets the operating point converge at ss_cold, where the input
+* nodes float on fA of junction current. It is 1/30 of the smallest pseudo-resistor conductance.
+.option rshunt=1e16
+
 VDD vdd 0 {vdd}
 XREF vdd iref reference
-XBIAS vdd 0 iref vbn vbp vb4 vbs mbf_bias
+XBIAS vdd 0 iref vbn vbp vb4 vbs r mbf_bias
 XVCM vdd 0 vnb vcm vpb mbf_vcm
 
 * PROBES
@@ -30,7 +35,7 @@ XLP 0 loadp out vpb mbf_feedback
 GINT vs vcm out vcm 1n
 RINT vs vcm 1t
 CINT vs vcm 1
-XOTA vdd 0 inpn inpp innn innp out vs vcm vbn vbp vb4 mbf_ota
+XOTA vdd 0 inpn inpp innn innp out vs vbn vbp vb4 r cm cm mbf_ota
 
 .control
 set wr_singlescale

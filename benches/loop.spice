@@ -1,6 +1,11 @@
-loop: main and servo loop gains by Middlebrook injection
+loop: main, servo and common-mode loop gains by Middlebrook injection
 .include circuit/mbf_channel.spice
 .include benches/electrode.spice
+
+* CONVERGENCE
+* A 10 POhm shunt on every node lets the operating point converge at ss_cold, where the input
+* nodes float on fA of junction current. It is 1/30 of the smallest pseudo-resistor conductance.
+.option rshunt=1e16
 
 VDD vdd 0 {vdd}
 XREF vdd iref reference
@@ -10,15 +15,15 @@ XEP emfp elec electrode
 XEN emfn elref electrode
 CLOAD out 0 1p
 
-* CHANNEL, OPENED AT OUT AND VS
+* CHANNEL, OPENED AT OUT, VS AND THE COMMON-MODE NODE
 * The blocks are placed as in mbf_channel with a zero-volt source at each break.
-XBIAS vdd 0 iref vbn vbp vb4 vbs mbf_bias
+XBIAS vdd 0 iref vbn vbp vb4 vbs r mbf_bias
 XVCM vdd 0 vnb vcm vpb mbf_vcm
 XFNN elec innn out vnb mbf_feedback
 XFNP elec innp out vpb mbf_feedback
 XFPN elref inpn vcm vnb mbf_feedback
 XFPP elref inpp vcm vpb mbf_feedback
-XOTA vdd 0 inpn inpp innn innp outa vs vcm vbn vbp vb4 mbf_ota
+XOTA vdd 0 inpn inpp innn innp outa vs vbn vbp vb4 r cmf cmt mbf_ota
 XSERVO vdd 0 out vcm vsa vbs mbf_servo
 
 * INJECTION
@@ -26,11 +31,13 @@ VIM outa out 0 ac 0
 IIM 0 out 0 ac 0
 VIS vsa vs 0 ac 0
 IIS 0 vs 0 ac 0
+VIC cmf cmt 0 ac 0
+IIC 0 cmt 0 ac 0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(outa) v(vs) v(vsa) i(vim) i(vis)
+save v(out) v(outa) v(vs) v(vsa) v(cmf) v(cmt) i(vim) i(vis) i(vic)
 
 alter @vim[acmag] = 1
 ac dec 20 1m 10meg
@@ -58,5 +65,19 @@ ac dec 20 1m 10meg
 let ia = i(vis) + 1
 let ib = i(vis)
 wrdata servo_i.dat ia ib
+
+alter @iis[acmag] = 0
+alter @vic[acmag] = 1
+ac dec 20 1m 10meg
+let va = v(cmt)
+let vb = v(cmf)
+wrdata cm_v.dat va vb
+
+alter @vic[acmag] = 0
+alter @iic[acmag] = 1
+ac dec 20 1m 10meg
+let ia = i(vic) + 1
+let ib = i(vic)
+wrdata cm_i.dat ia ib
 .endc
 .end

@@ -2,6 +2,11 @@ noise: input-referred noise from 10 Hz to 10 kHz
 .include circuit/mbf_channel.spice
 .include benches/electrode.spice
 
+* CONVERGENCE
+* A 10 POhm shunt on every node lets the operating point converge at ss_cold, where the input
+* nodes float on fA of junction current. It is 1/30 of the smallest pseudo-resistor conductance.
+.option rshunt=1e16
+
 VDD vdd 0 {vdd}
 XREF vdd iref reference
 VCMS emfn 0 0

@@ -1,7 +1,7 @@
 .subckt mbf_channel VDD VSS ELEC ELREF IREF OUT VCM
 
 * BIAS AND ANALOG GROUND
-XBIAS VDD VSS IREF VBN VBP VB4 VBS mbf_bias
+XBIAS VDD VSS IREF VBN VBP VB4 VBS R mbf_bias
 XVCM VDD VSS VNB VCM VPB mbf_vcm
 
 * FEEDBACK NETWORKS
@@ -11,6 +11,8 @@ XFPN ELREF INPN VCM VNB mbf_feedback
 XFPP ELREF INPP VCM VPB mbf_feedback
 
 * AMPLIFIER AND SERVO
-XOTA VDD VSS INPN INPP INNN INNP OUT VS VCM VBN VBP VB4 mbf_ota
+* CMF and CMT are the two ends of the OTA's common-mode loop, joined here so that a testbench can
+* open the loop between them.
+XOTA VDD VSS INPN INPP INNN INNP OUT VS VBN VBP VB4 R CM CM mbf_ota
 XSERVO VDD VSS OUT VCM VS VBS mbf_servo
 .ends mbf_channel

@@ -20,6 +20,12 @@ NEURAL_MAX_DELAY_S = 200e-6
 CHANNEL_GAIN_DB = (39.0, 41.0)
 RAIL_MARGIN_V = 0.05
 VDD_TOLERANCE = 0.01
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+SATURATION_UT = 4
+# Current sources and gain devices whose drain-source voltage the headroom bench writes
+HEADROOM_DEVICES = ("mna3", "mnb3", "mpa3", "mpb3", "mpa4", "mpb4", "mpa2", "mpb2", "mna2", "mnb2",
+                    "mc1", "mc2", "mc4", "mc5", "mc6", "mc7", "mc8", "msa", "msb", "mn5", "mn6", "mp8",
+                    "mb3", "mb4", "mb6", "mb8")
 
 
 class PostError(Exception):
@@ -143,18 +149,34 @@ def _middlebrook(folder, voltage_file, current_file):
 def loop(folder, vdd):
     fc, pm = _middlebrook(folder, "loop_v.dat", "loop_i.dat")
     servo_fc, servo_pm = _middlebrook(folder, "servo_v.dat", "servo_i.dat")
-    return [("pm_deg", pm), ("fc_hz", fc), ("servo_pm_deg", servo_pm), ("servo_fc_hz", servo_fc)]
+    cm_fc, cm_pm = _middlebrook(folder, "cm_v.dat", "cm_i.dat")
+    return [("pm_deg", pm), ("fc_hz", fc), ("servo_pm_deg", servo_pm), ("servo_fc_hz", servo_fc),
+            ("cm_pm_deg", cm_pm), ("cm_fc_hz", cm_fc)]
 
 
 def power(folder, vdd):
-    data = read(folder / "power.dat", ["ivdd", "vdd", "iout"])
+    data = read(folder / "power.dat", ["ivdd", "vdd", "imn5", "imn6"])
     time = data.expect_scale("time")
     supply = data.real("vdd")
     _check_vdd(measure.average(time, supply), vdd, "power.dat")
 
     # ngspice reports the source current as negative when the circuit draws it
     supply_w = measure.average(time, -data.real("ivdd") * supply)
-    return [("supply_uw", supply_w * 1e6), ("iout_ua", measure.average(time, data.real("iout")) * 1e6)]
+    return [("supply_uw", supply_w * 1e6),
+            ("imn5_na", measure.average(time, data.real("imn5")) * 1e9),
+            ("imn6_na", measure.average(time, data.real("imn6")) * 1e9)]
+
+
+def headroom(folder, vdd, temp):
+    if temp is None:
+        raise PostError("no temperature: SIGNOFF_TEMP is not set and --temp is not given")
+    data = read(folder / "headroom.dat", ["vdd", "vs_dc", "vb4_dc", *HEADROOM_DEVICES])
+    _check_vdd(_single(data, "vdd"), vdd, "headroom.dat")
+    saturation = SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
+    smallest = min(_single(data, name) for name in HEADROOM_DEVICES)
+    steering = _single(data, "vs_dc") - _single(data, "vb4_dc")
+    return [("headroom_mv", (smallest - saturation) * 1e3), ("vds_min_mv", smallest * 1e3),
+            ("vs_vb4_mv", abs(steering) * 1e3)]
 
 
 def aol(folder, vdd):
@@ -192,6 +214,7 @@ BENCHES = {
     "neural": neural,
     "startup": startup,
     "cin": cin,
+    "headroom": headroom,
 }
 
 
@@ -206,6 +229,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts to check the decks against (default: $SIGNOFF_VDD)")
+    parser.add_argument("--temp", type=float, help="temperature in C for the headroom bench (default: $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
 
     def fail(message):
@@ -228,8 +252,16 @@ def main(argv=None):
     if vdd is not None and not (math.isfinite(vdd) and vdd > 0):
         return fail(f"supply {vdd} V is not a positive number")
 
+    temp = args.temp
+    if temp is None and os.environ.get("SIGNOFF_TEMP"):
+        try:
+            temp = float(os.environ["SIGNOFF_TEMP"])
+        except ValueError:
+            return fail(f"SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is not a number")
+    extra = {"temp": temp} if args.bench == "headroom" else {}
+
     try:
-        figures = BENCHES[args.bench](folder, vdd)
+        figures = BENCHES[args.bench](folder, vdd, **extra)
     except (SpiceDataError, MeasurementError, PostError) as error:
         return fail(str(error))
 

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "tests" / "cases" / "post" / "make_cases.py"
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 # name: (expected, absolute tolerance)
 EXPECTED = {
@@ -30,9 +30,11 @@ EXPECTED = {
         "fc_hz": (7000.0, 35.0),
         "servo_pm_deg": (63.434949, 0.5),
         "servo_fc_hz": (1.5, 0.0075),
+        "cm_pm_deg": (50.710593, 0.5),
+        "cm_fc_hz": (20e3, 100.0),
     },
     # 108 uA for 10 us, a 10 us ramp to 8 uA and 8 uA for 980 us: 9.5 uA over 1 ms at 0.5 V
-    "power": {"supply_uw": (4.75, 1e-4), "iout_ua": (2.015, 1e-5)},
+    "power": {"supply_uw": (4.75, 1e-4), "imn5_na": (2015.0, 0.01), "imn6_na": (310.5, 0.01)},
     "aol": {"gain_db": (60 - 10 * math.log10(1.01), 0.01), "gbw_hz": (100 * math.sqrt(1e6 - 1), 100.0)},
     "neural": {"residual_pct": (0.0, 0.1), "gain_fit_db": (40.0, 0.01), "delay_us": (37.0, 1.0)},
 }
@@ -87,6 +89,7 @@ def test_empty_folder_is_refused(bench, tmp_path):
 
 @pytest.mark.parametrize("bench, absent", [
     ("loop", "servo_i.dat"),
+    ("loop", "cm_v.dat"),
     ("loop", "loop_v.dat"),
     ("noise", "shot.dat"),
     ("cmrr", "op.dat"),

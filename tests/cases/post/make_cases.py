@@ -101,13 +101,16 @@ def main(root):
     f = np.logspace(-3, 6, 451)
     middlebrook_case(root / "loop", "loop", f, two_pole(f, 10.0, 1e3, 7e3))
     middlebrook_case(root / "loop", "servo", f, two_pole(f, math.sqrt(20), 0.5, 1.5))
+    middlebrook_case(root / "loop", "cm", f, two_pole(f, math.sqrt(202), 2e3, 20e3))
 
     # POWER
     t = np.concatenate((np.arange(101) * 0.1e-6, 20e-6 + np.arange(99) * 10e-6))
     pulse = t <= 10e-6
     ivdd = np.where(pulse, -108e-6, -8e-6)
-    iout = np.where(pulse, 3e-6, 2e-6)
-    write(root / "power" / "power.dat", "time", t, [("ivdd", ivdd), ("vdd", np.full_like(t, VDD)), ("iout", iout)])
+    imn5 = np.where(pulse, 3e-6, 2e-6)
+    imn6 = np.where(pulse, 1e-6, 0.3e-6)
+    write(root / "power" / "power.dat", "time", t,
+          [("ivdd", ivdd), ("vdd", np.full_like(t, VDD)), ("imn5", imn5), ("imn6", imn6)])
 
     # AOL
     f = 1.3e-3 * 10 ** (np.arange(200) / 20)
