@@ -28,11 +28,11 @@ XSERVO vdd 0 out vcm vsload vbs mbf_servo
 
 * BENCH DC LOOP
 * A lossy ideal integrator holds OUT at VCM through VS. Its DC gain is 1000 and the loop
-* crosses over near 0.1 uHz, far below the 10 Hz reading.
-GINT vs vcm out vcm 1n
-RINT vs vcm 1t
+* crosses over near 0.1 mHz, far below the 10 Hz reading.
+GINT vs vcm out vcm 1u
+RINT vs vcm 1g
 CINT vs vcm 1
-XOTA vdd 0 inpn inpp innn innp out vs vbn vbp vb4 r cm cm mbf_ota
+XOTA vdd 0 inpn inpp innn innp out vs vcm vbn vbp vb4 r cm cm mbf_ota
 
 .control
 set wr_singlescale

@@ -32,10 +32,10 @@ RNP innp vpb 1t
 CLOAD out 0 1p
 XLN 0 loadn out vnb mbf_feedback
 XLP 0 loadp out vpb mbf_feedback
-GINT vs vcm out vcm 1n
-RINT vs vcm 1t
+GINT vs vcm out vcm 1u
+RINT vs vcm 1g
 CINT vs vcm 1
-XOTA vdd 0 inpn inpp innn innp out vs vbn vbp vb4 r cm cm mbf_ota
+XOTA vdd 0 inpn inpp innn innp out vs vcm vbn vbp vb4 r cm cm mbf_ota
 
 .control
 set wr_singlescale
@@ -59,8 +59,8 @@ let c_innp = real(-imag(i(vnp)) / (2 * pi * frequency))
 let c_inpn = ac1.c_inpn
 let c_inpp = ac2.c_inpp
 let c_innn = ac3.c_innn
-* Nominal input capacitor, 115 units of 5.5 um with the kit's 0.15 um edge growth
-let cin = 115 * 2e-15 * 5.65 * 5.65
+* Nominal input capacitor, 132 units of 5.5 um with the kit's 0.15 um edge growth
+let cin = 132 * 2e-15 * 5.65 * 5.65
 wrdata cin.dat c_inpn c_inpp c_innn c_innp cin
 .endc
 .end

@@ -23,7 +23,7 @@ XFNN elec innn out vnb mbf_feedback
 XFNP elec innp out vpb mbf_feedback
 XFPN elref inpn vcm vnb mbf_feedback
 XFPP elref inpp vcm vpb mbf_feedback
-XOTA vdd 0 inpn inpp innn innp outa vs vbn vbp vb4 r cmf cmt mbf_ota
+XOTA vdd 0 inpn inpp innn innp outa vs vcm vbn vbp vb4 r cmf cmt mbf_ota
 XSERVO vdd 0 out vcm vsa vbs mbf_servo
 
 * INJECTION

@@ -14,7 +14,7 @@ XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 * OUTPUT-STAGE REPLICA
 XMB6 R VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58
 XMB7 R R VSS R sky130_fd_pr__nfet_01v8_lvt W=18 L=4 nf=2 AS=5.22 AD=5.22 PS=36.58 PD=36.58
-XMB8 VB4 VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=18 L=2 nf=2 AS=5.22 AD=5.22 PS=36.58 PD=36.58
+XMB8 VB4 VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=2 AS=3.48 AD=3.48 PS=24.58 PD=24.58
 XMB9 VB4 VB4 VSS R sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 
 * BIAS DECOUPLING

@@ -13,6 +13,6 @@ XFPP ELREF INPP VCM VPB mbf_feedback
 * AMPLIFIER AND SERVO
 * CMF and CMT are the two ends of the OTA's common-mode loop, joined here so that a testbench can
 * open the loop between them.
-XOTA VDD VSS INPN INPP INNN INNP OUT VS VBN VBP VB4 R CM CM mbf_ota
+XOTA VDD VSS INPN INPP INNN INNP OUT VS VCM VBN VBP VB4 R CM CM mbf_ota
 XSERVO VDD VSS OUT VCM VS VBS mbf_servo
 .ends mbf_channel

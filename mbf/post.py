@@ -24,8 +24,9 @@ BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 SATURATION_UT = 4
 # Current sources and gain devices whose drain-source voltage the headroom bench writes
 HEADROOM_DEVICES = ("mna3", "mnb3", "mpa3", "mpb3", "mpa4", "mpb4", "mpa2", "mpb2", "mna2", "mnb2",
-                    "mc1", "mc2", "mc4", "mc5", "mc6", "mc7", "mc8", "msa", "msb", "mn5", "mn6", "mp8",
+                    "mc1", "mc2", "mc4", "mc5", "mc6", "mc7", "mc8", "msa", "msb", "msn", "mn5", "mn6", "mp8",
                     "mb3", "mb4", "mb6", "mb8")
+MIRROR_DIODE = "mp7"  # body-diode side of the output mirror, its source-drain voltage is its body bias
 
 
 class PostError(Exception):
@@ -170,13 +171,14 @@ def power(folder, vdd):
 def headroom(folder, vdd, temp):
     if temp is None:
         raise PostError("no temperature: SIGNOFF_TEMP is not set and --temp is not given")
-    data = read(folder / "headroom.dat", ["vdd", "vs_dc", "vb4_dc", *HEADROOM_DEVICES])
+    data = read(folder / "headroom.dat", ["vdd", "vs_dc", "vcm_dc", MIRROR_DIODE, *HEADROOM_DEVICES])
     _check_vdd(_single(data, "vdd"), vdd, "headroom.dat")
     saturation = SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
     smallest = min(_single(data, name) for name in HEADROOM_DEVICES)
-    steering = _single(data, "vs_dc") - _single(data, "vb4_dc")
+    mirror = _single(data, MIRROR_DIODE)
+    steering = _single(data, "vs_dc") - _single(data, "vcm_dc")
     return [("headroom_mv", (smallest - saturation) * 1e3), ("vds_min_mv", smallest * 1e3),
-            ("vs_vb4_mv", abs(steering) * 1e3)]
+            ("mirror_headroom_mv", (mirror - saturation) * 1e3), ("vs_offset_mv", abs(steering) * 1e3)]
 
 
 def aol(folder, vdd):

@@ -29,35 +29,45 @@ PFET = "pfet_01v8_lvt"
 
 INTENT = [
     #      cell         name     device  L   nA      VGS    VBS    W     reference ratio    supply
-    Intent("mbf_ota",   "XMPA1", PFET,   4,  713,    0.338, 0.025, None, None,     None,    True),
-    Intent("mbf_ota",   "XMPA2", PFET,   4,  713,    0.338, 0.025, None, None,     None,    True),
-    Intent("mbf_ota",   "XMPB1", PFET,   4,  713,    0.338, 0.025, None, None,     None,    True),
-    Intent("mbf_ota",   "XMPB2", PFET,   4,  713,    0.338, 0.025, None, None,     None,    True),
-    Intent("mbf_ota",   "XMNA1", NFET,   4,  744,    0.306, 0.023, None, None,     None,    False),
-    Intent("mbf_ota",   "XMNA2", NFET,   4,  744,    0.306, 0.023, None, None,     None,    False),
-    Intent("mbf_ota",   "XMNB1", NFET,   4,  744,    0.306, 0.023, None, None,     None,    False),
-    Intent("mbf_ota",   "XMNB2", NFET,   4,  744,    0.306, 0.023, None, None,     None,    False),
-    Intent("mbf_ota",   "XMNA3", NFET,   4,  None,   None,  None,  None, "XMB1",   7.5,     False),
-    Intent("mbf_ota",   "XMNB3", NFET,   4,  None,   None,  None,  None, "XMB1",   7.5,     False),
-    Intent("mbf_ota",   "XMPA3", PFET,   4,  None,   None,  None,  None, "XMB2",   7.906,   True),
-    Intent("mbf_ota",   "XMPB3", PFET,   4,  None,   None,  None,  None, "XMB2",   7.906,   True),
-    Intent("mbf_ota",   "XMNA4", NFET,   2,  30,     None,  0.32,  4,    None,     None,    False),  # body-diode load
-    Intent("mbf_ota",   "XMNB4", NFET,   2,  30,     None,  0.32,  4,    None,     None,    False),
-    Intent("mbf_ota",   "XMPS0", PFET,   4,  None,   None,  None,  None, "XMB2",   2,       True),   # steering tail
-    Intent("mbf_ota",   "XMPSA", PFET,   1,  71,     0.203, 0,     None, None,     None,    False),
-    Intent("mbf_ota",   "XMPSB", PFET,   1,  71,     0.203, 0,     None, None,     None,    False),
-    Intent("mbf_ota",   "XMN5",  NFET,   4,  330,    0.338, 0,     None, None,     None,    False),
-    Intent("mbf_ota",   "XMN6",  NFET,   4,  330,    0.338, 0,     None, None,     None,    False),
-    Intent("mbf_ota",   "XMP7",  PFET,   8,  330,    0.368, 0.15 , None, None,     None,    True),
-    Intent("mbf_ota",   "XMP8",  PFET,   8,  330,    0.368, 0.15 , None, None,     None,    True),
+    # Input pairs: fixed W from the ss_cold budget, VSG or VGS at most 0.35 V at 0.45 V and 0 C
+    Intent("mbf_ota",   "XMPA1", PFET,   1,  270,    None,  0.025, 560,  None,     None,    True),
+    Intent("mbf_ota",   "XMPA2", PFET,   1,  270,    None,  0.025, 560,  None,     None,    True),
+    Intent("mbf_ota",   "XMPB1", PFET,   1,  270,    None,  0.025, 560,  None,     None,    True),
+    Intent("mbf_ota",   "XMPB2", PFET,   1,  270,    None,  0.025, 560,  None,     None,    True),
+    Intent("mbf_ota",   "XMNA1", NFET,   2,  700,    None,  0.02,  340,  None,     None,    False),
+    Intent("mbf_ota",   "XMNA2", NFET,   2,  700,    None,  0.02,  340,  None,     None,    False),
+    Intent("mbf_ota",   "XMNB1", NFET,   2,  700,    None,  0.02,  340,  None,     None,    False),
+    Intent("mbf_ota",   "XMNB2", NFET,   2,  700,    None,  0.02,  340,  None,     None,    False),
+    Intent("mbf_ota",   "XMNA3", NFET,   4,  None,   None,  None,  None, "XMB1",   2.7,     False),
+    Intent("mbf_ota",   "XMNB3", NFET,   4,  None,   None,  None,  None, "XMB1",   2.7,     False),
+    Intent("mbf_ota",   "XMPA3", PFET,   2,  None,   None,  None,  None, "XMB2",   7,       True),
+    Intent("mbf_ota",   "XMPB3", PFET,   2,  None,   None,  None,  None, "XMB2",   7,       True),
+    Intent("mbf_ota",   "XMPA4", PFET,   2,  None,   None,  None,  None, "XMB2",   5.4,     True),   # bleed into XA
+    Intent("mbf_ota",   "XMPB4", PFET,   2,  None,   None,  None,  None, "XMB2",   5.4,     True),
+    Intent("mbf_ota",   "XMNA4", NFET,   2,  30,     None,  0.27,  4,    None,     None,    False),  # body-diode load
+    Intent("mbf_ota",   "XMNB4", NFET,   2,  30,     None,  0.27,  4,    None,     None,    False),
+    Intent("mbf_ota",   "XMSA",  NFET,   4,  60,     None,  0,     40,   None,     None,    False),  # steering
+    Intent("mbf_ota",   "XMSB",  NFET,   4,  60,     None,  0,     40,   None,     None,    False),
+    Intent("mbf_ota",   "XMC1",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),  # common-mode sense
+    Intent("mbf_ota",   "XMC2",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),
+    Intent("mbf_ota",   "XMC5",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),
+    Intent("mbf_ota",   "XMC6",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),
+    Intent("mbf_ota",   "XMC3",  PFET,   2,  11,     None,  0.2,   20,   None,     None,    True),
+    Intent("mbf_ota",   "XMC4",  PFET,   2,  11,     None,  0.2,   20,   None,     None,    True),
+    Intent("mbf_ota",   "XMC7",  NFET,   4,  30,     None,  0,     40,   None,     None,    False),  # common-mode trim
+    Intent("mbf_ota",   "XMC8",  NFET,   4,  30,     None,  0,     40,   None,     None,    False),
+    Intent("mbf_ota",   "XMN5",  NFET,   4,  333,    None,  0.27,  60,   None,     None,    False),  # gate and body on XA
+    Intent("mbf_ota",   "XMN6",  NFET,   4,  333,    None,  0.27,  60,   None,     None,    False),
+    Intent("mbf_ota",   "XMP7",  PFET,   2,  None,   None,  None,  None, "XMB2",   3,       True),
+    Intent("mbf_ota",   "XMP8",  PFET,   2,  None,   None,  None,  None, "XMB2",   3,       True),
     Intent("mbf_bias",  "XMB1",  NFET,   4,  100,    0.337, 0,     None, None,     None,    False),
-    Intent("mbf_bias",  "XMB2",  PFET,   4,  100,    0.368, 0,     None, None,     None,    True),
+    Intent("mbf_bias",  "XMB2",  PFET,   2,  100,    None,  0.21,  60,   None,     None,    True),   # gate and body on VBP
     Intent("mbf_bias",  "XMB3",  NFET,   4,  None,   None,  None,  None, "XMB1",   1,       False),
-    Intent("mbf_bias",  "XMB4",  PFET,   4,  None,   None,  None,  None, "XMB2",   0.025,   True),   # servo bias
+    Intent("mbf_bias",  "XMB4",  PFET,   2,  None,   None,  None,  None, "XMB2",   0.025,   True),   # servo bias
     Intent("mbf_bias",  "XMB5",  NFET,   4,  2.5,    None,  0,     4,    None,     None,    False),  # servo bias diode
-    Intent("mbf_bias",  "XMB6",  PFET,   4,  None,   None,  None,  None, "XMB2",   1,       True),
-    Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,  None,  None, "XMN5",   1 / 3.3, False),  # MN5 replica
-    Intent("mbf_bias",  "XMB8",  PFET,   4,  None,   None,  None,  None, "XMB2",   0.3,     True),
+    Intent("mbf_bias",  "XMB6",  PFET,   2,  None,   None,  None,  None, "XMB2",   1,       True),
+    Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,  None,  None, "XMN5",   0.3,     False),  # MN5 replica
+    Intent("mbf_bias",  "XMB8",  PFET,   2,  None,   None,  None,  None, "XMB2",   0.3,     True),
     Intent("mbf_bias",  "XMB9",  NFET,   2,  None,   None,  None,  None, "XMNA4",  1,       False),  # load replica
     Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   1,       False),
     Intent("mbf_servo", "XMS1",  NFET,   1,  2.3,    0.164, 0,     None, None,     None,    False),
