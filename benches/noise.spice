@@ -32,8 +32,8 @@ let ij_inpp = abs(@m.xdut.xota.xmpa1.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m
 let ij_innp = abs(@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpa2.msky130_fd_pr__pfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xota.xmpb1.msky130_fd_pr__pfet_01v8_lvt[gbd])
 let ij_inpn = abs(@m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmna1.msky130_fd_pr__nfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmnb2.msky130_fd_pr__nfet_01v8_lvt[gbd])
 let ij_innn = abs(@m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmna2.msky130_fd_pr__nfet_01v8_lvt[gbd]) + abs(@m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[ibs]) + abs(@m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[ibd]) + 0.077 * (@m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[gbs] + @m.xdut.xota.xmnb1.msky130_fd_pr__nfet_01v8_lvt[gbd])
-* Nominal input capacitor, 132 units of 5.5 um with the kit's 0.15 um edge growth
-let cin = 132 * 2e-15 * 5.65 * 5.65
+* Nominal input capacitor, 130 units of 5.5 um with the kit's 0.15 um edge growth
+let cin = 130 * 2e-15 * 5.65 * 5.65
 wrdata shot.dat ij_inpp ij_innp ij_inpn ij_innn cin
 
 noise v(out, vcm) ved dec 20 10 10k

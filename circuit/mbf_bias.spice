@@ -1,30 +1,37 @@
 .subckt mbf_bias VDD VSS IREF VBN VBP VB4 VBS R
 
 * REFERENCE MIRRORS
-XMB1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=19 L=4 nf=1 AS=5.51 AD=5.51 PS=38.58 PD=38.58
-XMB2 VBP VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58
-XMB3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=19 L=4 nf=1 AS=5.51 AD=5.51 PS=38.58 PD=38.58
-XMB4 VBS VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=2 nf=1 AS=0.435 AD=0.435 PS=3.58 PD=3.58
-XMB5 VBS VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 nf=1 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+* XMB2 has its gate and body on VBP. The forward body bias equals its source-gate voltage, so VBP
+* stays at least 0.11 V above VSS at ss_cold (0.45 V, 0 C) and XMB3 keeps its headroom.
+XMB1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=19 L=4 AS=5.51 AD=5.51 PS=38.58 PD=38.58  ; VBN unit, 100 nA
+XMB2 VBP VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; VBP unit, 100 nA, 1.7 nA per square
+XMB3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=19 L=4 AS=5.51 AD=5.51 PS=38.58 PD=38.58
+XMB4 VBS VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=2 AS=0.435 AD=0.435 PS=3.58 PD=3.58  ; 2.5 nA servo bias
+XMB5 VBS VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 
 * REFERENCE FILTER
-XRF IREF VBN VSS sky130_fd_pr__res_xhigh_po_0p35 L=175
-XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XRF IREF VBN VSS sky130_fd_pr__res_xhigh_po_0p35 L=175  ; about 1 MOhm
+XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30         ; about 1.8 pF, pole near 90 kHz
 
 * OUTPUT-STAGE REPLICA
-XMB6 R VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58
-XMB7 R R VSS R sky130_fd_pr__nfet_01v8_lvt W=18 L=4 nf=2 AS=5.22 AD=5.22 PS=36.58 PD=36.58
-XMB8 VB4 VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=2 AS=3.48 AD=3.48 PS=24.58 PD=24.58
-XMB9 VB4 VB4 VSS R sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+* R is the gate voltage of a copy of MN5 at 0.3 of its current. The OTA's common-mode loop holds
+* the mean of XA and XB at R, and the diode copy of MNA4 with its body on R gives VB4.
+XMB6 R VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; 100 nA into R
+XMB7 R R VSS R sky130_fd_pr__nfet_01v8_lvt W=18 L=4 nf=2 AS=5.22 AD=5.22 PS=36.58 PD=36.58  ; deep n-well, gate and body on R like MN5
+XMB8 VB4 VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=2 AS=3.48 AD=3.48 PS=24.58 PD=24.58  ; MNA4 current, 0.2 of XMB2
+XMB9 VB4 VB4 VSS R sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58  ; MNA4 copy, deep n-well
 
 * BIAS DECOUPLING
-XCVBP VBP VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XCVB4 VB4 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-XCR R VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* VBP drives about 50 pF of PMOS gates, and the drain overlap of MP7 and MP8 couples the
+* output swing onto it. Without this capacitor a 100 mVpp output started a 330 kHz common-mode
+* oscillation of XA and XB through VBP.
+XCVBP VBP VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50  ; 5 pF
+XCVB4 VB4 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22  ; 1 pF
+XCR R VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22      ; 1 pF
 
 * WELL JUNCTIONS
-CJR R VDD 19f
-CJVBP VBP VSS 60f
+CJR R VDD 19f   ; 40 um2, 30 um
+CJVBP VBP VSS 60f   ; 400 um2, 40 um
 
 * WIRE ESTIMATES
 CWIREF IREF VSS 10f

@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-UNITS_IN = 132          # Cin / Cf, centred on the gain window with the loop loss at 27 C
+UNITS_IN = 130          # Cin / Cf, centres the loop loss over the corners and 0 to 70 C
 UNIT_W = 5.5            # um, about 64 fF
 UNIT_L = 5.5
 

@@ -1,15 +1,15 @@
 .subckt mbf_ota VDD VSS INPN INPP INNN INNP OUT VS VCM VBN VBP VB4 R CMF CMT
 
 * TRANSCONDUCTOR A, PMOS PAIR
-XMPA1 GAP GAP VDD INPP sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 AS=162.4 AD=162.4 PS=1120.58 PD=1120.58
-XMPA2 XA GAP VDD INNP sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 AS=162.4 AD=162.4 PS=1120.58 PD=1120.58
-XMNA3 GAP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=51.3 L=4 nf=6 AS=14.877 AD=14.877 PS=103.18 PD=103.18
+XMPA1 GAP GAP VDD INPP sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 AS=162.4 AD=162.4 PS=1120.58 PD=1120.58  ; 270 nA, VSG under 0.35 V at ss_cold with the body at VDD
+XMPA2 XA GAP VDD INNP sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 AS=162.4 AD=162.4 PS=1120.58 PD=1120.58  ; L=1 for area, the input nodes carry its depletion capacitance
+XMNA3 GAP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=51.3 L=4 nf=6 AS=14.877 AD=14.877 PS=103.18 PD=103.18  ; 2.7 times XMB1
 
 * TRANSCONDUCTOR A, NMOS PAIR
-XMNA1 GAN GAN VSS INPN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58
-XMNA2 XA GAN VSS INNN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58
-XMPA3 GAN VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=420 L=2 nf=42 AS=121.8 AD=121.8 PS=840.58 PD=840.58
-XMPA4 XA VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=588 L=4 nf=60 AS=170.52 AD=170.52 PS=1176.58 PD=1176.58
+XMNA1 GAN GAN VSS INPN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58  ; deep n-well, 700 nA for thermal noise, VGS under 0.35 V at ss_cold
+XMNA2 XA GAN VSS INNN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58  ; deep n-well, body INNN
+XMPA3 GAN VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=420 L=2 nf=42 AS=121.8 AD=121.8 PS=840.58 PD=840.58  ; 7 times XMB2, body on VBP like its reference
+XMPA4 XA VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=432 L=4 nf=48 AS=125.28 AD=125.28 PS=864.58 PD=864.58  ; bleed, supplies In + I4 - Ip - Is so that MNA4 is not a difference of large currents
 
 * TRANSCONDUCTOR B, INPUTS SWAPPED
 XMPB1 GBP GBP VDD INNP sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 AS=162.4 AD=162.4 PS=1120.58 PD=1120.58
@@ -18,50 +18,59 @@ XMNB3 GBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=51.3 L=4 nf=6 AS=14.877 AD=1
 XMNB1 GBN GBN VSS INNN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58
 XMNB2 XB GBN VSS INPN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58
 XMPB3 GBN VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=420 L=2 nf=42 AS=121.8 AD=121.8 PS=840.58 PD=840.58
-XMPB4 XB VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=588 L=4 nf=60 AS=170.52 AD=170.52 PS=1176.58 PD=1176.58
+XMPB4 XB VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=432 L=4 nf=48 AS=125.28 AD=125.28 PS=864.58 PD=864.58
 
 * BODY-DIODE LOADS
-XMNA4 XA VB4 VSS XA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+XMNA4 XA VB4 VSS XA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58  ; deep n-well, 20 nA set by the XMB9 replica
 XMNB4 XB VB4 VSS XB sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 
 * OFFSET STEERING
-XMSR VSP VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=6 AS=13.92 AD=13.92 PS=96.58 PD=96.58
-XMSN VSP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9.5 L=4 nf=2 AS=2.755 AD=2.755 PS=19.58 PD=19.58
-XMSA XA VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=10 AS=27.84 AD=27.84 PS=192.58 PD=192.58
+* The servo drives the body of XMSB. VS rests at VCM, where the servo integrator starts, and the
+* junction between VDD and that body loads VS with about 1 nA at ff_hot.
+XMSR VSP VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=6 AS=13.92 AD=13.92 PS=96.58 PD=96.58  ; replica of the steering pair, 50 nA with its body on VCM
+XMSN VSP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9.5 L=4 nf=2 AS=2.755 AD=2.755 PS=19.58 PD=19.58  ; half of XMB1
+XMSA XA VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=10 AS=27.84 AD=27.84 PS=192.58 PD=192.58  ; 100 nA at VS = VCM, the body takes the servo
 XMSB XB VSP VDD VS sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=10 AS=27.84 AD=27.84 PS=192.58 PD=192.58
 
 * COMMON-MODE LOOP
-XMC1 P XA VSS XA sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+* XMC1 and XMC2 sense XA and XB against XMC5 and XMC6 on R, and the trims pull XA and XB back until
+* their mean sits at R. CMF and CMT are joined in mbf_channel; the loop testbench opens them.
+XMC1 P XA VSS XA sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58  ; gate and body on XA, like MN5
 XMC2 P XB VSS XB sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
-XMC5 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XMC5 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58  ; compares XA and XB with R
 XMC6 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
-XMC3 P P VDD P sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AS=5.8 AD=5.8 PS=40.58 PD=40.58
+XMC3 P P VDD P sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AS=5.8 AD=5.8 PS=40.58 PD=40.58  ; gate and body on P
 XMC4 CMF P VDD P sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AS=5.8 AD=5.8 PS=40.58 PD=40.58
-XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58
+XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 100 nA at tt and ss_cold, 300 nA at ff_hot
 XMC8 XB CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58
-XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=175
-XCCM CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=71 L=71
+XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=175  ; 1 MOhm, zero near 16 kHz against XCCM
+XCCM CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=71 L=71  ; 10 pF, dominant pole of the common-mode loop
 
 * CLASS-AB OUTPUT
-XMN5 Y XA VSS XA sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58
+XMN5 Y XA VSS XA sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; gate and body on XA, copied by XMB7 in mbf_bias
 XMN6 OUT XB VSS XB sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58
-XMP7 Y VBP VDD Y sky130_fd_pr__pfet_01v8_lvt W=190 L=2 nf=20 AS=55.1 AD=55.1 PS=380.58 PD=380.58
+XMP7 Y VBP VDD Y sky130_fd_pr__pfet_01v8_lvt W=190 L=2 nf=20 AS=55.1 AD=55.1 PS=380.58 PD=380.58  ; 3.2 times XMB2, so Y settles near VBP
 XMP8 OUT VBP VDD Y sky130_fd_pr__pfet_01v8_lvt W=190 L=2 nf=20 AS=55.1 AD=55.1 PS=380.58 PD=380.58
 
 * OUTPUT POLE
-XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6  ; 2 pF, sets the crossover well below the XA and Y poles
 
 * WELL JUNCTIONS
-CJINPN INPN VDD 360f
-CJINNN INNN VDD 360f
-CJXA XA VDD 85f
-CJXB XB VDD 85f
-CJR R VDD 15f
-CJINPP INPP VSS 430f
-CJINNP INNP VSS 430f
-CJY Y VSS 220f
-CJVBP VBP VSS 500f
-CJP P VSS 15f
+* The MOS models hold only source and drain junctions, so every driven body carries its well
+* capacitance, estimated at 0.1 fF/um2 and 0.5 fF/um of edge. The kit's parasitic well diodes are
+* not used because pw2dn sank 100 nA at 0.4 V reverse bias in ngspice 45.
+CJINPN INPN VDD 360f   ; 2500 um2, 220 um
+CJINNN INNN VDD 360f   ; 2500 um2, 220 um
+CJXA XA VDD 85f   ; 400 um2, 90 um
+CJXB XB VDD 85f   ; 400 um2, 90 um
+CJR R VDD 15f   ; 60 um2, 30 um
+CJINPP INPP VSS 430f   ; 3000 um2, 250 um
+CJINNP INNP VSS 430f   ; 3000 um2, 250 um
+CJY Y VSS 160f   ; 1000 um2, 120 um
+CJVBP VBP VSS 900f   ; 7500 um2, 300 um
+CJVCM VCM VSS 50f   ; 300 um2, 40 um
+CJVS VS VSS 50f   ; 300 um2, 40 um
+CJP P VSS 15f   ; 100 um2, 20 um
 
 * WIRE ESTIMATES
 CWXA XA VSS 20f
@@ -72,6 +81,7 @@ CWGAP GAP VSS 10f
 CWGBP GBP VSS 10f
 CWGAN GAN VSS 10f
 CWGBN GBN VSS 10f
+CWVSP VSP VSS 10f
 CWCMF CMF VSS 10f
 CWCMT CMT VSS 10f
 CWP P VSS 5f

@@ -42,24 +42,26 @@ INTENT = [
     Intent("mbf_ota",   "XMNB3", NFET,   4,  None,   None,  None,  None, "XMB1",   2.7,     False),
     Intent("mbf_ota",   "XMPA3", PFET,   2,  None,   None,  None,  None, "XMB2",   7,       True),
     Intent("mbf_ota",   "XMPB3", PFET,   2,  None,   None,  None,  None, "XMB2",   7,       True),
-    Intent("mbf_ota",   "XMPA4", PFET,   2,  None,   None,  None,  None, "XMB2",   5.4,     True),   # bleed into XA
-    Intent("mbf_ota",   "XMPB4", PFET,   2,  None,   None,  None,  None, "XMB2",   5.4,     True),
-    Intent("mbf_ota",   "XMNA4", NFET,   2,  30,     None,  0.27,  4,    None,     None,    False),  # body-diode load
-    Intent("mbf_ota",   "XMNB4", NFET,   2,  30,     None,  0.27,  4,    None,     None,    False),
-    Intent("mbf_ota",   "XMSA",  NFET,   4,  60,     None,  0,     40,   None,     None,    False),  # steering
-    Intent("mbf_ota",   "XMSB",  NFET,   4,  60,     None,  0,     40,   None,     None,    False),
+    Intent("mbf_ota",   "XMPA4", PFET,   4,  430,    None,  0.21,  432,  None,     None,    True),   # bleed into XA
+    Intent("mbf_ota",   "XMPB4", PFET,   4,  430,    None,  0.21,  432,  None,     None,    True),
+    Intent("mbf_ota",   "XMNA4", NFET,   2,  20,     None,  0.27,  4,    None,     None,    False),  # body-diode load
+    Intent("mbf_ota",   "XMNB4", NFET,   2,  20,     None,  0.27,  4,    None,     None,    False),
+    Intent("mbf_ota",   "XMSR",  PFET,   2,  50,     None,  0.25,  48,   None,     None,    True),   # steering replica, body on VCM
+    Intent("mbf_ota",   "XMSN",  NFET,   4,  None,   None,  None,  None, "XMB1",   0.5,     False),
+    Intent("mbf_ota",   "XMSA",  PFET,   2,  None,   None,  None,  None, "XMSR",   2,       True),   # steering, bodies on VCM and VS
+    Intent("mbf_ota",   "XMSB",  PFET,   2,  None,   None,  None,  None, "XMSR",   2,       True),
     Intent("mbf_ota",   "XMC1",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),  # common-mode sense
     Intent("mbf_ota",   "XMC2",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),
     Intent("mbf_ota",   "XMC5",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),
     Intent("mbf_ota",   "XMC6",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),
     Intent("mbf_ota",   "XMC3",  PFET,   2,  11,     None,  0.2,   20,   None,     None,    True),
     Intent("mbf_ota",   "XMC4",  PFET,   2,  11,     None,  0.2,   20,   None,     None,    True),
-    Intent("mbf_ota",   "XMC7",  NFET,   4,  30,     None,  0,     40,   None,     None,    False),  # common-mode trim
-    Intent("mbf_ota",   "XMC8",  NFET,   4,  30,     None,  0,     40,   None,     None,    False),
+    Intent("mbf_ota",   "XMC7",  NFET,   4,  100,    None,  0,     120,  None,     None,    False),  # common-mode trim
+    Intent("mbf_ota",   "XMC8",  NFET,   4,  100,    None,  0,     120,  None,     None,    False),
     Intent("mbf_ota",   "XMN5",  NFET,   4,  333,    None,  0.27,  60,   None,     None,    False),  # gate and body on XA
     Intent("mbf_ota",   "XMN6",  NFET,   4,  333,    None,  0.27,  60,   None,     None,    False),
-    Intent("mbf_ota",   "XMP7",  PFET,   2,  None,   None,  None,  None, "XMB2",   3,       True),
-    Intent("mbf_ota",   "XMP8",  PFET,   2,  None,   None,  None,  None, "XMB2",   3,       True),
+    Intent("mbf_ota",   "XMP7",  PFET,   2,  None,   None,  None,  None, "XMB2",   19 / 6,  True),
+    Intent("mbf_ota",   "XMP8",  PFET,   2,  None,   None,  None,  None, "XMB2",   19 / 6,  True),
     Intent("mbf_bias",  "XMB1",  NFET,   4,  100,    0.337, 0,     None, None,     None,    False),
     Intent("mbf_bias",  "XMB2",  PFET,   2,  100,    None,  0.21,  60,   None,     None,    True),   # gate and body on VBP
     Intent("mbf_bias",  "XMB3",  NFET,   4,  None,   None,  None,  None, "XMB1",   1,       False),
@@ -67,7 +69,7 @@ INTENT = [
     Intent("mbf_bias",  "XMB5",  NFET,   4,  2.5,    None,  0,     4,    None,     None,    False),  # servo bias diode
     Intent("mbf_bias",  "XMB6",  PFET,   2,  None,   None,  None,  None, "XMB2",   1,       True),
     Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,  None,  None, "XMN5",   0.3,     False),  # MN5 replica
-    Intent("mbf_bias",  "XMB8",  PFET,   2,  None,   None,  None,  None, "XMB2",   0.3,     True),
+    Intent("mbf_bias",  "XMB8",  PFET,   2,  None,   None,  None,  None, "XMB2",   0.2,     True),
     Intent("mbf_bias",  "XMB9",  NFET,   2,  None,   None,  None,  None, "XMNA4",  1,       False),  # load replica
     Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   1,       False),
     Intent("mbf_servo", "XMS1",  NFET,   1,  2.3,    0.164, 0,     None, None,     None,    False),

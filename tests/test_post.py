@@ -155,3 +155,49 @@ def test_cin_negative_capacitance_is_refused(tmp_path):
 def test_cin_one_negative_node_is_refused(tmp_path):
     write_cin(tmp_path, [0.4e-12, -0.5e-12, 0.7e-12, 0.6e-12])
     assert_refused(run_post("cin", tmp_path), "c_inpp")
+
+
+HEADROOM_NAMES = ["mna3", "mnb3", "mpa3", "mpb3", "mpa4", "mpb4", "mpa2", "mpb2", "mna2", "mnb2",
+                  "mc1", "mc2", "mc4", "mc5", "mc6", "mc7", "mc8", "msa", "msb", "msn", "mn5", "mn6", "mp8",
+                  "mb3", "mb4", "mb6", "mb8"]
+
+
+def write_headroom(folder, smallest_at, mp7=0.15, vs=0.262, vdd=0.5):
+    values = {name: 0.2 for name in HEADROOM_NAMES}
+    values[HEADROOM_NAMES[smallest_at]] = 0.12
+    columns = {"vdd": vdd, "vs_dc": vs, "vcm_dc": 0.25, "mp7": mp7, **values}
+    header = " vdd " + " ".join(columns)
+    row = f" {vdd:.6e} " + " ".join(f"{value:.10e}" for value in columns.values())
+    (folder / "headroom.dat").write_text(header + "\n" + row + "\n")
+
+
+# 4 UT is 94.153 mV at 0 C, 103.460 mV at 27 C and 118.282 mV at 70 C
+@pytest.mark.parametrize("smallest_at", [0, len(HEADROOM_NAMES) - 1])
+def test_headroom_takes_the_smallest_device(smallest_at, tmp_path):
+    write_headroom(tmp_path, smallest_at)
+    result = figures(run_post("headroom", tmp_path, SIGNOFF_TEMP="27", SIGNOFF_VDD="0.5"))
+    assert result["headroom_mv"] == pytest.approx(120 - 103.4597, abs=1e-3)
+    assert result["vds_min_mv"] == pytest.approx(120, abs=1e-6)
+    assert result["mirror_headroom_mv"] == pytest.approx(150 - 103.4597, abs=1e-3)
+    assert result["vs_offset_mv"] == pytest.approx(12, abs=1e-6)
+
+
+def test_headroom_follows_the_temperature(tmp_path):
+    write_headroom(tmp_path, 3)
+    cold = figures(run_post("headroom", tmp_path, SIGNOFF_TEMP="0"))
+    hot = figures(run_post("headroom", tmp_path, SIGNOFF_TEMP="70"))
+    assert cold["headroom_mv"] == pytest.approx(120 - 94.1530, abs=1e-3)
+    assert hot["headroom_mv"] == pytest.approx(120 - 118.2815, abs=1e-3)
+
+
+def test_headroom_without_temperature_is_refused(tmp_path):
+    write_headroom(tmp_path, 0)
+    assert_refused(run_post("headroom", tmp_path), "no temperature")
+
+
+def test_headroom_missing_device_is_refused(tmp_path):
+    write_headroom(tmp_path, 0)
+    path = tmp_path / "headroom.dat"
+    header, row = path.read_text().splitlines()
+    path.write_text(" ".join(header.split()[:-1]) + "\n" + " ".join(row.split()[:-1]) + "\n")
+    assert_refused(run_post("headroom", tmp_path, SIGNOFF_TEMP="27"), "no vector 'mb8'")

@@ -1,0 +1,115 @@
+OTA core and bias after the first cut
+=====================================
+
+The first cut met every row at tt and did not work at ss_cold. Its output stage ran on the
+difference of the pair currents, and its PMOS bias did not fit in 0.45 V at 0 C. This plan changes
+the OTA and the bias to fix both, and recentres the input capacitor. The servo and the analog
+ground are unchanged.
+
+Blocks and ports
+----------------
+
+``mbf_ota`` gains four ports and ``mbf_bias`` one. The OTA keeps VCM, which now biases the body of
+the fixed steering device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - change
+   * - ``mbf_bias``
+     - VDD VSS IREF VBN VBP VB4 VBS R
+     - R is brought out for the OTA's common-mode loop
+   * - ``mbf_ota``
+     - VDD VSS INPN INPP INNN INNP OUT VS VCM VBN VBP VB4 R CMF CMT
+     - R is the common-mode reference. CMF (comparator output) and CMT (trim gates) are the two ends
+       of the common-mode loop, joined by ``mbf_channel`` and opened by the loop testbench
+
+PMOS bias
+---------
+
+The lvt PMOS threshold is about 0.59 V at ss and 0 C, so a plain PMOS diode at 100 nA leaves no
+room for the NMOS mirror under it. The reference diode XMB2 now has its gate, drain and body on
+VBP. Its forward body bias equals its source-gate voltage, which limits itself at the fast corner
+and helps most at the slow one. Every PMOS current source on VBP has its body on VBP as well, so
+the mirror ratios hold. XMB2 runs at 1.7 nA per square.
+
+The input pairs cannot take body bias, because their bodies are the inputs and sit within 25 mV
+of their rail. They run at low density instead: the PMOS pair at 270 nA on W/L = 560 and the NMOS
+pair at 700 nA on W/L = 170. The PMOS pair no longer carries more current than the NMOS pair. A
+PMOS bleed source (XMPA4, XMPB4) supplies the difference at XA and XB.
+
+Output-stage current
+--------------------
+
+MNA4 and MNB4 no longer carry what is left of the pair currents. A common-mode loop holds the mean
+of XA and XB at R, so MN5 and MN6 carry 333 nA (R is the gate of a copy of MN5 at 100 nA) and MNA4
+carries the 20 nA of its replica XMB9.
+
+- XMC1 and XMC2 (gates and bodies on XA and XB) feed the PMOS diode XMC3, which XMC4 mirrors into
+  CMF. XMC5 and XMC6 (gates and bodies on R) sink the reference from CMF.
+- CMF drives the gates of two NMOS trims (XMC7, XMC8) that sink from XA and XB.
+- The bleed is sized so that the trims carry about 100 nA at tt and ss_cold and 300 nA at ff_hot.
+  The trims can only sink, so the bleed must exceed the worst shortfall at every corner and sample.
+- CMT carries 10 pF through 1 MOhm. The capacitor sets the dominant pole and the resistor a zero
+  near 16 kHz, ahead of the XA pole.
+
+MN5, MN6 and their replica XMB7 have their gates and bodies tied, which lowers the gate voltage of
+MN5 at ss_cold to about 0.30 V and keeps the PMOS pair's output above 4 UT.
+
+Offset steering
+---------------
+
+The tailed PMOS steering pair cannot fit between VDD and XA at ss_cold. It is replaced by two
+PMOS sources with a common gate VSP, set by a replica (XMSR, fed by XMSN) whose body sits on VCM.
+XMSA has its body on VCM and carries 100 nA. XMSB has its body on VS, so the servo steers through
+its body. VS rests at VCM, where the servo integrator starts at power-up. A body-driven stage
+left the servo output 40 to 100 mV away from VCM, and the start-up row failed at tt because the
+integrator slews a few tens of mV per second.
+
+Budgets
+-------
+
+Currents at tt, from ``signoff sim signoff/channel.toml power --corner tt`` and an operating point
+of the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - branch
+     - current
+   * - PMOS pairs, 4 devices
+     - 4 x 270 nA
+   * - NMOS pairs, 4 devices
+     - 4 x 700 nA
+   * - bleed, 2 devices
+     - 2 x 430 nA
+   * - steering, replica and pair
+     - 50 + 2 x 100 nA
+   * - trims, 2 devices
+     - 2 x about 100 nA
+   * - MN5 and MN6
+     - 2 x 333 nA
+   * - supply, whole channel
+     - 2.45 uW
+
+Headroom at ss_cold is the smallest drain-source voltage of the current sources and gain devices
+less 4 UT (94 mV at 0 C). The tightest devices are MN5 (Y follows VBP), the PMOS-pair sinks XMNA3
+and XMNB3 (the PMOS diode takes 0.34 V), and the VBP mirror XMB3. The body-diode side of the output
+mirror, MP7, has its own row. Its source-drain voltage equals its body bias, which is about 2.8 UT
+at ff_hot, so Y cannot sit both high enough for MN5 at ss_cold and low enough for MP7 at ff_hot
+with MP7's gate on VBP.
+
+Open-loop gain is about 60 dB at tt and 56.5 dB at ss_cold and ff_hot, short of the 62 dB target.
+The conductance at XA is mostly the output conductance of the pairs, the bleed and the steering
+source, not the body-diode load. The input nodes hold about 4.3 pF instead of 6.6 pF, so beta is
+about 1/190 and 132 units of Cin centre the gain at 40.0 dB within 0.3 dB over tt, ss_cold, ff_hot
+and tt at 0 C and 70 C.
+
+Loop stability
+--------------
+
+Three loops are shown by the loop testbench at every corner: the main loop, the servo loop and the
+common-mode loop. The common-mode loop's dominant pole is at CMT, its second pole at XA, and its
+phase margin is printed as ``loop.cm_pm_deg`` with a project row of at least 50 degrees.
