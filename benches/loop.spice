@@ -4,7 +4,7 @@ loop: main, servo and common-mode loop gains by Middlebrook injection
 
 * CONVERGENCE
 * A 10 POhm shunt on every node lets the operating point converge at ss_cold, where the input
-* nodes float on fA of junction current. It is 1/30 of the smallest pseudo-resistor conductance.
+* nodes float on their junction currents. It moves the input nodes by 2.5 mV at ss_cold.
 .option rshunt=1e16
 
 VDD vdd 0 {vdd}

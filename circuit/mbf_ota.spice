@@ -41,7 +41,7 @@ XMC5 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.5
 XMC6 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 XMC3 P P VDD P sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AS=5.8 AD=5.8 PS=40.58 PD=40.58  ; gate and body on P
 XMC4 CMF P VDD P sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AS=5.8 AD=5.8 PS=40.58 PD=40.58
-XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 100 nA at tt and ss_cold, 300 nA at ff_hot
+XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 90 nA at tt and ss_cold, 290 nA at ff_hot
 XMC8 XB CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58
 XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=175  ; 1 MOhm, zero near 16 kHz against XCCM
 XCCM CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=71 L=71  ; 10 pF, dominant pole of the common-mode loop

@@ -50,7 +50,7 @@ carries the 20 nA of its replica XMB9.
 - XMC1 and XMC2 (gates and bodies on XA and XB) feed the PMOS diode XMC3, which XMC4 mirrors into
   CMF. XMC5 and XMC6 (gates and bodies on R) sink the reference from CMF.
 - CMF drives the gates of two NMOS trims (XMC7, XMC8) that sink from XA and XB.
-- The bleed is sized so that the trims carry about 100 nA at tt and ss_cold and 300 nA at ff_hot.
+- The bleed is sized so that the trims carry about 90 nA at tt and ss_cold and 290 nA at ff_hot.
   The trims can only sink, so the bleed must exceed the worst shortfall at every corner and sample.
 - CMT carries 10 pF through 1 MOhm. The capacitor sets the dominant pole and the resistor a zero
   near 16 kHz, ahead of the XA pole.
@@ -71,8 +71,8 @@ integrator slews a few tens of mV per second.
 Budgets
 -------
 
-Currents at tt, from ``signoff sim signoff/channel.toml power --corner tt`` and an operating point
-of the schematic:
+Currents at tt, from the power testbench in ``signoff run signoff/channel.toml`` and an operating
+point of the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -82,17 +82,17 @@ of the schematic:
    * - PMOS pairs, 4 devices
      - 4 x 270 nA
    * - NMOS pairs, 4 devices
-     - 4 x 700 nA
+     - 4 x 690 nA
    * - bleed, 2 devices
-     - 2 x 430 nA
+     - 2 x 425 nA
    * - steering, replica and pair
      - 50 + 2 x 100 nA
    * - trims, 2 devices
-     - 2 x about 100 nA
+     - 2 x 90 nA
    * - MN5 and MN6
-     - 2 x 333 nA
+     - 2 x 317 nA
    * - supply, whole channel
-     - 2.45 uW
+     - 2.29 uW
 
 Headroom at ss_cold is the smallest drain-source voltage of the current sources and gain devices
 less 4 UT (94 mV at 0 C). The tightest devices are MN5 (Y follows VBP), the PMOS-pair sinks XMNA3
@@ -101,11 +101,12 @@ mirror, MP7, has its own row. Its source-drain voltage equals its body bias, whi
 at ff_hot, so Y cannot sit both high enough for MN5 at ss_cold and low enough for MP7 at ff_hot
 with MP7's gate on VBP.
 
-Open-loop gain is about 60 dB at tt and 56.5 dB at ss_cold and ff_hot, short of the 62 dB target.
+Open-loop gain is 61.0 dB at tt, 57.9 dB at ss_cold and 56.7 dB at ff_hot, short of the 62 dB
+target.
 The conductance at XA is mostly the output conductance of the pairs, the bleed and the steering
-source, not the body-diode load. The input nodes hold about 4.3 pF instead of 6.6 pF, so beta is
-about 1/190 and 132 units of Cin centre the gain at 40.0 dB within 0.3 dB over tt, ss_cold, ff_hot
-and tt at 0 C and 70 C.
+source, not the body-diode load. The input nodes hold 5.0 pF instead of 6.6 pF, so beta is about
+1/210, and 130 units of Cin put the gain between 39.80 and 40.27 dB over tt, ss_cold, ff_hot and
+tt at 0 C and 70 C.
 
 Loop stability
 --------------
