@@ -40,6 +40,7 @@ let mc8 = abs(@m.xdut.xota.xmc8.msky130_fd_pr__nfet_01v8_lvt[vds])
 let msa = abs(@m.xdut.xota.xmsa.msky130_fd_pr__pfet_01v8_lvt[vds])
 let msb = abs(@m.xdut.xota.xmsb.msky130_fd_pr__pfet_01v8_lvt[vds])
 let msn = abs(@m.xdut.xota.xmsn.msky130_fd_pr__nfet_01v8_lvt[vds])
+let myn = abs(@m.xdut.xota.xmyn.msky130_fd_pr__nfet_01v8_lvt[vds])
 let mn5 = abs(@m.xdut.xota.xmn5.msky130_fd_pr__nfet_01v8_lvt[vds])
 let mn6 = abs(@m.xdut.xota.xmn6.msky130_fd_pr__nfet_01v8_lvt[vds])
 let mp7 = abs(@m.xdut.xota.xmp7.msky130_fd_pr__pfet_01v8_lvt[vds])
@@ -51,6 +52,6 @@ let mb8 = abs(@m.xdut.xbias.xmb8.msky130_fd_pr__pfet_01v8_lvt[vds])
 let vdd = v(vdd)
 let vs_dc = v(xdut.vs)
 let vcm_dc = v(vcm)
-wrdata headroom.dat vdd vs_dc vcm_dc mna3 mnb3 mpa3 mpb3 mpa4 mpb4 mpa2 mpb2 mna2 mnb2 mc1 mc2 mc4 mc5 mc6 mc7 mc8 msa msb msn mn5 mn6 mp7 mp8 mb3 mb4 mb6 mb8
+wrdata headroom.dat vdd vs_dc vcm_dc mna3 mnb3 mpa3 mpb3 mpa4 mpb4 mpa2 mpb2 mna2 mnb2 mc1 mc2 mc4 mc5 mc6 mc7 mc8 msa msb msn myn mn5 mn6 mp7 mp8 mb3 mb4 mb6 mb8
 .endc
 .end

@@ -22,9 +22,8 @@ XMB8 VB4 VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=2 AS=3.48 AD=3.48 P
 XMB9 VB4 VB4 VSS R sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58  ; MNA4 copy, deep n-well
 
 * BIAS DECOUPLING
-* VBP drives about 50 pF of PMOS gates, and the drain overlap of MP7 and MP8 couples the
-* output swing onto it. Without this capacitor a 100 mVpp output started a 330 kHz common-mode
-* oscillation of XA and XB through VBP.
+* VBP drives about 45 pF of PMOS gates. When MP7 and MP8 still had their gates on VBP, a 100 mVpp
+* output started a 330 kHz common-mode oscillation of XA and XB through it without this capacitor.
 XCVBP VBP VDD sky130_fd_pr__cap_mim_m3_1 W=50 L=50  ; 5 pF
 XCVB4 VB4 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22  ; 1 pF
 XCR R VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22      ; 1 pF

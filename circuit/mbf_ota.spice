@@ -49,8 +49,10 @@ XCCM CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=71 L=71  ; 10 pF, dominant pole of the
 * CLASS-AB OUTPUT
 XMN5 Y XA VSS XA sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; gate and body on XA, copied by XMB7 in mbf_bias
 XMN6 OUT XB VSS XB sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58
-XMP7 Y VBP VDD Y sky130_fd_pr__pfet_01v8_lvt W=190 L=2 nf=20 AS=55.1 AD=55.1 PS=380.58 PD=380.58  ; 3.2 times XMB2, so Y settles near VBP
-XMP8 OUT VBP VDD Y sky130_fd_pr__pfet_01v8_lvt W=190 L=2 nf=20 AS=55.1 AD=55.1 PS=380.58 PD=380.58
+XMYR VBY VBY VDD VCM sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 AS=11.6 AD=11.6 PS=80.58 PD=80.58  ; replica of MP7 at 44 nA with its body on VCM
+XMYN VBY VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8.4 L=4 nf=2 AS=2.436 AD=2.436 PS=17.38 PD=17.38  ; 0.44 of XMB1
+XMP7 Y VBY VDD Y sky130_fd_pr__pfet_01v8_lvt W=300 L=2 nf=30 AS=87 AD=87 PS=600.58 PD=600.58  ; 7.5 times XMYR, so Y settles near VCM
+XMP8 OUT VBY VDD Y sky130_fd_pr__pfet_01v8_lvt W=300 L=2 nf=30 AS=87 AD=87 PS=600.58 PD=600.58
 
 * OUTPUT POLE
 XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6  ; 2 pF, sets the crossover well below the XA and Y poles
@@ -66,9 +68,9 @@ CJXB XB VDD 85f   ; 400 um2, 90 um
 CJR R VDD 15f   ; 60 um2, 30 um
 CJINPP INPP VSS 430f   ; 3000 um2, 250 um
 CJINNP INNP VSS 430f   ; 3000 um2, 250 um
-CJY Y VSS 160f   ; 1000 um2, 120 um
+CJY Y VSS 290f   ; 2000 um2, 180 um
 CJVBP VBP VSS 900f   ; 7500 um2, 300 um
-CJVCM VCM VSS 50f   ; 300 um2, 40 um
+CJVCM VCM VSS 80f   ; 600 um2, 40 um
 CJVS VS VSS 50f   ; 300 um2, 40 um
 CJP P VSS 15f   ; 100 um2, 20 um
 
@@ -85,4 +87,5 @@ CWVSP VSP VSS 10f
 CWCMF CMF VSS 10f
 CWCMT CMT VSS 10f
 CWP P VSS 5f
+CWVBY VBY VSS 10f
 .ends mbf_ota

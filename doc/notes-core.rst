@@ -61,7 +61,7 @@ A matched pair of NMOS sinks with gates on VB4 and VS fixed the range but made V
 40 mV above VCM at tt and 100 mV at ss_cold. The servo integrator starts at VCM and slews about
 20 mV/s with OUT at a rail, so the startup row gave 9.3 dB at tt and 11.2 dB at ss_cold. The
 steering now acts on the body of a PMOS source (XMSB) against a matched one with its body on VCM,
-so VS rests at VCM. The startup row gives 39.3 dB at ss_cold and 40.4 dB at tt.
+so VS rests at VCM. The startup row now gives 39.6 dB at ss_cold and 40.3 dB at tt.
 
 Steering bias
 -------------
@@ -91,10 +91,12 @@ Output mirror
 -------------
 
 MP7 is the body-diode side of the output mirror, and its source-drain voltage is its body bias.
-With its gate on VBP, Y sits near VBP: 0.10 V at ss_cold, where MN5 needs 94 mV, and VDD - 74 mV
+With its gate on VBP, Y sat near VBP: 0.10 V at ss_cold, where MN5 needs 94 mV, and VDD - 74 mV
 at ff_hot, where MP7 needs 118 mV. Making MP7 and MP8 5% wider raised Y by 6 mV at ss_cold and
-by 7 mV at ff_hot, so width alone cannot open both margins. The ``output_mirror_headroom`` row misses by
-44 mV at ff_hot, and MN5 carries 253 nA against 297 nA in MN6 there.
+by 7 mV at ff_hot, so width alone could not open both margins, and MN5 carried 253 nA against
+297 nA in MN6 at ff_hot. The gate of MP7 and MP8 now comes from a replica of MP7 with its body on
+VCM, so Y settles near VCM. MP7 has 81 mV above 4 UT at ff_hot, MN5 and MN6 carry 270 and 274 nA
+there, and the open-loop gain at ff_hot rose from 56.7 to 58.4 dB.
 
 Open-loop gain
 --------------
@@ -103,4 +105,15 @@ The target is 62 dB at the worst corner. The first version of this cut gave 59.7
 53.4 dB at tt, ss_cold and ff_hot. The conductance at XA is mostly the output conductance of the
 pairs, the bleed and the steering source, so lengthening MN5 and MN6 to 8 um lost 1 dB at ss_cold
 (58.8, 55.3 and 54.9 dB). A 4 um bleed trimmed to 430 nA, 20 nA in MNA4 and 2 um steering
-devices give 61.0, 57.9 and 56.7 dB. The 62 dB target is not met, and the gain is centred with 130 units of Cin instead.
+devices give 61.0, 57.9 and 56.7 dB, and the replica-biased output mirror 60.9, 57.8 and 58.4 dB.
+The 62 dB target is not met, and the gain is centred with 130 units of Cin instead.
+
+CMRR at ff_hot
+--------------
+
+With the output mirror on its own replica the open-loop gain at ff_hot rose, and the midband gain
+there went from 39.9 to 40.2 dB. The cmrr testbench now finds 41.41 dB of differential gain at
+50 Hz and refuses to give a CMRR, because the servo puts the lower band edge at 31.9 Hz with 55
+degrees of margin, and the response peaks near 50 Hz. Before the change it gave 68.4 dB. The fix
+belongs to the servo's lower edge.
+

@@ -58,6 +58,11 @@ carries the 20 nA of its replica XMB9.
 MN5, MN6 and their replica XMB7 have their gates and bodies tied, which lowers the gate voltage of
 MN5 at ss_cold to about 0.30 V and keeps the PMOS pair's output above 4 UT.
 
+MP7 and MP8 keep the body-driven mirror, with their bodies on Y. Their common gate VBY comes from a
+replica of MP7 (XMYR, fed by XMYN) whose body sits on VCM, so Y settles near VCM at every corner.
+MN5 and MP7 then both have about VDD/2 across them, and MP7 has the same source-drain voltage as
+MP8, which keeps MN5 and MN6 within 2% of each other at ff_hot.
+
 Offset steering
 ---------------
 
@@ -89,23 +94,23 @@ point of the schematic:
      - 50 + 2 x 100 nA
    * - trims, 2 devices
      - 2 x 90 nA
+   * - MP7 replica
+     - 44 nA
    * - MN5 and MN6
-     - 2 x 317 nA
+     - 2 x 316 nA
    * - supply, whole channel
-     - 2.29 uW
+     - 2.30 uW
 
 Headroom at ss_cold is the smallest drain-source voltage of the current sources and gain devices
-less 4 UT (94 mV at 0 C). The tightest devices are MN5 (Y follows VBP), the PMOS-pair sinks XMNA3
-and XMNB3 (the PMOS diode takes 0.34 V), and the VBP mirror XMB3. The body-diode side of the output
-mirror, MP7, has its own row. Its source-drain voltage equals its body bias, which is about 2.8 UT
-at ff_hot, so Y cannot sit both high enough for MN5 at ss_cold and low enough for MP7 at ff_hot
-with MP7's gate on VBP.
+less 4 UT (94 mV at 0 C). The tightest devices are the PMOS-pair sinks XMNA3 and XMNB3 (the PMOS
+diode takes 0.34 V) and the mirrors under the PMOS diodes (XMB3, XMSN, XMYN). The body-diode side
+of the output mirror, MP7, has its own row, because its source-drain voltage is its body bias.
 
-Open-loop gain is 61.0 dB at tt, 57.9 dB at ss_cold and 56.7 dB at ff_hot, short of the 62 dB
+Open-loop gain is 60.9 dB at tt, 57.8 dB at ss_cold and 58.4 dB at ff_hot, short of the 62 dB
 target.
 The conductance at XA is mostly the output conductance of the pairs, the bleed and the steering
 source, not the body-diode load. The input nodes hold 5.0 pF instead of 6.6 pF, so beta is about
-1/210, and 130 units of Cin put the gain between 39.80 and 40.27 dB over tt, ss_cold, ff_hot and
+1/210, and 130 units of Cin put the gain between 39.80 and 40.26 dB over tt, ss_cold, ff_hot and
 tt at 0 C and 70 C.
 
 Loop stability

@@ -24,7 +24,7 @@ BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 SATURATION_UT = 4
 # Current sources and gain devices whose drain-source voltage the headroom bench writes
 HEADROOM_DEVICES = ("mna3", "mnb3", "mpa3", "mpb3", "mpa4", "mpb4", "mpa2", "mpb2", "mna2", "mnb2",
-                    "mc1", "mc2", "mc4", "mc5", "mc6", "mc7", "mc8", "msa", "msb", "msn", "mn5", "mn6", "mp8",
+                    "mc1", "mc2", "mc4", "mc5", "mc6", "mc7", "mc8", "msa", "msb", "msn", "myn", "mn5", "mn6", "mp8",
                     "mb3", "mb4", "mb6", "mb8")
 MIRROR_DIODE = "mp7"  # body-diode side of the output mirror, its source-drain voltage is its body bias
 

@@ -60,8 +60,10 @@ INTENT = [
     Intent("mbf_ota",   "XMC8",  NFET,   4,  100,    None,  0,     120,  None,     None,    False),
     Intent("mbf_ota",   "XMN5",  NFET,   4,  333,    None,  0.27,  60,   None,     None,    False),  # gate and body on XA
     Intent("mbf_ota",   "XMN6",  NFET,   4,  333,    None,  0.27,  60,   None,     None,    False),
-    Intent("mbf_ota",   "XMP7",  PFET,   2,  None,   None,  None,  None, "XMB2",   19 / 6,  True),
-    Intent("mbf_ota",   "XMP8",  PFET,   2,  None,   None,  None,  None, "XMB2",   19 / 6,  True),
+    Intent("mbf_ota",   "XMYR",  PFET,   2,  44,     None,  0.25,  40,   None,     None,    True),   # MP7 replica, body on VCM
+    Intent("mbf_ota",   "XMYN",  NFET,   4,  None,   None,  None,  None, "XMB1",   0.44,    False),
+    Intent("mbf_ota",   "XMP7",  PFET,   2,  None,   None,  None,  None, "XMYR",   7.5,     True),
+    Intent("mbf_ota",   "XMP8",  PFET,   2,  None,   None,  None,  None, "XMYR",   7.5,     True),
     Intent("mbf_bias",  "XMB1",  NFET,   4,  100,    0.337, 0,     None, None,     None,    False),
     Intent("mbf_bias",  "XMB2",  PFET,   2,  100,    None,  0.21,  60,   None,     None,    True),   # gate and body on VBP
     Intent("mbf_bias",  "XMB3",  NFET,   4,  None,   None,  None,  None, "XMB1",   1,       False),

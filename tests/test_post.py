@@ -158,7 +158,7 @@ def test_cin_one_negative_node_is_refused(tmp_path):
 
 
 HEADROOM_NAMES = ["mna3", "mnb3", "mpa3", "mpb3", "mpa4", "mpb4", "mpa2", "mpb2", "mna2", "mnb2",
-                  "mc1", "mc2", "mc4", "mc5", "mc6", "mc7", "mc8", "msa", "msb", "msn", "mn5", "mn6", "mp8",
+                  "mc1", "mc2", "mc4", "mc5", "mc6", "mc7", "mc8", "msa", "msb", "msn", "myn", "mn5", "mn6", "mp8",
                   "mb3", "mb4", "mb6", "mb8"]
 
 
