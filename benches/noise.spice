@@ -2,6 +2,11 @@ noise: input-referred noise from 10 Hz to 10 kHz
 .include circuit/mbf_channel.spice
 .include benches/electrode.spice
 
+* CONVERGENCE
+* A 10 POhm shunt on every node lets the operating point converge at ss_cold, where the input
+* nodes float on their junction currents. It moves the input nodes by 2.5 mV at ss_cold.
+.option rshunt=1e16
+
 VDD vdd 0 {vdd}
 XREF vdd iref reference
 VCMS emfn 0 0
@@ -26,8 +31,8 @@ set wr_vecnames
 op
 listing e > listing.txt
 show m : ibs ibd gbs gbd > show.txt
-* Nominal input capacitor, 115 units of 5.5 um with the kit's 0.15 um edge growth
-let cin = 115 * 2e-15 * 5.65 * 5.65
+* Nominal input capacitor, 130 units of 5.5 um with the kit's 0.15 um edge growth
+let cin = 130 * 2e-15 * 5.65 * 5.65
 wrdata shot.dat cin
 
 noise v(out, vcm) ved dec 20 10 10k

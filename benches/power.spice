@@ -1,6 +1,11 @@
-power: idle supply current from a transient
+power: idle supply current and output-stage currents from a transient
 .include circuit/mbf_channel.spice
 .include benches/electrode.spice
+
+* CONVERGENCE
+* A 10 POhm shunt on every node lets the operating point converge at ss_cold, where the input
+* nodes float on their junction currents. It moves the input nodes by 2.5 mV at ss_cold.
+.option rshunt=1e16
 
 VDD vdd 0 {vdd}
 XREF vdd iref reference
@@ -14,12 +19,16 @@ CLOAD out 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(vdd) @m.xdut.xota.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(vdd) v(vdd)
 tran 10u 20m 0 10u
-linearize i(vdd) v(vdd) @m.xdut.xota.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]
+linearize i(vdd) v(vdd)
 let ivdd = i(vdd)
 let vdd = v(vdd)
-let iout = @m.xdut.xota.xmn6.msky130_fd_pr__nfet_01v8_lvt[id]
-wrdata power.dat ivdd vdd iout
+wrdata power.dat ivdd vdd
+
+* OUTPUT STAGE
+* The post script finds MN5 and MN6 by their nets, because an extracted OTA renumbers them.
+listing e > listing.txt
+show m : id > show.txt
 .endc
 .end

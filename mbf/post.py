@@ -21,9 +21,46 @@ NEURAL_MAX_DELAY_S = 200e-6
 CHANNEL_GAIN_DB = (39.0, 41.0)
 RAIL_MARGIN_V = 0.05
 VDD_TOLERANCE = 0.01
-OTA_PATH = "xdut.xota."
 INPUT_NODES = ("xdut.inpn", "xdut.innn", "xdut.inpp", "xdut.innp")
 JUNCTION_2NUT_V = 0.077
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+SATURATION_UT = 4
+# Current sources and gain devices of the headroom bench, found by their drain, gate and source
+# nets because an extracted OTA renumbers its devices. The mirror diode MP7's source-drain voltage
+# is its body bias and has a row of its own.
+OTA = "xdut.xota."
+BIAS = "xdut.xbias."
+HEADROOM_DEVICES = {
+    "mna3": (OTA, OTA + "gap", "xdut.vbn", "0"),
+    "mnb3": (OTA, OTA + "gbp", "xdut.vbn", "0"),
+    "mpa3": (OTA, OTA + "gan", "xdut.vbp", "vdd"),
+    "mpb3": (OTA, OTA + "gbn", "xdut.vbp", "vdd"),
+    "mpa4": (OTA, OTA + "xa", "xdut.vbp", "vdd"),
+    "mpb4": (OTA, OTA + "xb", "xdut.vbp", "vdd"),
+    "mpa2": (OTA, OTA + "xa", OTA + "gap", "vdd"),
+    "mpb2": (OTA, OTA + "xb", OTA + "gbp", "vdd"),
+    "mna2": (OTA, OTA + "xa", OTA + "gan", "0"),
+    "mnb2": (OTA, OTA + "xb", OTA + "gbn", "0"),
+    "mc1": (OTA, OTA + "p", OTA + "xa", "0"),
+    "mc2": (OTA, OTA + "p", OTA + "xb", "0"),
+    "mc4": (OTA, "xdut.cm", OTA + "p", "vdd"),
+    "mc5": (OTA, "xdut.cm", "xdut.r", "0"),
+    "mc7": (OTA, OTA + "xa", "xdut.cm", "0"),
+    "mc8": (OTA, OTA + "xb", "xdut.cm", "0"),
+    "msa": (OTA, OTA + "xa", OTA + "vsp", "vdd"),
+    "msb": (OTA, OTA + "xb", OTA + "vsp", "vdd"),
+    "msn": (OTA, OTA + "vsp", "xdut.vbn", "0"),
+    "myn": (OTA, OTA + "vby", "xdut.vbn", "0"),
+    "mn5": (OTA, OTA + "y", OTA + "xa", "0"),
+    "mn6": (OTA, "out", OTA + "xb", "0"),
+    "mp8": (OTA, "out", OTA + "vby", "vdd"),
+    "mb3": (BIAS, "xdut.vbp", "xdut.vbn", "0"),
+    "mb4": (BIAS, "xdut.vbs", "xdut.vbp", "vdd"),
+    "mb6": (BIAS, "xdut.r", "xdut.vbp", "vdd"),
+    "mb8": (BIAS, "xdut.vb4", "xdut.vbp", "vdd"),
+}
+MIRROR_DIODE = (OTA, OTA + "y", OTA + "vby", "vdd")
+OUTPUT_STAGE = {"imn5_na": HEADROOM_DEVICES["mn5"], "imn6_na": HEADROOM_DEVICES["mn6"]}
 
 
 class PostError(Exception):
@@ -116,7 +153,7 @@ def cin(folder, vdd):
     return [("cin_share_pct", 100 * largest / reference), ("cnode_pf", largest * 1e12)]
 
 
-def junction_currents(found, nodes=INPUT_NODES, within=OTA_PATH):
+def junction_currents(found, nodes=INPUT_NODES, within=OTA):
     """Net current plus 2nUT times conductance of the source and drain junctions on each node."""
     currents = []
     for node in nodes:
@@ -160,18 +197,51 @@ def _middlebrook(folder, voltage_file, current_file):
 def loop(folder, vdd):
     fc, pm = _middlebrook(folder, "loop_v.dat", "loop_i.dat")
     servo_fc, servo_pm = _middlebrook(folder, "servo_v.dat", "servo_i.dat")
-    return [("pm_deg", pm), ("fc_hz", fc), ("servo_pm_deg", servo_pm), ("servo_fc_hz", servo_fc)]
+    cm_fc, cm_pm = _middlebrook(folder, "cm_v.dat", "cm_i.dat")
+    return [("pm_deg", pm), ("fc_hz", fc), ("servo_pm_deg", servo_pm), ("servo_fc_hz", servo_fc),
+            ("cm_pm_deg", cm_pm), ("cm_fc_hz", cm_fc)]
+
+
+def found_by_nets(found, role, what):
+    within, drain, gate, source = role
+    selected = devices.select(found, drain=drain, gate=gate, source=source, within=within)
+    if not selected:
+        raise PostError(f"no device of {within} has drain {drain}, gate {gate} and source {source} ({what})")
+    return selected
 
 
 def power(folder, vdd):
-    data = read(folder / "power.dat", ["ivdd", "vdd", "iout"])
+    data = read(folder / "power.dat", ["ivdd", "vdd"])
     time = data.expect_scale("time")
     supply = data.real("vdd")
     _check_vdd(measure.average(time, supply), vdd, "power.dat")
 
-    # ngspice reports the source current as negative when the circuit draws it
+    # ngspice reports the source current as negative when the circuit draws it. The output-stage
+    # currents are those of the last time point, summed over the fingers.
     supply_w = measure.average(time, -data.real("ivdd") * supply)
-    return [("supply_uw", supply_w * 1e6), ("iout_ua", measure.average(time, data.real("iout")) * 1e6)]
+    found = devices.load(folder / "listing.txt", folder / "show.txt")
+    figures = [("supply_uw", supply_w * 1e6)]
+    for name, role in OUTPUT_STAGE.items():
+        figures.append((name, devices.total(found_by_nets(found, role, name), "id") * 1e9))
+    return figures
+
+
+def headroom(folder, vdd, temp):
+    if temp is None:
+        raise PostError("no temperature: SIGNOFF_TEMP is not set and --temp is not given")
+    data = read(folder / "headroom.dat", ["vdd", "vs_dc", "vcm_dc"])
+    _check_vdd(_single(data, "vdd"), vdd, "headroom.dat")
+    found = devices.load(folder / "listing.txt", folder / "show.txt")
+
+    def vds(role, what):
+        return min(abs(devices.total([device], "vds")) for device in found_by_nets(found, role, what))
+
+    saturation = SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
+    smallest = min(vds(role, name) for name, role in HEADROOM_DEVICES.items())
+    mirror = vds(MIRROR_DIODE, "mp7")
+    steering = _single(data, "vs_dc") - _single(data, "vcm_dc")
+    return [("headroom_mv", (smallest - saturation) * 1e3), ("vds_min_mv", smallest * 1e3),
+            ("mirror_headroom_mv", (mirror - saturation) * 1e3), ("vs_offset_mv", abs(steering) * 1e3)]
 
 
 def aol(folder, vdd):
@@ -209,6 +279,7 @@ BENCHES = {
     "neural": neural,
     "startup": startup,
     "cin": cin,
+    "headroom": headroom,
 }
 
 
@@ -223,6 +294,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts to check the decks against (default: $SIGNOFF_VDD)")
+    parser.add_argument("--temp", type=float, help="temperature in C for the headroom bench (default: $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
 
     def fail(message):
@@ -245,8 +317,16 @@ def main(argv=None):
     if vdd is not None and not (math.isfinite(vdd) and vdd > 0):
         return fail(f"supply {vdd} V is not a positive number")
 
+    temp = args.temp
+    if temp is None and os.environ.get("SIGNOFF_TEMP"):
+        try:
+            temp = float(os.environ["SIGNOFF_TEMP"])
+        except ValueError:
+            return fail(f"SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is not a number")
+    extra = {"temp": temp} if args.bench == "headroom" else {}
+
     try:
-        figures = BENCHES[args.bench](folder, vdd)
+        figures = BENCHES[args.bench](folder, vdd, **extra)
     except (SpiceDataError, MeasurementError, PostError, DeviceError) as error:
         return fail(str(error))
 

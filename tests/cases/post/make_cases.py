@@ -7,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from mbf.stimulus import neural_record  # noqa: E402
+from tests.device_tables import write_device_tables  # noqa: E402
 
 VCM = 0.25
 VDD = 0.5
@@ -31,24 +32,8 @@ def write(path, scale_name, scale, vectors):
             handle.write("".join(f"{value: .8e} " for value in row) + "\n")
 
 
-def device_tables(folder, rows):
-    """An ngspice listing and `show` table as a noise deck writes them."""
-    listing = ["     1 : noise: junction case"]
-    devices, models, values = [], [], {"ibs": [], "ibd": [], "gbs": [], "gbd": []}
-    for path, body, ibs, ibd, gbs, gbd in rows:
-        name = f"m.{path}.msky130_fd_pr__nfet_01v8_lvt"
-        listing.append(f"  2274 : {name} {path}.d {path}.g 0 {body} {path}:nlowvt_model l= 4 w= 10")
-        devices.append(name[:21])
-        models.append(f"{path}:nlowvt_model.2"[:21])
-        for key, value in zip(values, (ibs, ibd, gbs, gbd)):
-            values[key].append(value)
-    show = [" BSIM4v5: Berkeley Short Channel IGFET Model-4",
-            "     device " + " ".join(f"{name:>21}" for name in devices),
-            "      model " + " ".join(f"{name:>21}" for name in models)]
-    show += [f"{key:>11} " + " ".join(f"{value:>21.6g}" for value in column) for key, column in values.items()]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "listing.txt").write_text("\n".join(listing) + "\n")
-    (folder / "show.txt").write_text("\n".join(show) + "\n")
+def junction(path, body, ibs, ibd, gbs, gbd):
+    return path, path + ".d", path + ".g", "0", body, {"ibs": ibs, "ibd": ibd, "gbs": gbs, "gbd": gbd}
 
 
 def first_order(f, high_pass_hz, low_pass_hz):
@@ -115,26 +100,33 @@ def main(root):
     f = np.logspace(1, 4, 31)
     write(root / "noise" / "noise.dat", "frequency", f, [("inoise", np.full_like(f, 1e-7))])
     write(root / "noise" / "shot.dat", "cin", [6e-12], [("cin", [6e-12])])
-    device_tables(root / "noise", [
-        # path, body, ibs, ibd, gbs, gbd: 0.2, 0.5, 0.8 and 0.5 pA on the four nodes
-        ("xdut.xota.xmna1", "xdut.inpn", -0.15e-12, 0.05e-12, 0, 0),
-        ("xdut.xota.x7", "xdut.innn", 0.1e-12, -0.1e-12, 0.3e-12 / 0.077, 0),
-        ("xdut.xota.x12", "xdut.inpp", 0.4e-12, 0, 0, 0.4e-12 / 0.077),
-        ("xdut.xota.x13", "xdut.innp", 0.5e-12, 0, 0, 0),
-        ("xdut.xservo.xmr1", "xdut.innp", 1e-9, 1e-9, 1e-6, 1e-6),      # outside the OTA
+    write_device_tables(root / "noise", [
+        # 0.2, 0.5, 0.8 and 0.5 pA on the four nodes
+        junction("xdut.xota.xmna1", "xdut.inpn", -0.15e-12, 0.05e-12, 0, 0),
+        junction("xdut.xota.x7", "xdut.innn", 0.1e-12, -0.1e-12, 0.3e-12 / 0.077, 0),
+        junction("xdut.xota.x12", "xdut.inpp", 0.4e-12, 0, 0, 0.4e-12 / 0.077),
+        junction("xdut.xota.x13", "xdut.innp", 0.5e-12, 0, 0, 0),
+        junction("xdut.xservo.xmr1", "xdut.innp", 1e-9, 1e-9, 1e-6, 1e-6),      # outside the OTA
     ])
 
     # LOOP
     f = np.logspace(-3, 6, 451)
     middlebrook_case(root / "loop", "loop", f, two_pole(f, 10.0, 1e3, 7e3))
     middlebrook_case(root / "loop", "servo", f, two_pole(f, math.sqrt(20), 0.5, 1.5))
+    middlebrook_case(root / "loop", "cm", f, two_pole(f, math.sqrt(202), 2e3, 20e3))
 
     # POWER
     t = np.concatenate((np.arange(101) * 0.1e-6, 20e-6 + np.arange(99) * 10e-6))
     pulse = t <= 10e-6
     ivdd = np.where(pulse, -108e-6, -8e-6)
-    iout = np.where(pulse, 3e-6, 2e-6)
-    write(root / "power" / "power.dat", "time", t, [("ivdd", ivdd), ("vdd", np.full_like(t, VDD)), ("iout", iout)])
+    write(root / "power" / "power.dat", "time", t, [("ivdd", ivdd), ("vdd", np.full_like(t, VDD))])
+    write_device_tables(root / "power", [
+        # MN5 in two fingers, 2015 nA, and MN6, 310.5 nA
+        ("xdut.xota.x3", "xdut.xota.y", "xdut.xota.xa", "0", "xdut.xota.xa", {"id": 1e-6}),
+        ("xdut.xota.x4", "xdut.xota.y", "xdut.xota.xa", "0", "xdut.xota.xa", {"id": 1.015e-6}),
+        ("xdut.xota.x5", "out", "xdut.xota.xb", "0", "xdut.xota.xb", {"id": 310.5e-9}),
+        ("xdut.xota.x6", "xdut.xota.y", "xdut.xota.xb", "0", "0", {"id": 7e-6}),
+    ])
 
     # AOL
     f = 1.3e-3 * 10 ** (np.arange(200) / 20)
