@@ -5,23 +5,35 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
+import numpy as np
+
 from mbf import tables
 from mbf.tables import TableError
 
-CORNER = "tt"
-TEMP = 27
-VDD = 0.5
 MIN_WIDTH = 0.42  # um, kit minimum
 JUNCTION_TOLERANCE = 0.005
 CELLS = ("mbf_ota", "mbf_bias", "mbf_servo")
 FREE_PREFIX = "XMR"  # pseudo-resistors, sized by hand
 REFERENCE_DIODE = "XMB1"  # carries IREF, which enters through a pin
+GATE = "gate"  # VBS of a device whose body is tied to its gate
+
+# CORNERS
+# Widths are set where the supply is lowest and the thresholds highest. Operating points are
+# reported there and at the typical corner.
+Corner = namedtuple("Corner", "process temp vdd")
+WORST = Corner("ss", 0, 0.45)
+TYPICAL = Corner("tt", 27, 0.5)
+
+# BUDGETS AT THE WORST CORNER
+UT_COLD = 0.02354                  # V, kT/q at 0 C
+SATURATION = 4 * UT_COLD           # drain-source margin of every current source
+STACK = WORST.vdd - SATURATION     # a gate-source drop above one current source
 
 # DESIGN INTENT
-# A density device gets W from the table at its current, VGS, VBS and L. A mirror takes
-# ratio x W of its reference and shares its VGS and VBS. A fixed device keeps its W.
-# Currents are in nA, VGS and VBS are magnitudes in V with positive VBS forward, and
-# supply marks the devices whose source is on VDD.
+# A density device gets W from the worst-corner table at its current, VGS budget, VBS and L. A
+# mirror takes ratio x W of its reference and shares its VGS and VBS. A fixed device keeps its W.
+# Currents are in nA, VGS and VBS are magnitudes in V with positive VBS forward (GATE for a body
+# tied to the gate), and supply marks the devices whose source is on VDD.
 Intent = namedtuple("Intent", "cell name device L current vgs vbs width reference ratio supply")
 
 NFET = "nfet_01v8_lvt"
@@ -66,7 +78,7 @@ INTENT = [
     Intent("mbf_servo", "XMS4",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
 ]
 
-Sized = namedtuple("Sized", "cell name device W L current vgs vbs gm gmb gds gm_id gmb_id ib gj note")
+Sized = namedtuple("Sized", "cell name device W L current vgs vbs gm gmb gds gm_id gmb_id ib gj vgs_worst note")
 Difference = namedtuple("Difference", "cell name text fatal")
 
 
@@ -86,7 +98,32 @@ def width_step(width):
 
 
 def load_tables(intent, folder):
-    return {device: tables.load(device, CORNER, TEMP, folder) for device in sorted({row.device for row in intent})}
+    """{(device, corner): table} at the worst and the typical corner."""
+    return {(device, corner): tables.load(device, corner.process, corner.temp, folder)
+            for device in sorted({row.device for row in intent}) for corner in (WORST, TYPICAL)}
+
+
+def body_bias(vgs, vbs):
+    return vgs if vbs == GATE else vbs
+
+
+def density(table, L, vgs, vbs):
+    """Drain current per um of width, A/um."""
+    return table.lookup("ID", L, vgs, body_bias(vgs, vbs))
+
+
+def solve_vgs(table, L, vbs, id_per_um):
+    """VGS at which the device carries id_per_um (A/um); with its body on its gate, VBS follows."""
+    if vbs != GATE:
+        return table.vgs_for(L, vbs, id_per_um)
+    grid = [vgs for vgs in table.vgs if table.vbs[0] <= vgs <= table.vbs[-1]]
+    current = np.array([density(table, L, vgs, GATE) for vgs in grid])
+    if np.any(np.diff(current) <= 0):
+        raise TableError(f"{table.path}: ID does not rise with VGS at L={L:g} um with the body on the gate")
+    if not current[0] <= id_per_um <= current[-1]:
+        raise TableError(f"{table.path}: ID={id_per_um:.3e} A/um is outside {current[0]:.3e} to "
+                         f"{current[-1]:.3e} A/um at L={L:g} um with the body on the gate")
+    return float(np.interp(id_per_um, current, grid))
 
 
 def check_intent(intent):
@@ -125,7 +162,6 @@ def size(intent=INTENT, folder="build/tables"):
         if name in chain:
             raise SizeError(f"reference loop through {' -> '.join(chain + (name,))}")
         row = by_name[name]
-        table = loaded[row.device]
         note = ""
 
         # Width and operating current
@@ -137,43 +173,47 @@ def size(intent=INTENT, folder="build/tables"):
             width, current, vbs = row.width, row.current, row.vbs
         else:
             try:
-                density = table.lookup("ID", row.L, row.vgs, row.vbs)
+                width = round_width(row.current * 1e-9 / density(loaded[row.device, WORST], row.L, row.vgs, row.vbs))
             except TableError as error:
                 raise TableError(f"{row.name}: {error}") from None
-            width = round_width(row.current * 1e-9 / density)
             current, vbs = row.current, row.vbs
         if width < MIN_WIDTH:
             note = f"clamped from {width:g} um to the {MIN_WIDTH:g} um minimum"
             width = MIN_WIDTH
 
-        # The current is forced by the bias network, so VGS is solved at the rounded W.
-        # A bias the table does not cover leaves the small-signal columns empty.
-        try:
-            done[name] = operating_point(row, table, width, current, vbs, note)
-        except TableError as error:
-            if row.reference is None and row.width is None:
-                raise TableError(f"{row.name}: {error}") from None
-            done[name] = Sized(row.cell, row.name, row.device, width, row.L, current, None, vbs,
-                               *[None] * 7, join(note, f"no operating point: {error}"))
+        # The current is forced by the bias network, so VGS is solved at the rounded W at both
+        # corners. A bias that a table does not cover is reported, not guessed.
+        worst, note = solve_or_note(row, loaded[row.device, WORST], width, current, vbs, note, WORST)
+        done[name] = operating_point(row, loaded[row.device, TYPICAL], width, current, vbs, worst, note)
         return done[name]
 
     return [resolve(row.name) for row in intent]
+
+
+def solve_or_note(row, table, width, current, vbs, note, corner):
+    try:
+        return solve_vgs(table, row.L, vbs, current * 1e-9 / width), note
+    except TableError as error:
+        return None, join(note, f"no operating point at {corner.process}, {corner.temp} C: {error}")
 
 
 def join(*notes):
     return "; ".join(note for note in notes if note)
 
 
-def operating_point(row, table, width, current, vbs, note):
-    vgs = table.vgs_for(row.L, vbs, current * 1e-9 / width)
+def operating_point(row, table, width, current, vbs, worst, note):
+    vgs, note = solve_or_note(row, table, width, current, vbs, note, TYPICAL)
+    if vgs is None:
+        return Sized(row.cell, row.name, row.device, width, row.L, current, None, vbs, *[None] * 7, worst, note)
+    bias = body_bias(vgs, vbs)
 
     def value(column):
-        return table.lookup(column, row.L, vgs, vbs) * width
+        return table.lookup(column, row.L, vgs, bias) * width
 
-    return Sized(row.cell, row.name, row.device, width, row.L, current, vgs, vbs,
+    return Sized(row.cell, row.name, row.device, width, row.L, current, vgs, bias,
                  value("GM"), value("GMB"), value("GDS"),
-                 table.lookup("GM_ID", row.L, vgs, vbs), table.lookup("GMB_ID", row.L, vgs, vbs),
-                 value("IB"), value("GJ"), note)
+                 table.lookup("GM_ID", row.L, vgs, bias), table.lookup("GMB_ID", row.L, vgs, bias),
+                 value("IB"), value("GJ"), worst, note)
 
 
 def block_currents(sized, intent=INTENT):
@@ -193,8 +233,9 @@ COLUMNS = (
     ("W um", 7, "g", 1),
     ("L um", 5, "g", 1),
     ("ID nA", 7, "g", 1),
-    ("VGS V", 7, ".4f", 1),
-    ("VBS V", 7, ".3f", 1),
+    ("VGS ss V", 8, ".4f", 1),
+    ("VGS tt V", 8, ".4f", 1),
+    ("VBS tt V", 8, ".3f", 1),
     ("gm nS", 8, ".4g", 1e9),
     ("gmb nS", 8, ".4g", 1e9),
     ("gds nS", 8, ".3g", 1e9),
@@ -209,8 +250,9 @@ def format_rows(sized):
     lines = ["  ".join(f"{heading:>{width}}" if scale else f"{heading:<{width}}"
                        for heading, width, _, scale in COLUMNS) + "  note"]
     for device in sized:
+        vbs = device.vbs if isinstance(device.vbs, (int, float)) else None
         values = (f"{device.cell}/{device.name}", device.device, device.W, device.L, device.current,
-                  device.vgs, device.vbs, device.gm, device.gmb, device.gds, device.gm_id, device.gmb_id,
+                  device.vgs_worst, device.vgs, vbs, device.gm, device.gmb, device.gds, device.gm_id, device.gmb_id,
                   device.ib, device.gj)
         fields = []
         for value, (_, width, style, scale) in zip(values, COLUMNS):
@@ -232,7 +274,7 @@ def format_summary(sized, intent=INTENT):
     if reference is not None:
         lines.append(f"{'IREF':<10} {reference:8.1f} nA into {REFERENCE_DIODE}")
         total += reference
-    lines.append(f"{'total':<10} {total:8.1f} nA, {total * VDD:.0f} nW at {VDD:g} V")
+    lines.append(f"{'total':<10} {total:8.1f} nA, {total * TYPICAL.vdd:.0f} nW at {TYPICAL.vdd:g} V")
     empty = [device.name for device in sized if device.gm is None]
     if empty:
         lines.append(f"no operating point in the table for {', '.join(empty)}")
@@ -354,7 +396,8 @@ def main(argv=None):
         return 1
 
     if not arguments.check:
-        print(f"Sizes at {CORNER}, {TEMP} C from {arguments.tables}")
+        print(f"Widths set at {WORST.process}, {WORST.temp} C, {WORST.vdd:g} V; operating points at "
+              f"{WORST.process} and {TYPICAL.process}, {TYPICAL.temp} C, from {arguments.tables}")
         print("\n".join(format_rows(sized)))
         print()
         print("\n".join(format_summary(sized)))

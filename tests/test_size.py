@@ -13,7 +13,7 @@ CASES = ROOT / "tests" / "cases" / "size"
 NFET = "nfet_01v8_lvt"
 
 
-def density(name, current, vgs=0.3, vbs=0):
+def density(name, current, vgs=0.35, vbs=0):
     return Intent("cell", name, NFET, 4, current, vgs, vbs, None, None, None, False)
 
 
@@ -33,15 +33,29 @@ def run(*arguments):
 def test_density_width_from_table():
     sized = by_name([density("XM1", 100), density("XM2", 200), density("XM3", 100, vbs=0.05)])
 
-    # The case table holds 10 nA/um at VGS 0.3 V, twice that with 50 mV forward body bias
+    # The worst-corner case table holds 10 nA/um at VGS 0.35 V, twice that with 50 mV forward body
+    # bias, and the typical one holds 10 nA/um at 0.3 V
     assert sized["XM1"].W == pytest.approx(10)
     assert sized["XM2"].W == pytest.approx(20)
     assert sized["XM3"].W == pytest.approx(5)
+    assert sized["XM1"].vgs_worst == pytest.approx(0.35)
     assert sized["XM1"].vgs == pytest.approx(0.3)
     assert sized["XM1"].gm == pytest.approx(25 * 100e-9)
     assert sized["XM1"].gmb == pytest.approx(7 * 100e-9)
     assert sized["XM1"].gds == pytest.approx(1e-9)
     assert sized["XM1"].ib == pytest.approx(-10e-15)
+
+
+def test_body_on_gate_follows_vgs():
+    row = density("XM1", 100, vgs=0.3, vbs=size.GATE)
+    sized = {device.name: device for device in size.size([row], CASES / "gate")}
+
+    # 10 nA/um with 0.3 V on gate and body at the worst corner. The typical table holds 5 and
+    # 20 nA/um at 0.25 and 0.3 V on both, so 10 nA/um lies a third of the way up.
+    assert sized["XM1"].W == pytest.approx(10)
+    assert sized["XM1"].vgs_worst == pytest.approx(0.3)
+    assert sized["XM1"].vgs == pytest.approx(0.25 + 0.05 / 3)
+    assert sized["XM1"].vbs == pytest.approx(sized["XM1"].vgs)
 
 
 def test_mirror_follows_reference():
@@ -78,7 +92,7 @@ def test_missing_table_stops(tmp_path):
     done = run("--tables", str(tmp_path))
 
     assert done.returncode != 0
-    assert str(tmp_path / "nfet_01v8_lvt_tt_27C.csv") in done.stderr
+    assert str(tmp_path / "nfet_01v8_lvt_ss_0C.csv") in done.stderr
     assert done.stdout == ""
 
 
