@@ -27,11 +27,13 @@ TYPICAL = Corner("tt", 27, 0.5)
 # BUDGETS AT THE WORST CORNER
 UT_COLD = 0.02354                  # V, kT/q at 0 C
 SATURATION = 4 * UT_COLD           # drain-source margin of every current source
-STACK = WORST.vdd - SATURATION     # a gate-source drop above one current source
+STACK = WORST.vdd - SATURATION     # largest gate-source drop over one current source
+VCM_BODY = WORST.vdd / 2           # forward bias of a PMOS whose body sits on VCM
 
 # DESIGN INTENT
 # A density device gets W from the worst-corner table at its current, VGS budget, VBS and L. A
-# mirror takes ratio x W of its reference and shares its VGS and VBS. A fixed device keeps its W.
+# mirror takes ratio x W of its reference and shares its VGS and VBS. A fixed device keeps its W,
+# and where it also has a VGS budget, the check holds its worst-corner VGS within that budget.
 # Currents are in nA, VGS and VBS are magnitudes in V with positive VBS forward (GATE for a body
 # tied to the gate), and supply marks the devices whose source is on VDD.
 Intent = namedtuple("Intent", "cell name device L current vgs vbs width reference ratio supply")
@@ -40,59 +42,59 @@ NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
 INTENT = [
-    #      cell         name     device  L   nA      VGS    VBS    W     reference ratio    supply
-    # Input pairs: fixed W from the ss_cold budget, VSG or VGS at most 0.35 V at 0.45 V and 0 C
-    Intent("mbf_ota",   "XMPA1", PFET,   1,  270,    None,  0.025, 560,  None,     None,    True),
-    Intent("mbf_ota",   "XMPA2", PFET,   1,  270,    None,  0.025, 560,  None,     None,    True),
-    Intent("mbf_ota",   "XMPB1", PFET,   1,  270,    None,  0.025, 560,  None,     None,    True),
-    Intent("mbf_ota",   "XMPB2", PFET,   1,  270,    None,  0.025, 560,  None,     None,    True),
-    Intent("mbf_ota",   "XMNA1", NFET,   2,  700,    None,  0.02,  340,  None,     None,    False),
-    Intent("mbf_ota",   "XMNA2", NFET,   2,  700,    None,  0.02,  340,  None,     None,    False),
-    Intent("mbf_ota",   "XMNB1", NFET,   2,  700,    None,  0.02,  340,  None,     None,    False),
-    Intent("mbf_ota",   "XMNB2", NFET,   2,  700,    None,  0.02,  340,  None,     None,    False),
-    Intent("mbf_ota",   "XMNA3", NFET,   4,  None,   None,  None,  None, "XMB1",   2.7,     False),
-    Intent("mbf_ota",   "XMNB3", NFET,   4,  None,   None,  None,  None, "XMB1",   2.7,     False),
-    Intent("mbf_ota",   "XMPA3", PFET,   2,  None,   None,  None,  None, "XMB2",   7,       True),
-    Intent("mbf_ota",   "XMPB3", PFET,   2,  None,   None,  None,  None, "XMB2",   7,       True),
-    Intent("mbf_ota",   "XMPA4", PFET,   4,  430,    None,  0.21,  432,  None,     None,    True),   # bleed into XA
-    Intent("mbf_ota",   "XMPB4", PFET,   4,  430,    None,  0.21,  432,  None,     None,    True),
-    Intent("mbf_ota",   "XMNA4", NFET,   2,  20,     None,  0.27,  4,    None,     None,    False),  # body-diode load
-    Intent("mbf_ota",   "XMNB4", NFET,   2,  20,     None,  0.27,  4,    None,     None,    False),
-    Intent("mbf_ota",   "XMSR",  PFET,   2,  50,     None,  0.25,  48,   None,     None,    True),   # steering replica, body on VCM
-    Intent("mbf_ota",   "XMSN",  NFET,   4,  None,   None,  None,  None, "XMB1",   0.5,     False),
-    Intent("mbf_ota",   "XMSA",  PFET,   2,  None,   None,  None,  None, "XMSR",   2,       True),   # steering, bodies on VCM and VS
-    Intent("mbf_ota",   "XMSB",  PFET,   2,  None,   None,  None,  None, "XMSR",   2,       True),
-    Intent("mbf_ota",   "XMC1",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),  # common-mode sense
-    Intent("mbf_ota",   "XMC2",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),
-    Intent("mbf_ota",   "XMC5",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),
-    Intent("mbf_ota",   "XMC6",  NFET,   8,  5.5,    None,  0.27,  2,    None,     None,    False),
-    Intent("mbf_ota",   "XMC3",  PFET,   2,  11,     None,  0.2,   20,   None,     None,    True),
-    Intent("mbf_ota",   "XMC4",  PFET,   2,  11,     None,  0.2,   20,   None,     None,    True),
-    Intent("mbf_ota",   "XMC7",  NFET,   4,  100,    None,  0,     120,  None,     None,    False),  # common-mode trim
-    Intent("mbf_ota",   "XMC8",  NFET,   4,  100,    None,  0,     120,  None,     None,    False),
-    Intent("mbf_ota",   "XMN5",  NFET,   4,  333,    None,  0.27,  60,   None,     None,    False),  # gate and body on XA
-    Intent("mbf_ota",   "XMN6",  NFET,   4,  333,    None,  0.27,  60,   None,     None,    False),
-    Intent("mbf_ota",   "XMYR",  PFET,   2,  44,     None,  0.25,  40,   None,     None,    True),   # MP7 replica, body on VCM
-    Intent("mbf_ota",   "XMYN",  NFET,   4,  None,   None,  None,  None, "XMB1",   0.44,    False),
-    Intent("mbf_ota",   "XMP7",  PFET,   2,  None,   None,  None,  None, "XMYR",   7.5,     True),
-    Intent("mbf_ota",   "XMP8",  PFET,   2,  None,   None,  None,  None, "XMYR",   7.5,     True),
-    Intent("mbf_bias",  "XMB1",  NFET,   4,  100,    0.337, 0,     None, None,     None,    False),
-    Intent("mbf_bias",  "XMB2",  PFET,   2,  100,    None,  0.21,  60,   None,     None,    True),   # gate and body on VBP
-    Intent("mbf_bias",  "XMB3",  NFET,   4,  None,   None,  None,  None, "XMB1",   1,       False),
-    Intent("mbf_bias",  "XMB4",  PFET,   2,  None,   None,  None,  None, "XMB2",   0.025,   True),   # servo bias
-    Intent("mbf_bias",  "XMB5",  NFET,   4,  2.5,    None,  0,     4,    None,     None,    False),  # servo bias diode
-    Intent("mbf_bias",  "XMB6",  PFET,   2,  None,   None,  None,  None, "XMB2",   1,       True),
-    Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,  None,  None, "XMN5",   0.3,     False),  # MN5 replica
-    Intent("mbf_bias",  "XMB8",  PFET,   2,  None,   None,  None,  None, "XMB2",   0.2,     True),
-    Intent("mbf_bias",  "XMB9",  NFET,   2,  None,   None,  None,  None, "XMNA4",  1,       False),  # load replica
+    #      cell         name     device  L   nA      VGS     VBS       W     reference ratio    supply
+    # Input pairs at low density, because their bodies sit at the rails and take no forward bias
+    Intent("mbf_ota",   "XMPA1", PFET,   1,  270,    STACK,  0.025,    560,  None,     None,    True),
+    Intent("mbf_ota",   "XMPA2", PFET,   1,  270,    STACK,  0.025,    560,  None,     None,    True),
+    Intent("mbf_ota",   "XMPB1", PFET,   1,  270,    STACK,  0.025,    560,  None,     None,    True),
+    Intent("mbf_ota",   "XMPB2", PFET,   1,  270,    STACK,  0.025,    560,  None,     None,    True),
+    Intent("mbf_ota",   "XMNA1", NFET,   2,  700,    STACK,  0.02,     340,  None,     None,    False),
+    Intent("mbf_ota",   "XMNA2", NFET,   2,  700,    STACK,  0.02,     340,  None,     None,    False),
+    Intent("mbf_ota",   "XMNB1", NFET,   2,  700,    STACK,  0.02,     340,  None,     None,    False),
+    Intent("mbf_ota",   "XMNB2", NFET,   2,  700,    STACK,  0.02,     340,  None,     None,    False),
+    Intent("mbf_ota",   "XMNA3", NFET,   4,  None,   None,   None,     None, "XMB1",   2.7,     False),
+    Intent("mbf_ota",   "XMNB3", NFET,   4,  None,   None,   None,     None, "XMB1",   2.7,     False),
+    Intent("mbf_ota",   "XMPA3", PFET,   2,  None,   None,   None,     None, "XMB2",   7,       True),
+    Intent("mbf_ota",   "XMPB3", PFET,   2,  None,   None,   None,     None, "XMB2",   7,       True),
+    Intent("mbf_ota",   "XMPA4", PFET,   4,  430,    None,   GATE,     432,  None,     None,    True),   # bleed into XA
+    Intent("mbf_ota",   "XMPB4", PFET,   4,  430,    None,   GATE,     432,  None,     None,    True),
+    Intent("mbf_ota",   "XMNA4", NFET,   2,  20,     None,   0.27,     4,    None,     None,    False),  # body-diode load
+    Intent("mbf_ota",   "XMNB4", NFET,   2,  20,     None,   0.27,     4,    None,     None,    False),
+    Intent("mbf_ota",   "XMSR",  PFET,   2,  50,     STACK,  VCM_BODY, 48,   None,     None,    True),   # steering replica
+    Intent("mbf_ota",   "XMSN",  NFET,   4,  None,   None,   None,     None, "XMB1",   0.5,     False),
+    Intent("mbf_ota",   "XMSA",  PFET,   2,  None,   None,   None,     None, "XMSR",   2,       True),   # bodies on VCM and VS
+    Intent("mbf_ota",   "XMSB",  PFET,   2,  None,   None,   None,     None, "XMSR",   2,       True),
+    Intent("mbf_ota",   "XMC1",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),  # common-mode sense
+    Intent("mbf_ota",   "XMC2",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),
+    Intent("mbf_ota",   "XMC5",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),
+    Intent("mbf_ota",   "XMC6",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),
+    Intent("mbf_ota",   "XMC3",  PFET,   2,  11,     STACK,  GATE,     20,   None,     None,    True),
+    Intent("mbf_ota",   "XMC4",  PFET,   2,  11,     STACK,  GATE,     20,   None,     None,    True),
+    Intent("mbf_ota",   "XMC7",  NFET,   4,  100,    STACK,  0,        120,  None,     None,    False),  # common-mode trim
+    Intent("mbf_ota",   "XMC8",  NFET,   4,  100,    STACK,  0,        120,  None,     None,    False),
+    Intent("mbf_ota",   "XMN5",  NFET,   4,  333,    STACK,  GATE,     60,   None,     None,    False),  # XA under the PMOS pair
+    Intent("mbf_ota",   "XMN6",  NFET,   4,  333,    STACK,  GATE,     60,   None,     None,    False),
+    Intent("mbf_ota",   "XMYR",  PFET,   2,  44,     STACK,  VCM_BODY, 40,   None,     None,    True),   # MP7 replica
+    Intent("mbf_ota",   "XMYN",  NFET,   4,  None,   None,   None,     None, "XMB1",   0.44,    False),
+    Intent("mbf_ota",   "XMP7",  PFET,   2,  None,   None,   None,     None, "XMYR",   7.5,     True),
+    Intent("mbf_ota",   "XMP8",  PFET,   2,  None,   None,   None,     None, "XMYR",   7.5,     True),
+    Intent("mbf_bias",  "XMB1",  NFET,   4,  100,    None,   0,        19,   None,     None,    False),  # IREF diode
+    Intent("mbf_bias",  "XMB2",  PFET,   2,  100,    STACK,  GATE,     60,   None,     None,    True),   # VBP diode
+    Intent("mbf_bias",  "XMB3",  NFET,   4,  None,   None,   None,     None, "XMB1",   1,       False),
+    Intent("mbf_bias",  "XMB4",  PFET,   2,  None,   None,   None,     None, "XMB2",   0.025,   True),   # servo bias
+    Intent("mbf_bias",  "XMB5",  NFET,   4,  2.5,    None,   0,        4,    None,     None,    False),  # servo bias diode
+    Intent("mbf_bias",  "XMB6",  PFET,   2,  None,   None,   None,     None, "XMB2",   1,       True),
+    Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,   None,     None, "XMN5",   0.3,     False),  # MN5 replica
+    Intent("mbf_bias",  "XMB8",  PFET,   2,  None,   None,   None,     None, "XMB2",   0.2,     True),
+    Intent("mbf_bias",  "XMB9",  NFET,   2,  None,   None,   None,     None, "XMNA4",  1,       False),  # load replica
     Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   1,       False),
-    Intent("mbf_servo", "XMS1",  NFET,   1,  2.3,    0.164, 0,     None, None,     None,    False),
-    Intent("mbf_servo", "XMS2",  NFET,   1,  2.3,    0.164, 0,     None, None,     None,    False),
+    Intent("mbf_servo", "XMS1",  NFET,   1,  2.3,    None,  0,     43,   None,     None,    False),
+    Intent("mbf_servo", "XMS2",  NFET,   1,  2.3,    None,  0,     43,   None,     None,    False),
     Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
     Intent("mbf_servo", "XMS4",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
 ]
 
-Sized = namedtuple("Sized", "cell name device W L current vgs vbs gm gmb gds gm_id gmb_id ib gj vgs_worst note")
+Sized = namedtuple("Sized", "cell name device W L current vgs vbs gm gmb gds gm_id gmb_id ib gj vgs_worst budget note")
 Difference = namedtuple("Difference", "cell name text fatal")
 
 
@@ -148,9 +150,10 @@ def check_intent(intent):
 
     by_name = dict(zip(names, intent))
     for row in intent:
-        kinds = [row.reference is not None, row.width is not None, row.vgs is not None]
-        if sum(kinds) != 1:
-            raise SizeError(f"{row.name}: give exactly one of a reference, a fixed W or a VGS")
+        if row.reference is not None and (row.width is not None or row.vgs is not None):
+            raise SizeError(f"{row.name}: a mirror takes neither a fixed W nor a VGS")
+        if row.reference is None and row.width is None and row.vgs is None:
+            raise SizeError(f"{row.name}: give a reference, a fixed W or a VGS")
         if row.reference is None:
             if row.current is None or row.vbs is None:
                 raise SizeError(f"{row.name}: current and VBS are needed without a reference")
@@ -218,7 +221,8 @@ def join(*notes):
 def operating_point(row, table, width, current, vbs, worst, note):
     vgs, note = solve_or_note(row, table, width, current, vbs, note, TYPICAL)
     if vgs is None:
-        return Sized(row.cell, row.name, row.device, width, row.L, current, None, vbs, *[None] * 7, worst, note)
+        return Sized(row.cell, row.name, row.device, width, row.L, current, None, vbs, *[None] * 7, worst,
+                     budget(row), note)
     bias = body_bias(vgs, vbs)
 
     def value(column):
@@ -227,7 +231,12 @@ def operating_point(row, table, width, current, vbs, worst, note):
     return Sized(row.cell, row.name, row.device, width, row.L, current, vgs, bias,
                  value("GM"), value("GMB"), value("GDS"),
                  table.lookup("GM_ID", row.L, vgs, bias), table.lookup("GMB_ID", row.L, vgs, bias),
-                 value("IB"), value("GJ"), worst, note)
+                 value("IB"), value("GJ"), worst, budget(row), note)
+
+
+def budget(row):
+    """The worst-corner VGS that a fixed W must meet, where the intent gives both."""
+    return row.vgs if row.width is not None else None
 
 
 def block_currents(sized, intent=INTENT):
@@ -377,6 +386,11 @@ def compare(sized, folder="circuit", cells=CELLS):
                 differences.append(Difference(
                     cell, name, f"W {width:g}, script {device.W:g} "
                     f"({'beyond' if beyond else 'within'} the {step:g} um step)", beyond))
+
+            if device.budget is not None and (device.vgs_worst is None or device.vgs_worst > device.budget + 1e-4):
+                found = "no operating point" if device.vgs_worst is None else f"VGS {device.vgs_worst:.4f} V"
+                differences.append(Difference(
+                    cell, name, f"{found} at {WORST.process}, {WORST.temp} C, above the {device.budget:g} V budget", True))
 
         for name, (model, *_) in netlist.items():
             if name not in wanted and not name.startswith(FREE_PREFIX):

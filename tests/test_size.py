@@ -148,3 +148,20 @@ def test_netlists_match_sizes():
     done = run("--check")
 
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_fixed_width_held_to_its_budget(tmp_path):
+    rows = [Intent("cell", "XM1", NFET, 4, 100, 0.35, 0, 10, None, None, False),
+            Intent("cell", "XM2", NFET, 4, 100, 0.34, 0, 10, None, None, False)]
+    sized = size.size(rows, CASES)
+    (tmp_path / "cell.spice").write_text(
+        ".subckt cell A B\n"
+        "XM1 A A B B sky130_fd_pr__nfet_01v8_lvt W=10 L=4 AS=2.9 AD=2.9 PS=20.58 PD=20.58\n"
+        "XM2 A A B B sky130_fd_pr__nfet_01v8_lvt W=10 L=4 AS=2.9 AD=2.9 PS=20.58 PD=20.58\n"
+        ".ends cell\n")
+
+    # 10 nA/um needs 0.35 V at the worst corner, which XM2's budget does not allow
+    assert sized[0].vgs_worst == pytest.approx(0.35)
+    differences = size.compare(sized, tmp_path, ("cell",))
+    assert [(item.name, item.fatal) for item in differences] == [("XM2", True)]
+    assert "above the 0.34 V budget" in differences[0].text
