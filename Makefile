@@ -1,6 +1,6 @@
 PYTHON ?= python3
-BENCHES = gain ac cmrr noise loop power aol neural startup
-CROSSING_BENCHES = aol ac loop power
+BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin
+CROSSING_BENCHES = aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
 
 .PHONY: tables size netlists sim test signoff layout crossings plots
@@ -21,7 +21,7 @@ test: tables
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run signoff/channel.toml
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 crossings:
 	$(PYTHON) -m mbf.crossings --out build/crossings/circuit
