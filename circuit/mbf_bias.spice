@@ -4,10 +4,12 @@
 * XMB2 has its gate and body on VBP. The forward body bias equals its source-gate voltage, so VBP
 * stays at least 0.11 V above VSS at ss_cold (0.45 V, 0 C) and XMB3 keeps its headroom.
 XMB1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8_lvt W=19 L=4 AS=5.51 AD=5.51 PS=38.58 PD=38.58  ; VBN unit, 100 nA
-XMB2 VBP VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; VBP unit, 100 nA, 1.7 nA per square
+XMB2 VBP VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; VBP unit, 100 nA, 3.3 nA per square
 XMB3 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=19 L=4 AS=5.51 AD=5.51 PS=38.58 PD=38.58
-XMB4 VBS VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=1.5 L=2 AS=0.435 AD=0.435 PS=3.58 PD=3.58  ; 2.5 nA servo bias
-XMB5 VBS VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+* The servo bias is one finger of XMB2, because a narrow PMOS passed 5.9 nA instead of 2.5 nA.
+* XMB5 is 6.67 times the servo's 4 um unit, so VBS is the gate of a 2.5 nA unit at every corner.
+XMB4 VBS VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=10 L=2 AS=2.9 AD=2.9 PS=20.58 PD=20.58  ; 16.7 nA, one sixth of XMB2
+XMB5 VBS VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=26.7 L=4 AS=7.743 AD=7.743 PS=53.98 PD=53.98
 
 * REFERENCE FILTER
 XRF IREF VBN VSS sky130_fd_pr__res_xhigh_po_0p35 L=175  ; about 1 MOhm

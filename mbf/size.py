@@ -81,13 +81,13 @@ INTENT = [
     Intent("mbf_bias",  "XMB1",  NFET,   4,  100,    None,   0,        19,   None,     None,    False),  # IREF diode
     Intent("mbf_bias",  "XMB2",  PFET,   2,  100,    STACK,  GATE,     60,   None,     None,    True),   # VBP diode
     Intent("mbf_bias",  "XMB3",  NFET,   4,  None,   None,   None,     None, "XMB1",   1,       False),
-    Intent("mbf_bias",  "XMB4",  PFET,   2,  None,   None,   None,     None, "XMB2",   0.025,   True),   # servo bias
-    Intent("mbf_bias",  "XMB5",  NFET,   4,  2.5,    None,   0,        4,    None,     None,    False),  # servo bias diode
+    Intent("mbf_bias",  "XMB4",  PFET,   2,  None,   None,   None,     None, "XMB2",   1 / 6,   True),   # servo bias, one finger
+    Intent("mbf_bias",  "XMB5",  NFET,   4,  16.7,   None,   0,        26.7, None,     None,    False),  # 2.5 nA per 4 um
     Intent("mbf_bias",  "XMB6",  PFET,   2,  None,   None,   None,     None, "XMB2",   1,       True),
     Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,   None,     None, "XMN5",   0.3,     False),  # MN5 replica
     Intent("mbf_bias",  "XMB8",  PFET,   2,  None,   None,   None,     None, "XMB2",   0.2,     True),
     Intent("mbf_bias",  "XMB9",  NFET,   2,  None,   None,   None,     None, "XMNA4",  1,       False),  # load replica
-    Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   1,       False),
+    Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   0.15,    False),
     Intent("mbf_servo", "XMS1",  NFET,   1,  2.3,    None,  0,     43,   None,     None,    False),
     Intent("mbf_servo", "XMS2",  NFET,   1,  2.3,    None,  0,     43,   None,     None,    False),
     Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
