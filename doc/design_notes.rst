@@ -9,8 +9,11 @@ run the same way, the per-device noise split from a ``.noise`` run with a summar
 waveform from the gain deck run directly in ngspice with the same models. None of those scratch
 decks is kept.
 
+First cut
+---------
+
 Well diode gave a false operating point
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first cut modelled each input well with the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn``.
 Node R of the replica then sat at 81 mV instead of 338 mV, because the diode sank the whole 100 nA
@@ -19,14 +22,14 @@ bias, so the model does not behave in ngspice 45. Every driven body node now car
 capacitance as an estimate (0.1 fF/um2 and 0.5 fF/um of edge) and well leakage is not simulated.
 
 Open-loop gain short of the target
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first cut gave 54.6 dB at tt, below the 56 dB row. The first stage gained only 5 because MNA4
 carried 80 nA and the 0.5 um steering devices loaded XA. MNA4 now carries about 30 nA, the steering
 devices are 1 um long and MP7 and MP8 are 8 um long. The gain is 68.0 dB.
 
 Thermal noise above the row
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 375 nA input pairs the noise was 30.3 uVrms, almost all of it a white floor of 295 nV/rtHz.
 Doubling the pair currents brought it to 25.1 uVrms. A per-device ``.noise`` summary then showed the
@@ -36,7 +39,7 @@ through the steering pair. A 40 pF load at VS limits the amplifier's noise bandw
 and the total fell to 18.4 uVrms from ``.noise`` (21.5 uVrms with the junction shot-noise estimate).
 
 Class-AB output unbalanced
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 After the widths were taken from ``mbf.size`` MN5 carried 132 nA and MN6 247 nA. MP7 was so wide
 that Y sat 20 mV below VDD, so MP7 worked in its linear region and MP8 carried far more than MP7,
@@ -44,7 +47,7 @@ and the servo had to unbalance XA and XB to hold OUT. MP7 and MP8 are now sized 
 forward body bias at 330 nA, Y sits at 0.40 V and the two output currents agree within 4%.
 
 Replica current not matched to MNA4
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The replica diode XMB9 was fed the planned 50 nA while MNA4 carried about 30 nA, so XA sat 25 mV
 below R and the output stage ran at half its current. XMB8 now feeds 0.3 of the VBP unit. The
@@ -52,14 +55,14 @@ residual offset between XA and R still depends on the small difference of two la
 currents, so the output-stage current will need attention at the corners.
 
 Open-loop bench matrix was singular
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``aol`` bench first held OUT with a VCCS into a capacitor at VS. VS then had no DC path, and the
 operating point fell back to a transient one. A 1 TOhm resistor across the capacitor gives the bench
 integrator a DC gain of 1000, and the loop still crosses over near 0.1 uHz.
 
 Oscillation through VBP during the tone
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the 1 mVpp tone the gain bench took 125 s, and OUT grew a 326 kHz oscillation of 60 mV after
 about 4 ms. XA and XB oscillated in phase with 32 mV, Y with 33 mV and VBP with 10 mV. VBP carries
@@ -74,7 +77,7 @@ by 6 dB at 355 kHz at 70 C, with a crossover of 63 kHz. With it the crossover is
 phase margin 74 degrees at tt.
 
 Lower band edge at 70 C
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Attempt 1 for ``lower_band_edge`` at ff_hot and ``lower_band_edge_hot_stretch``. The servo
 integrator resistor is a pair of lvt pseudo-resistors of about 0.5 TOhm at 27 C. It falls about 17
@@ -96,7 +99,7 @@ the resistor is 70 GOhm and conducts about 0.5 pA at its operating point, an ord
 above the junction leakage of a minimum device at 70 C.
 
 CMRR across the mismatch run
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Attempt 1 for ``cmrr_mismatch``. At tt without mismatch the CMRR is 55.0 dB, and 10 of the 30
 mismatch samples fall below 40 dB (lowest 30.5 dB). Every sample keeps OUT off the rails and its
@@ -109,7 +112,7 @@ also run in moderate inversion (gm/ID of 19 for the PMOS), where the common-mode
 non-tailed pair depends on matched gmb/gm.
 
 Input nodes far above their capacitance budget
------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``cin`` bench drives each OTA input node through a large capacitor and reads its capacitance at
 1 kHz. The largest node holds 6.6 pF at tt, 90% of Cin, where the architecture budgets 10%. The two
@@ -120,7 +123,7 @@ A larger Cin, or smaller input devices with the flicker noise that brings, is th
 with the corners.
 
 Slow, ss_cold
--------------
+~~~~~~~~~~~~~
 
 At ss_cold (0.45 V, 0 C) the lvt PMOS diode XMB2 needs 0.44 V of source-gate voltage for 100 nA,
 so VBP sits at 6 mV and the PMOS input pairs get a quarter of their current. OUT sits at 20 mV and
@@ -128,7 +131,7 @@ the channel does not amplify. The PMOS bias devices need a lower current density
 bias at the slow corner.
 
 Second cut: OTA core and bias
-=============================
+-----------------------------
 
 These notes come from moving the OTA and the bias to the common-mode loop and the forward-biased
 PMOS bias. Bench figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER -j 2``
@@ -137,7 +140,7 @@ device currents come from scratch operating-point decks of the channel run direc
 the corner's model files, and none of those decks is kept.
 
 Input bodies sit at their rails
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We first hoped to give the PMOS pairs forward body bias through VPB. An operating point showed
 INPP and INNP within 25 mV of VDD and INPN and INNN within 25 mV of VSS at all three corners,
@@ -147,14 +150,14 @@ and only low current density keeps them in 0.45 V at 0 C. The PMOS pairs now car
 W/L = 560 (VSG 0.34 V at ss_cold) and the NMOS pairs 700 nA on W/L = 170.
 
 Common-mode loop latched
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first common-mode loop fed the sense devices (gates on XA and XB) into CMF and the reference
 through the PMOS mirror. That is positive feedback: XA and XB fell to 7 mV and CMF rose to VDD at
 every corner. Swapping the two sides gave a loop that holds XA within 2 mV of R at tt.
 
 Common-mode loop phase margin
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 2 pF and then 4 pF on CMT the loop gave 49 and 50 degrees at tt. Its loop gain showed a
 second pole near 10 kHz, which we take to be XA, since XA carries the gate of MN5 and the drains of
@@ -164,7 +167,7 @@ resistor in series with 10 pF gives a zero near 16 kHz, and the margin is now 65
 over the corners.
 
 Operating point at ss_cold
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The aol testbench gave no crossover at ss_cold. Its operating point failed dynamic gmin, true
 gmin and source stepping, and the transient fallback left VCM at 0.157 V instead of 0.225 V. The
@@ -175,7 +178,7 @@ gain, ac, cmrr, neural and startup testbenches do not carry it, and their ss_col
 in the last whole run converged by true gmin stepping after dynamic gmin stepping failed.
 
 Steering by the load gate
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The tailed steering pair does not fit between VDD and XA at ss_cold (XA sits at 0.30 V). We first
 drove the gate of MNB4 with VS. MNB4 carries only 30 nA and can only sink, so an offset that needs
@@ -183,7 +186,7 @@ current into XB sends VS to a rail: 3 of 30 mismatch samples left VS more than 6
 rest, up to 223 mV.
 
 Start-up with VS away from VCM
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A matched pair of NMOS sinks with gates on VB4 and VS fixed the range but made VS rest at VB4,
 40 mV above VCM at tt and 100 mV at ss_cold. The servo integrator starts at VCM and slews about
@@ -192,7 +195,7 @@ steering now acts on the body of a PMOS source (XMSB) against a matched one with
 so VS rests at VCM. The startup row now gives 39.6 dB at ss_cold and 40.3 dB at tt.
 
 Steering bias
--------------
+~~~~~~~~~~~~~
 
 With the steering gates on VBP, the steering current at ss_cold fell to about half, because its
 body bias (VDD/2) is smaller there than that of the VBP diode. The trims can only sink, so XA
@@ -200,7 +203,7 @@ collapsed, and MN5 fell to 21 nA. The steering pair now has its own replica (XMS
 body on VCM.
 
 Junction load on VS
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 At ff_hot the source junction of XMSB, forward-biased by VDD - VS, puts about 12 pA per um of
 width onto VS. With W = 192 um it was 2.1 nA, and the output offset rose to 28.9 mV at ff_hot. At
@@ -208,7 +211,7 @@ W = 96 um it is 1.2 nA and the offset is 17.8 mV, under the 20 mV row. The steer
 100 nA, and the largest servo excursion over the 30 samples is 49 mV.
 
 PMOS diodes at ff_hot
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 The low densities that fit ss_cold leave the PMOS diodes near 1 UT at ff_hot. MPA1 has 39 mV
 across it and carries 278 nA while MPA2 carries 500 nA, and the steering replica behaves alike.
@@ -216,7 +219,7 @@ The trims absorb the excess. They carry about 90 nA at tt and ss_cold and 290 nA
 raises the common-mode loop gain at ff_hot.
 
 Output mirror
--------------
+~~~~~~~~~~~~~
 
 MP7 is the body-diode side of the output mirror, and its source-drain voltage is its body bias.
 With its gate on VBP, Y sat near VBP: 0.10 V at ss_cold, where MN5 needs 94 mV, and VDD - 74 mV
@@ -227,7 +230,7 @@ VCM, so Y settles near VCM. MP7 has 81 mV above 4 UT at ff_hot, MN5 and MN6 carr
 there, and the open-loop gain at ff_hot rose from 56.7 to 58.4 dB.
 
 Open-loop gain
---------------
+~~~~~~~~~~~~~~
 
 The target is 62 dB at the worst corner. The first version of this cut gave 59.7, 56.8 and
 53.4 dB at tt, ss_cold and ff_hot. The conductance at XA is mostly the output conductance of the
@@ -237,7 +240,7 @@ devices give 61.0, 57.9 and 56.7 dB, and the replica-biased output mirror 60.9, 
 The 62 dB target is not met, and the gain is centred with 130 units of Cin instead.
 
 CMRR at ff_hot
---------------
+~~~~~~~~~~~~~~
 
 With the output mirror on its own replica the open-loop gain at ff_hot rose, and the midband gain
 there went from 39.9 to 40.2 dB. The cmrr testbench now finds 41.41 dB of differential gain at
@@ -246,7 +249,7 @@ degrees of margin, and the response peaks near 50 Hz. Before the change it gave 
 belongs to the servo's lower edge.
 
 Servo bias from a narrow mirror
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The design review of the second cut found that XMB4, a 1.5 um PMOS mirrored from the 10 um fingers
 of XMB2, passed 5.9 nA at tt instead of 2.5 nA (narrow-width effect), 4.8 nA at ss_cold and 6.9 nA
