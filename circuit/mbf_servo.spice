@@ -1,22 +1,50 @@
 .subckt mbf_servo VDD VSS OUT VCM VS VBS
 
 * INTEGRATOR AMPLIFIER
-XMS0 T VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AS=1.16 AD=1.16 PS=8.58 PD=8.58          ; 2.5 nA tail
-XMS1 D1 VCM T VSS sky130_fd_pr__nfet_01v8_lvt W=43 L=1 AS=12.47 AD=12.47 PS=86.58 PD=86.58        ; wide, so T keeps 0.1 V of headroom
-XMS2 VS N T VSS sky130_fd_pr__nfet_01v8_lvt W=43 L=1 AS=12.47 AD=12.47 PS=86.58 PD=86.58
-XMS3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
-XMS4 VS D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+* The load wells sit on D1. A plain lvt PMOS needs 0.4 V for 1.25 nA at ss and 0 C, which would
+* leave the pair in triode at 0.45 V; forward body bias keeps D1 near 0.15 V there.
+XMS0 T VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AS=1.16 AD=1.16 PS=8.58 PD=8.58            ; 2.5 nA tail
+XMS1 D1 VCM T VSS sky130_fd_pr__nfet_01v8_lvt W=91 L=1 AS=26.39 AD=26.39 PS=182.58 PD=182.58      ; wide, so T keeps 35 mV at ss_cold
+XMS2 VS N T VSS sky130_fd_pr__nfet_01v8_lvt W=91 L=1 AS=26.39 AD=26.39 PS=182.58 PD=182.58
+XMS3 D1 D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
+XMS4 VS D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
+
+* RESISTOR REPLICA, VCM SIDE
+* Three wide diodes with source and body on VCM carry half the tail, so G sits where one square
+* carries 20 pA. XMS6 takes the same current back out of VCM.
+XMS5 G D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
+XMS7 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=84 L=4 AS=24.36 AD=24.36 PS=168.58 PD=168.58      ; deep n-well, 63 squares in all
+XMS8 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=84 L=4 AS=24.36 AD=24.36 PS=168.58 PD=168.58
+XMS9 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=84 L=4 AS=24.36 AD=24.36 PS=168.58 PD=168.58
+XMS6 VCM VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+
+* RESISTOR REPLICA, OUT SIDE
+* The same density with source and body on OUT, so H follows OUT. XMS10 needs its own diode:
+* with G and H both on the D1 well the operating point did not converge at ss_cold.
+XMS15 D2 D2 VDD D2 sky130_fd_pr__pfet_01v8_lvt W=0.6 L=4 AS=0.174 AD=0.174 PS=1.78 PD=1.78
+XMS16 D2 VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=4 AS=0.203 AD=0.203 PS=1.98 PD=1.98
+XMS10 H D2 VDD D2 sky130_fd_pr__pfet_01v8_lvt W=0.6 L=4 AS=0.174 AD=0.174 PS=1.78 PD=1.78
+XMS12 H H OUT OUT sky130_fd_pr__nfet_01v8_lvt W=84 L=4 AS=24.36 AD=24.36 PS=168.58 PD=168.58     ; deep n-well, 21 squares
+XMS11 OUT VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=4 AS=0.203 AD=0.203 PS=1.98 PD=1.98
 
 * INTEGRATOR RESISTOR
-* Two back-to-back lvt pairs give about 0.5 TOhm at 27 C. The value moves about 100 times from
-* 0 C to 70 C, so the lower band edge does too.
-XMR1 OUT M1 M1 M1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
-XMR2 K M1 M1 M1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
-XMR3 K M2 M2 M2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
-XMR4 N M2 M2 M2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+* Two chains in parallel, each about 200 GOhm at 27 C. A chain with one gate voltage is one long
+* device, so the series devices only make up a length the models cover (20 um at most). Every
+* chain conducts J x (W/L) / UT with J the replica's current density, which follows IREF.
+* The p-well sits on OUT. On VCM the amplifier offset reverse-biased every chain junction and
+* at 70 C that leakage drove OUT to the rail.
+* A chain gated from G saturates when OUT rises above N and one gated from H saturates when it
+* falls, so the pair keeps a large-signal current both ways. With the G chain alone OUT was
+* still 105 mV off 0.5 s after power-up.
+XMR1 OUT G R1 OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XMR2 R1 G R2 OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XMR3 R2 G N OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XMR4 OUT H P1 OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XMR5 P1 H P2 OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XMR6 P2 H N OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
 
 * INTEGRATOR CAPACITOR
-XCS N VS sky130_fd_pr__cap_mim_m3_1 W=100 L=100   ; 20 pF
+XCS N VS sky130_fd_pr__cap_mim_m3_1 W=141 L=141   ; 40 pF, R times C about 4 s
 
 * OUTPUT LOAD
 * The amplifier's noise reaches VS with unity gain above the integrator corner, and VS reaches the
@@ -24,8 +52,17 @@ XCS N VS sky130_fd_pr__cap_mim_m3_1 W=100 L=100   ; 20 pF
 * keeps that noise to a few uVrms at the input.
 XCL VS VSS sky130_fd_pr__cap_mim_m3_1 W=141 L=141  ; 40 pF
 
+* WELL JUNCTIONS
+CJOUT OUT VDD 155f  ; p-well, 570 um2, 190 um
+CJVCM VCM VDD 250f  ; p-well, 1440 um2, 210 um
+CJD1 D1 VSS 20f     ; n-well, 60 um2, 30 um
+CJD2 D2 VSS 10f     ; n-well, 25 um2, 20 um
+
 * WIRE ESTIMATES
 CWN N VSS 10f
 CWVS VS VSS 10f
 CWD1 D1 VSS 5f
+CWD2 D2 VSS 5f
+CWG G VSS 10f
+CWH H VSS 10f
 .ends mbf_servo

@@ -60,10 +60,20 @@ INTENT = [
     Intent("mbf_bias",  "XMB8",  PFET,   4,  None,   None,  None,  None, "XMB2",   0.3,     True),
     Intent("mbf_bias",  "XMB9",  NFET,   2,  None,   None,  None,  None, "XMNA4",  1,       False),  # load replica
     Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   1,       False),
-    Intent("mbf_servo", "XMS1",  NFET,   1,  2.3,    0.164, 0,     None, None,     None,    False),
-    Intent("mbf_servo", "XMS2",  NFET,   1,  2.3,    0.164, 0,     None, None,     None,    False),
-    Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
-    Intent("mbf_servo", "XMS4",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
+    Intent("mbf_servo", "XMS1",  NFET,   1,  1.25,   0.12,  0,     None, None,     None,    False),  # T above 30 mV at ss_cold
+    Intent("mbf_servo", "XMS2",  NFET,   1,  1.25,   0.12,  0,     None, None,     None,    False),
+    Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0.22,  1.8,  None,     None,    True),   # well on D1
+    Intent("mbf_servo", "XMS4",  PFET,   4,  None,   None,  None,  None, "XMS3",   1,       True),
+    Intent("mbf_servo", "XMS5",  PFET,   4,  None,   None,  None,  None, "XMS3",   1,       True),   # replica feed
+    Intent("mbf_servo", "XMS6",  NFET,   4,  None,   None,  None,  None, "XMB5",   0.5,     False),  # replica return
+    Intent("mbf_servo", "XMS7",  NFET,   4,  0.417,  None,  0,     84,   None,     None,    False),  # 20 pA per square
+    Intent("mbf_servo", "XMS8",  NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
+    Intent("mbf_servo", "XMS9",  NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
+    Intent("mbf_servo", "XMS15", PFET,   4,  None,   None,  None,  None, "XMS3",   1 / 3,   True),   # own well for XMS10
+    Intent("mbf_servo", "XMS16", NFET,   4,  None,   None,  None,  None, "XMB5",   0.175,   False),
+    Intent("mbf_servo", "XMS10", PFET,   4,  None,   None,  None,  None, "XMS15",  1,       True),
+    Intent("mbf_servo", "XMS12", NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
+    Intent("mbf_servo", "XMS11", NFET,   4,  None,   None,  None,  None, "XMB5",   0.175,   False),
 ]
 
 Sized = namedtuple("Sized", "cell name device W L current vgs vbs gm gmb gds gm_id gmb_id ib gj note")
