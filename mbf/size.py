@@ -62,7 +62,7 @@ INTENT = [
     Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   1,       False),
     Intent("mbf_servo", "XMS1",  NFET,   1,  1.25,   0.12,  0,     None, None,     None,    False),  # T above 30 mV at ss_cold
     Intent("mbf_servo", "XMS2",  NFET,   1,  1.25,   0.12,  0,     None, None,     None,    False),
-    Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0.22,  1.8,  None,     None,    True),   # well on D1
+    Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0.21,  1.8,  None,     None,    True),   # well on D1
     Intent("mbf_servo", "XMS4",  PFET,   4,  None,   None,  None,  None, "XMS3",   1,       True),
     Intent("mbf_servo", "XMS5",  PFET,   4,  None,   None,  None,  None, "XMS3",   1,       True),   # replica feed
     Intent("mbf_servo", "XMS6",  NFET,   4,  None,   None,  None,  None, "XMB5",   0.5,     False),  # replica return

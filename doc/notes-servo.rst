@@ -1,0 +1,112 @@
+Servo notes
+===========
+
+These notes cover the replica-tracked servo resistor. Every figure is from the schematic. Channel
+figures come from ``signoff sim signoff/channel.toml BENCH --corner CORNER -j 2`` on this branch.
+Figures marked *standalone* come from a scratch deck of the servo alone, with an ideal 2.5 nA into a
+copy of XMB5 and VCM held at VDD/2 by a source. Figures marked *contract* come from scratch copies of
+the channel decks in which XMB4 is replaced by an ideal 2.5 nA source. Figures marked *core trial*
+come from scratch decks built from the OTA, bias and benches of the parallel OTA redesign with this
+servo. None of the scratch decks is kept.
+
+Chain body on VCM drove OUT to the rail
+----------------------------------------
+
+The first chain had its p-well on VCM. The integrator amplifier's offset (5 mV at tt and 70 C,
+12 mV at ff and 70 C, standalone) then puts every chain node off VCM, so every chain junction is
+reverse-biased and its leakage flows through the chain. Standalone, OUT sat 22 mV above N at tt
+and 70 C, and at ff_hot it reached the 200 mV limit of the deck's ideal OTA. The p-well now sits on OUT, so at DC every junction of the chain
+has zero bias and OUT equals N.
+
+Series devices do not linearize the chain
+-----------------------------------------
+
+A chain of devices with one gate voltage behaves as one long device. Its current at +50 mV and
+-50 mV across it is 0.68 and 2.06 times the small-signal value, whether it has two, three or six
+devices. The series devices are still needed, because the kit's models stop at L = 20 um for a
+0.42 um device (L = 30 um and 40 um found no model).
+
+Junctions set the hot end of the resistor
+-----------------------------------------
+
+With the p-well on OUT, each internal node of the chain has two junctions to OUT, and at 70 C they
+carry most of the current. Chains of 1/20 um devices gave 76, 113 and 148 GOhm at tt with four,
+six and eight devices, but 42, 46 and 48 GOhm at tt and 70 C (standalone, at a lower replica
+current than now). The final chain of three 0.42/20 um devices gives 206 GOhm at tt and 105 GOhm
+at tt and 70 C. Wider or more devices make it worse, so the chain uses the minimum width.
+
+Replica diode out of saturation when hot
+----------------------------------------
+
+The replica is a diode, so its drain sits only VGS above VCM. At ff and 70 C, VGS is 33 mV
+(1.1 UT), the diode passes 1 - exp(-VDS/UT) of its forward current, and the chains conduct about
+1.5 times their design value. A higher current density would help there but not at ss_cold, where
+G already sits at 0.38 V on a 0.45 V supply.
+
+Narrow chain devices track the slow corner poorly
+--------------------------------------------------
+
+The chain (0.42/20 um) and the replica (84/4 um) fall in different model bins, which the ss corner
+shifts differently. Against tt, the chain resistance rises 1.78 times at ss and 0 C where UT alone
+would lower it by 9 %. A 1 um wide chain rose 1.47 times, at 2.4 times the junction area.
+
+Start-up with one chain
+-----------------------
+
+With the chain gated from G alone, the start-up bench gave 37.9 dB at tt because OUT was still
+105 mV above VCM 0.49 s after power-up. That chain's current grows only as exp(0.23 V/UT) when
+OUT is above N. A second chain gated from H, a replica referred to OUT, grows as exp(V/UT) in
+that direction, and start-up then gave 40.15 dB.
+
+Servo amplifier at ss_cold
+--------------------------
+
+With plain lvt PMOS loads at 1.25 nA, D1 sat at 54 mV at ss and 0 C (standalone) and the
+amplifier did not work. The loads now have their wells on D1, which puts D1 at 0.15 V, and the
+input pair is 91 um wide, so that the tail keeps 36 mV.
+
+Operating point at ss_cold
+--------------------------
+
+In the core trial at ss_cold, with both replica feeds (XMS5 and XMS10) in the D1 well, the
+operating point failed (gmin and source stepping) and fell back to a transient one with VCM at
+0.18 V. With either feed outside that well it converged. XMS10 now has its own diode XMS15 and
+well D2, and the operating point converges at every corner tried.
+
+Output loading
+--------------
+
+The first OUT-referred replica was three 84/4 um devices, with 450 fF of p-well estimated on OUT.
+It lowered the upper band edge at tt from 45.9 kHz to 40.7 kHz, and in the core trial at ff_hot
+it gave 18.0 kHz against 24.6 kHz with 85 fF. One device at a third of the current, with 155 fF on
+OUT, gives 45.0 kHz at tt and 20.2 kHz in the core trial at ff_hot.
+
+VBS branch above its current
+----------------------------
+
+The resistor follows the VBS branch, which is meant to carry 2.5 nA. XMB5 carries 4.7 nA at tt,
+4.8 nA at tt and 0 C, 5.6 nA at tt and 70 C and 7.0 nA at ff_hot with this branch's bias, and
+5.9 nA at tt, 6.9 nA at ff_hot and 2.4 nA at ss_cold in the core trial. The lower band edge moves
+by the same factor, so at ff_hot it is 6.14 Hz on this branch against 3.88 Hz in the contract
+decks.
+
+Lower band edge at 70 C, attempt 3
+----------------------------------
+
+Attempt 3 for ``lower_band_edge_hot_stretch``. The analog ground taps were moved to the rails (the
+NMOS-body networks returned to VSS and the PMOS-body networks to VDD) in a scratch copy. The lower
+band edge at tt and 70 C stayed at 3.52 Hz (2.69 Hz in the contract decks), and with the servo
+opened by a 10 TOhm resistor it stayed at 0.93 Hz. The input nodes do not follow the taps: each
+one sits about 26 mV above its source rail at 70 C, where the forward current of its source
+junctions equals the reverse current of its drain junctions, and the tap pseudo-resistor is far
+too weak to move it. The row needs both a servo edge near 0.3 Hz at 70 C and smaller input
+junctions.
+
+Loop bench at tt and 0 C
+------------------------
+
+At tt and 0 C the loop bench finds no crossover for either loop (loop gains near 1e-7), with this
+servo and with the previous one, so its operating point is wrong there. A copy of the bench with a
+10 POhm shunt on every node (rshunt = 1e16) gives a main-loop margin of 89 degrees and a servo
+margin of 89 degrees at 0.98 Hz. The contract deck's ac run at tt and 0 C needed the same shunt to
+converge.
