@@ -39,29 +39,31 @@ Every figure below is from the schematic with estimated wire and well loads, fro
 
 | row | limit | tt |
 | --- | --- | --- |
-| midband gain, 1 kHz, 1 mVpp | 39 to 41 dB | 40.14 dB |
-| upper band edge | at least 10 kHz | 48.3 kHz |
-| lower band edge | at most 5 Hz | 0.27 Hz |
-| CMRR at 50 Hz | at least 40 dB | 55.0 dB |
-| CMRR at 50 Hz, 30 mismatch samples | at least 40 dB | 30.5 dB lowest, 10 samples below |
-| input noise, 10 Hz to 10 kHz | at most 25 uVrms | 21.5 uVrms (18.4 from .noise, 11.1 from an upper estimate of junction shot noise) |
-| phase margin, main loop | at least 50 deg | 74.0 deg at 30.8 kHz |
-| phase margin, servo loop | at least 50 deg | 66.8 deg at 0.34 Hz |
+| midband gain, 1 kHz, 1 mVpp | 39 to 41 dB | 40.18 dB |
+| upper band edge | at least 10 kHz | 45.0 kHz |
+| lower band edge | at most 5 Hz | 0.89 Hz |
+| CMRR at 50 Hz | at least 40 dB | 54.9 dB |
+| CMRR at 50 Hz, 30 mismatch samples | at least 40 dB | 30.5 dB lowest, 9 samples below |
+| input noise, 10 Hz to 10 kHz | at most 25 uVrms | 21.6 uVrms (18.5 from .noise, 11.1 from an upper estimate of junction shot noise) |
+| phase margin, main loop | at least 50 deg | 75.6 deg at 31.5 kHz |
+| phase margin, servo loop | at least 50 deg | 78.4 deg at 1.11 Hz |
 | supply power | at most 5 uW | 2.68 uW |
-| OTA open-loop gain | at least 56 dB | 68.0 dB |
-| synthetic neural record, residual | at most 5 % | 0.36 % |
-| gain 0.4 s after power-up | 39 to 41 dB | 40.12 dB |
+| OTA open-loop gain | at least 56 dB | 67.9 dB |
+| synthetic neural record, residual | at most 5 % | 2.98 % |
+| gain 0.4 s after power-up | 39 to 41 dB | 40.17 dB |
 
 The project adds rows of its own to the same run:
 
 | row | limit | tt |
 | --- | --- | --- |
-| output offset, OUT against VCM | at most 20 mV | 0.97 mV |
-| servo output against VCM, 30 mismatch samples | at most 60 mV | 34.2 mV largest |
+| output offset, OUT against VCM | at most 20 mV | 0.46 mV |
+| servo output against VCM, 30 mismatch samples | at most 60 mV | 35.0 mV largest |
 | largest OTA input node against Cin (stretch) | at most 10 % | 90.1 % |
 
 The slow and fast corners do not meet the specification yet. At ss_cold (0.45 V, 0 C) the PMOS bias
-collapses and the channel does not amplify, and at ff_hot the lower band edge rises to 56 Hz.
+collapses and the channel does not amplify. At ff_hot the OTA gives 55.1 dB of open-loop gain and
+the channel 38.4 dB, and the lower band edge is 6.1 Hz. The servo resistor follows the current of
+the VBS branch, which carries 7.0 nA there instead of 2.5 nA.
 `signoff/pending` lists every open row with its reason, and `doc/design_notes.rst` records the
 failures met so far.
 
