@@ -28,14 +28,11 @@ XMS12 H H OUT OUT sky130_fd_pr__nfet_01v8_lvt W=84 L=4 AS=24.36 AD=24.36 PS=168.
 XMS11 OUT VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=4 AS=0.203 AD=0.203 PS=1.98 PD=1.98
 
 * INTEGRATOR RESISTOR
-* Two chains in parallel, each about 200 GOhm at 27 C. A chain with one gate voltage is one long
-* device, so the series devices only make up a length the models cover (20 um at most). Every
-* chain conducts J x (W/L) / UT with J the replica's current density, which follows IREF.
-* The p-well sits on OUT. On VCM the amplifier offset reverse-biased every chain junction and
-* at 70 C that leakage drove OUT to the rail.
-* A chain gated from G saturates when OUT rises above N and one gated from H saturates when it
-* falls, so the pair keeps a large-signal current both ways. With the G chain alone OUT was
-* still 105 mV off 0.5 s after power-up.
+* About 200 GOhm per chain at 27 C. The series devices only reach a length the models cover.
+* The p-well sits on OUT so that no chain junction is biased at DC. On VCM the amplifier offset
+* made that leakage drive OUT to the rail at 70 C.
+* The G chain barely conducts more when OUT rises above N and the H chain when OUT falls, so
+* start-up needs both.
 XMR1 OUT G R1 OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
 XMR2 R1 G R2 OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
 XMR3 R2 G N OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
