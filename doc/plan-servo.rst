@@ -56,6 +56,9 @@ Headroom sets the current density. At ss_cold G sits at 0.38 V on a 0.45 V suppl
 68 mV, D1 sits at 0.15 V and the amplifier tail keeps 36 mV. A higher density would put the
 replicas further into saturation when hot, but would starve XMS5 at ss_cold.
 
+The lower edge at ff_hot also sets the neural-record residual there: 20.7 % at 3.9 Hz in the
+contract deck against the 10 % row, and 3.0 % at tt with the edge at 0.89 Hz.
+
 The amplifier's own offset is the output offset: 1.3 mV at tt, -1.9 mV at ss_cold and 12 mV at
 ff_hot in the standalone deck. At ff_hot it comes from the pair, whose drain sits only VGS above the
 tail.
