@@ -116,6 +116,7 @@ Neural record at ff_hot
 
 The ``function`` row (at most 10 % residual at every corner) fails at ff_hot with 29.3 % on this
 branch, where the lower band edge is 6.1 Hz. The contract deck, with the edge at 3.9 Hz, still gives
-20.7 %, against 3.0 % at tt with the edge at 0.89 Hz. The residual is taken after a 10 Hz high-pass,
-so the phase that a lower edge of a few hertz leaves at 10 Hz counts in full. This row therefore
+20.7 %, against 3.0 % at tt with the edge at 0.89 Hz. Both records pass the same 10 Hz to 5 kHz
+band-pass before the fit, so the phase that a lower edge of a few hertz leaves above 10 Hz shows up
+as residual. This row therefore
 asks for a lower edge well under 3 Hz at ff_hot, below the servo target of 0.5 to 3 Hz.
