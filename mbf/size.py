@@ -29,6 +29,8 @@ UT_COLD = 0.02354                  # V, kT/q at 0 C
 SATURATION = 4 * UT_COLD           # drain-source margin of every current source
 STACK = WORST.vdd - SATURATION     # largest gate-source drop over one current source
 VCM_BODY = WORST.vdd / 2           # forward bias of a PMOS whose body sits on VCM
+SERVO_PAIR = WORST.vdd / 2 - 0.03  # servo input pair on VCM, its tail keeps 30 mV (1.3 UT)
+SERVO_UNIT = 4 / 26.7              # one 4 um servo unit of XMB5
 
 # DESIGN INTENT
 # A density device gets W from the worst-corner table at its current, VGS budget, VBS and L. A
@@ -87,11 +89,21 @@ INTENT = [
     Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,   None,     None, "XMN5",   0.3,     False),  # MN5 replica
     Intent("mbf_bias",  "XMB8",  PFET,   2,  None,   None,   None,     None, "XMB2",   0.2,     True),
     Intent("mbf_bias",  "XMB9",  NFET,   2,  None,   None,   None,     None, "XMNA4",  1,       False),  # load replica
-    Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   0.15,    False),
-    Intent("mbf_servo", "XMS1",  NFET,   1,  2.3,    None,  0,     43,   None,     None,    False),
-    Intent("mbf_servo", "XMS2",  NFET,   1,  2.3,    None,  0,     43,   None,     None,    False),
-    Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
-    Intent("mbf_servo", "XMS4",  PFET,   4,  1.25,   None,  0,     2,    None,     None,    True),
+    Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   SERVO_UNIT, False),
+    Intent("mbf_servo", "XMS1",  NFET,   1,  1.25,   SERVO_PAIR, 0, 91,   None,     None,    False),  # tail above 30 mV at ss_cold
+    Intent("mbf_servo", "XMS2",  NFET,   1,  1.25,   SERVO_PAIR, 0, 91,   None,     None,    False),
+    Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0.21,  1.8,  None,     None,    True),   # well on D1
+    Intent("mbf_servo", "XMS4",  PFET,   4,  None,   None,  None,  None, "XMS3",   1,       True),
+    Intent("mbf_servo", "XMS5",  PFET,   4,  None,   None,  None,  None, "XMS3",   1,       True),   # replica feed
+    Intent("mbf_servo", "XMS6",  NFET,   4,  None,   None,  None,  None, "XMB5",   0.5 * SERVO_UNIT, False),  # replica return
+    Intent("mbf_servo", "XMS7",  NFET,   4,  0.417,  None,  0,     84,   None,     None,    False),  # 20 pA per square
+    Intent("mbf_servo", "XMS8",  NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
+    Intent("mbf_servo", "XMS9",  NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
+    Intent("mbf_servo", "XMS15", PFET,   4,  None,   None,  None,  None, "XMS3",   1 / 3,   True),   # own well for XMS10
+    Intent("mbf_servo", "XMS16", NFET,   4,  None,   None,  None,  None, "XMB5",   0.175 * SERVO_UNIT, False),
+    Intent("mbf_servo", "XMS10", PFET,   4,  None,   None,  None,  None, "XMS15",  1,       True),
+    Intent("mbf_servo", "XMS12", NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
+    Intent("mbf_servo", "XMS11", NFET,   4,  None,   None,  None,  None, "XMB5",   0.175 * SERVO_UNIT, False),
 ]
 
 Sized = namedtuple("Sized", "cell name device W L current vgs vbs gm gmb gds gm_id gmb_id ib gj vgs_worst budget note")
