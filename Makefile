@@ -1,6 +1,6 @@
 PYTHON ?= python3
 BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin
-CROSSING_BENCHES = aol ac loop power headroom
+CROSSING_BENCHES = gain aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
 
 .PHONY: tables size netlists sim test signoff layout crossings plots
