@@ -5,8 +5,16 @@ The architecture was reviewed twice before transistor work started, each time by
 only the specification and the plan. They worked concrete cases by hand from the SKY130 model cards
 and reported faults with a failing case. The first review (R1 to R9) was folded into the plan. The
 second review (S1 to S3) reached the design after the first transistor cut, and its cases were rerun
-on the schematic. Figures in the table are from the schematic, in the whole run of
-``signoff run signoff/channel.toml``.
+on the schematic. Figures in the first table are from the schematic, in the whole run of
+``signoff run signoff/channel.toml`` of that cut.
+
+The first transistor cut was then reviewed by reading its netlists and by short runs (T1 to T6).
+Its fixes changed the architecture (a common-mode loop in the OTA, a PMOS bias with its body on
+VBP, a servo resistor that follows a replica current), and the changed plan went to one more
+reviewer who had only the specification and that plan. That reviewer worked cases by hand and in
+small ngspice decks of its own, with ideal stand-ins for the analog ground and the feedback
+network (C1 to C6). The second table gives both, with figures from the schematic in the whole run
+``signoff run signoff/channel.toml -j 6`` of the integrated second cut.
 
 Findings
 --------
@@ -109,3 +117,109 @@ Findings
        as a stretch row. Well leakage is not simulated because the kit's pw2dn diode gave a false
        operating point in ngspice 45.
      - ``cin.cin_share_pct`` (``input_capacitance_share``), ``gain.midband_db``, ``aol.gain_db``
+
+Second cut
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - MNA4 carried the difference 713 + 61 - 742 nA of the pair currents. At ff_hot that was 45 nA
+       against the replica's 31 nA, XA sat 55 mV above R, MN5 carried 1.25 uA and the open-loop
+       gain fell to 55.06 dB.
+     - high
+     - A common-mode loop (XMC1 to XMC8) holds the mean of XA and XB at R by trim sinks, fed by a
+       PMOS bleed. MN5 and MN6 carry 317, 324 and 272 nA at tt, ss_cold and ff_hot, and the loop
+       has 110, 114 and 70 degrees of margin.
+     - ``common_mode_phase_margin``, ``output_stage_current_mn5`` and ``_mn6``, ``ota_open_loop_gain``
+   * - T2
+     - CMRR under mismatch came from the VBP mirror starving the output stage through T1. Ten of 30
+       samples were under 40 dB, the lowest 30.5 dB.
+     - high
+     - Fixed by T1. The lowest of the 30 samples is 66.8 dB (sample 15), and the output-stage
+       currents of every sample stay within 264 to 399 nA.
+     - ``cmrr_mismatch``, ``cmrr_mismatch_stretch``, ``output_stage_current_mn5_mismatch`` and
+       ``_mn6_mismatch``
+   * - T3
+     - The input nodes held 6.6 pF, so beta was about 1/220 and the gain row needed 58.8 dB of
+       open-loop gain at every corner. At tt with 0 C or 70 C the gain was already 39.6 dB.
+     - high
+     - The input nodes now hold about 4.3 pF (60% of Cin), and the OTA gives 60.9, 57.8 and
+       58.4 dB. The 62 dB target is missed, so Cin is recentred at 130 units instead. The gain is
+       40.26, 39.78 and 39.96 dB at the three corners and 40.25 and 39.95 dB at tt with 0 C and
+       70 C.
+     - ``midband_gain``, ``midband_gain_temperature``, ``ota_open_loop_gain``
+   * - T4
+     - The lvt PMOS threshold is about 0.59 V at ss and 0 C, so the PMOS bias did not fit in
+       0.45 V and the channel was dead at ss_cold.
+     - high
+     - The VBP diode and every PMOS source on VBP have their bodies on VBP, and the input pairs run
+       at low density. The smallest drain-source voltage of the current sources is 7.9 mV above
+       4 UT at ss_cold.
+     - ``bias_headroom``, ``output_mirror_headroom``, every row at ss_cold
+   * - T5
+     - The servo pseudo-resistor fell 17 times from 27 C to 70 C, so the lower edge was 7.5 Hz at
+       tt and 70 C and 56 Hz at ff_hot.
+     - high
+     - The servo resistor is two chains of lvt NMOS whose gates follow replicas at a fixed current
+       density from the VBS branch, so the conductance goes as current over UT. The lower edge is
+       0.28, 0.083 and 3.09 Hz at tt, ss_cold and ff_hot, and 2.80 Hz at tt and 70 C. The 1 Hz
+       stretch row at 70 C is still missed.
+     - ``lower_band_edge``, ``lower_band_edge_temperature``, ``servo_phase_margin``, ``startup``,
+       ``lower_band_edge_hot_stretch``
+   * - T6
+     - A pending reason named only one of the corners where its row failed.
+     - low
+     - Every reason in ``signoff/pending`` gives the figure at each corner where its row fails.
+     - ``signoff/pending``
+   * - C1
+     - The servo bias XMB4, a 1.5 um PMOS mirrored from the 10 um fingers of XMB2, passed 5.9 nA at
+       tt instead of 2.5 nA (narrow-width effect), and 4.8 and 6.9 nA at ss_cold and ff_hot. The
+       servo had been tuned against an ideal 2.5 nA source.
+     - high
+     - XMB4 is one 10 um finger of XMB2 at 16.7 nA into XMB5, which is 6.67 times the servo's
+       4 um unit. XMB5 carries 16.5, 14.4 and 19.4 nA at tt, ss_cold and ff_hot.
+     - ``lower_band_edge``, ``power`` device table
+   * - C2
+     - The loop gain is only 3 to 6, so the closed-loop gain follows the open-loop gain. In the
+       reviewer's decks the gain reached 40.99 to 41.01 dB at ff, 0 C and 0.55 V over its mismatch
+       seeds, and 39.5 dB at ff, 70 C and 0.45 V.
+     - medium
+     - No change yet. The schematic gives 39.51 dB at ff, 70 C and 0.45 V and 40.08 dB at ff, 0 C
+       and 0.55 V is not one of the crossings. The unit count is to be recentred once the OTA is
+       extracted, because extraction moves the loop gain.
+     - ``midband_gain``, ``make crossings`` (gain at each crossing)
+   * - C3
+     - At power-up VS starts at 0 V, not at VCM, so at ss_cold OUT sits at VSS for about 5 ms and
+       is still 31 mV off at 0.5 s in the reviewer's deck.
+     - medium
+     - The start-up row reads the gain from 0.4 to 0.5 s and gives 39.16 dB at ss_cold, inside its
+       limits but close to them.
+     - ``startup``
+   * - C4
+     - The well junction of XMSB loads VS with 1.25 nA at ff_hot, and the reviewer's channel deck
+       gave +20.7 mV of output offset there.
+     - low
+     - Confirmed on the integrated design, where the offset is 47.3 mV at ff_hot and fails its row.
+       Open in ``signoff/pending``.
+     - ``output_offset``
+   * - C5
+     - MP7 kept only 2.5 UT of source-drain voltage at ff_hot with its gate on VBP.
+     - low
+     - Already fixed when the review ran: MP7 and MP8 take their gate from a replica with its body
+       on VCM, and MP7 keeps 82 mV above 4 UT at ff_hot.
+     - ``output_mirror_headroom``
+   * - C6
+     - The plan's text disagreed with itself: XMB2 runs at 3.3 nA per square, not 1.7, and the
+       G and H replicas of the servo do not run at one density.
+     - low
+     - The netlist comments are corrected.
+     - none
+
