@@ -1,26 +1,32 @@
 .subckt mbf_servo VDD VSS OUT VCM VS VBS
 
 * INTEGRATOR AMPLIFIER
-* The load wells sit on D1. A plain lvt PMOS needs 0.4 V for 1.25 nA at ss and 0 C, which would
-* leave the pair in triode at 0.45 V; forward body bias keeps D1 near 0.15 V there.
-XMS0 T VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AS=1.16 AD=1.16 PS=8.58 PD=8.58            ; 2.5 nA tail
-XMS1 D1 VCM T VSS sky130_fd_pr__nfet_01v8_lvt W=91 L=1 AS=26.39 AD=26.39 PS=182.58 PD=182.58      ; wide, so T keeps 35 mV at ss_cold
-XMS2 VS N T VSS sky130_fd_pr__nfet_01v8_lvt W=91 L=1 AS=26.39 AD=26.39 PS=182.58 PD=182.58
-XMS3 D1 D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
-XMS4 VS D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
+* The amplifier must sink the forward current of the XMSB source junction, which reaches 1 nA on
+* VS at ff_hot. A 20 nA tail keeps that to a tenth of each side.
+* The load wells sit on D1. A plain lvt PMOS needs 0.4 V at ss and 0 C, which would leave the pair
+* in triode at 0.45 V. Forward body bias keeps D1 near 0.11 V there.
+XMS0 T VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 AS=9.28 AD=9.28 PS=64.58 PD=64.58            ; 20 nA tail, eight units
+XMS1 D1 VCM T VSS sky130_fd_pr__nfet_01v8_lvt W=728 L=1 AS=211.12 AD=211.12 PS=1456.58 PD=1456.58  ; wide, so T keeps 35 mV at ss_cold
+XMS2 VS N T VSS sky130_fd_pr__nfet_01v8_lvt W=728 L=1 AS=211.12 AD=211.12 PS=1456.58 PD=1456.58
+XMS3 D1 D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=7.2 L=4 AS=2.088 AD=2.088 PS=14.98 PD=14.98
+XMS4 VS D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=7.2 L=4 AS=2.088 AD=2.088 PS=14.98 PD=14.98
 
 * RESISTOR REPLICA, VCM SIDE
-* Three wide diodes with source and body on VCM carry half the tail, so G sits where one square
+* Three wide diodes with source and body on VCM carry half a unit, so G sits where one square
 * carries 20 pA. XMS6 takes the same current back out of VCM.
-XMS5 G D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
+* The feed has its own diode. As a 1:4 copy of the 7.2 um amplifier load it carried 1.7 times its
+* share (width effect).
+XMS17 D3 D3 VDD D3 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
+XMS18 D3 VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
+XMS5 G D3 VDD D3 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
 XMS7 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=84 L=4 AS=24.36 AD=24.36 PS=168.58 PD=168.58      ; deep n-well, 63 squares in all
 XMS8 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=84 L=4 AS=24.36 AD=24.36 PS=168.58 PD=168.58
 XMS9 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=84 L=4 AS=24.36 AD=24.36 PS=168.58 PD=168.58
 XMS6 VCM VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 
 * RESISTOR REPLICA, OUT SIDE
-* The same density with source and body on OUT, so H follows OUT. XMS10 needs its own diode:
-* with G and H both on the D1 well the operating point did not converge at ss_cold.
+* The same density with source and body on OUT, so H follows OUT. XMS10 needs its own diode
+* because two replica feeds on one well did not converge at ss_cold.
 XMS15 D2 D2 VDD D2 sky130_fd_pr__pfet_01v8_lvt W=0.6 L=4 AS=0.174 AD=0.174 PS=1.78 PD=1.78
 XMS16 D2 VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=4 AS=0.203 AD=0.203 PS=1.98 PD=1.98
 XMS10 H D2 VDD D2 sky130_fd_pr__pfet_01v8_lvt W=0.6 L=4 AS=0.174 AD=0.174 PS=1.78 PD=1.78
@@ -41,25 +47,29 @@ XMR5 P1 H P2 OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=
 XMR6 P2 H N OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
 
 * INTEGRATOR CAPACITOR
-XCS N VS sky130_fd_pr__cap_mim_m3_1 W=141 L=141   ; 40 pF, R times C about 4 s
+* At ff_hot the chain conductance is set by its junctions and by the replica near 1 UT, not by
+* the feed current, so only this capacitor moves the servo corner there.
+XCS N VS sky130_fd_pr__cap_mim_m3_1 W=200 L=200   ; 80 pF, R times C about 8 s
 
 * OUTPUT LOAD
 * The amplifier's noise reaches VS with unity gain above the integrator corner, and VS reaches the
-* input through the steering pair. This load sets the amplifier's bandwidth to about 150 Hz, which
-* keeps that noise to a few uVrms at the input.
+* input through the steering pair. This load holds that noise near kT/C, a few uVrms at the input,
+* with the amplifier's bandwidth near 1 kHz.
 XCL VS VSS sky130_fd_pr__cap_mim_m3_1 W=141 L=141  ; 40 pF
 
 * WELL JUNCTIONS
 CJOUT OUT VDD 155f  ; p-well, 570 um2, 190 um
 CJVCM VCM VDD 250f  ; p-well, 1440 um2, 210 um
-CJD1 D1 VSS 20f     ; n-well, 60 um2, 30 um
+CJD1 D1 VSS 40f     ; n-well, 150 um2, 50 um
 CJD2 D2 VSS 10f     ; n-well, 25 um2, 20 um
+CJD3 D3 VSS 20f     ; n-well, 60 um2, 30 um
 
 * WIRE ESTIMATES
 CWN N VSS 10f
 CWVS VS VSS 10f
 CWD1 D1 VSS 5f
 CWD2 D2 VSS 5f
+CWD3 D3 VSS 5f
 CWG G VSS 10f
 CWH H VSS 10f
 .ends mbf_servo

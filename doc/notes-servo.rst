@@ -120,3 +120,102 @@ branch, where the lower band edge is 6.1 Hz. The contract deck, with the edge at
 band-pass before the fit, so the phase that a lower edge of a few hertz leaves above 10 Hz shows up
 as residual. This row therefore
 asks for a lower edge well under 3 Hz at ff_hot, below the servo target of 0.5 to 3 Hz.
+
+Second pass
+-----------
+
+These notes cover the second pass on the integrated design (new OTA core, forward-biased PMOS bias,
+VBS branch at its 2.5 nA unit). Row figures come from ``signoff run signoff/channel.toml -j 2`` and
+``signoff sim signoff/channel.toml BENCH --corner CORNER -j 2``, on the schematic. Figures marked
+*scratch* come from the decks of that run, rerun directly in ngspice with a copy of the netlists
+edited as described (operating point, or an ac sweep whose -3 dB point is read with ``meas``), and
+none of those copies is kept.
+
+Steering junction on VS
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The output offset was 47.3 mV at ff_hot against the 20 mV row (whole run). A scratch operating
+point confirms the cause. The source junction of XMSB, forward-biased by VDD - VS, puts 1.03 nA
+onto VS, against a 2.4 nA tail. The pair then carried 0.60 nA on the VCM side and 1.83 nA on the
+N side, so N, and with it OUT, sat 51 mV above VCM.
+
+We raised the tail to 20 nA (eight units) and widened the pair to 728 um so that its density, and
+the 35 mV left to the tail at ss_cold, stay as before. The loads are 7.2 um at twice the old
+density, which gives them more source-drain voltage at ff_hot. Scratch operating points at ff_hot
+gave 14 mV of offset with a 10 nA tail and 9 mV with 20 nA. The rest comes from the loads and the
+pair running at unequal drain voltages (XMS2 has only 70 mV at ff_hot). The whole run now gives
+6.7 mV at ff_hot, and the input noise at tt is unchanged at 22.4 uVrms.
+
+Replica feed copied from the amplifier load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the loads made of wider devices, XMS5 (1.8 um) as a 1:4 copy of a 7.2 um load carried 1.98
+to 2.18 nA at tt instead of 1.18 nA (scratch), with nf=4 on the load or without it. The G replica now
+has its own diode XMS17, fed by XMS18 at half a unit, like the H replica. This also takes the
+resistor off the amplifier's balance. The old feed carried 0.81 nA at ff_hot only because the
+steering junction had unbalanced the pair.
+
+Neural record at ff_hot, second pass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``function`` row still fails at ff_hot, with 17.0 % (whole run). The servo is not what sets
+it. In scratch neural and ac runs at ff_hot:
+
+- With the servo resistor replaced by 10 TOhm (servo corner near 6 mHz), the residual is 15.4 %
+  and the response is still 1.5 dB low with 20 degrees of lead at 10 Hz.
+- With the resistor replaced by 1 TOhm, 200 GOhm and 100 GOhm, the residual is 15.4, 15.7 and
+  16.0 %, and the -3 dB edge 4.2, 3.6 and 3.2 Hz. The edge rises as the servo weakens, so the
+  ff_hot edge is set by the input network and not by the servo.
+- With the source and drain junctions (AS, AD, PS, PD) of the eight input-pair devices scaled to a
+  tenth, the residual is 0.6 % with the servo at 10 TOhm and 1.2 % with this servo, whose edge
+  there is 0.52 Hz.
+- Scaling only the NMOS pairs (XMNA1, XMNA2, XMNB1, XMNB2) gives 2.5 % and 0.81 Hz, and only the
+  PMOS pairs 11.4 % and 1.8 Hz.
+
+The row therefore needs less junction conduction on INPN and INNN at 70 C, which is a change to the
+OTA core. With both pairs scaled, the scratch ac run at tt and 70 C gives 0.26 Hz, so the same
+change would also serve the 1 Hz stretch row.
+
+Servo strength at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the 20 nA amplifier and the 40 pF integrator capacitor, the ff_hot residual rose to 20.3 %,
+the ff_hot edge to 4.15 Hz, and the servo margin fell to 54 degrees (scratch and ``signoff sim``).
+The old amplifier was weaker there. Unbalanced by the steering junction, its pair gave about
+24 nS against the 26 nS with which the junction loads VS, so its DC gain was near 1 and the
+integrator gave about half its gain (estimated from the scratch operating point). The new
+amplifier has a gain near 10 there. We tried the following at ff_hot (scratch):
+
+============================================  ============  ================
+change                                        residual (%)  -3 dB edge (Hz)
+============================================  ============  ================
+none (20 nA amplifier, 40 pF)                 20.3          4.15
+replica feed at 0.6 of its current            19.9          4.00
+chain junctions removed (AS, PS near zero)    18.5          3.51
+60 pF integrator capacitor                    18.1          3.45
+60 pF, last chain device with its well on N   17.5          3.25
+80 pF integrator capacitor                    17.0          3.13
+============================================  ============  ================
+
+Scaling the feed hardly moves the servo at ff_hot, because the replica sits near 1 UT there and the
+chain junctions carry part of the current. Only the capacitor acts at every corner, so XCS is now
+80 pF (200 um square). The ss_cold edge falls to 0.039 Hz, yet the startup row rose from
+39.16 dB to 39.84 dB at ss_cold. We expect that the 20 nA amplifier slews VS up from 0 V eight
+times faster, but did not check it. The well on N for the last chain device was left out of this
+cut.
+
+Figures of the second pass
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/channel.toml -j 2``, on the schematic. The lower edge at 0 C and 70 C is
+at tt.
+
+====================  ========  =========  =========  ========  ========
+row                   tt        ss_cold    ff_hot     tt, 0 C   tt, 70 C
+====================  ========  =========  =========  ========  ========
+output offset (mV)    0.12      3.44       6.72       0.83      3.23
+lower edge (Hz)       0.175     0.039      3.11       0.091     2.75
+residual (%)          0.19      0.49       17.0
+servo margin (deg)    56.8      80.1       61.1
+startup (dB)          40.15     39.84      40.15
+====================  ========  =========  =========  ========  ========

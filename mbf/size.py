@@ -89,17 +89,19 @@ INTENT = [
     Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,   None,     None, "XMN5",   0.3,     False),  # MN5 replica
     Intent("mbf_bias",  "XMB8",  PFET,   2,  None,   None,   None,     None, "XMB2",   0.2,     True),
     Intent("mbf_bias",  "XMB9",  NFET,   2,  None,   None,   None,     None, "XMNA4",  1,       False),  # load replica
-    Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   SERVO_UNIT, False),
-    Intent("mbf_servo", "XMS1",  NFET,   1,  1.25,   SERVO_PAIR, 0, 91,   None,     None,    False),  # tail above 30 mV at ss_cold
-    Intent("mbf_servo", "XMS2",  NFET,   1,  1.25,   SERVO_PAIR, 0, 91,   None,     None,    False),
-    Intent("mbf_servo", "XMS3",  PFET,   4,  1.25,   None,  0.21,  1.8,  None,     None,    True),   # well on D1
-    Intent("mbf_servo", "XMS4",  PFET,   4,  None,   None,  None,  None, "XMS3",   1,       True),
-    Intent("mbf_servo", "XMS5",  PFET,   4,  None,   None,  None,  None, "XMS3",   1,       True),   # replica feed
+    Intent("mbf_servo", "XMS0",  NFET,   4,  None,   None,  None,  None, "XMB5",   8 * SERVO_UNIT, False),  # 20 nA tail
+    Intent("mbf_servo", "XMS1",  NFET,   1,  10,     SERVO_PAIR, 0, 728,  None,     None,    False),  # tail above 30 mV at ss_cold
+    Intent("mbf_servo", "XMS2",  NFET,   1,  10,     SERVO_PAIR, 0, 728,  None,     None,    False),
+    Intent("mbf_servo", "XMS3",  PFET,   4,  10,     None,  GATE,  7.2,  None,     None,    True),   # well on D1
+    Intent("mbf_servo", "XMS4",  PFET,   4,  10,     None,  GATE,  7.2,  None,     None,    True),
+    Intent("mbf_servo", "XMS17", PFET,   4,  1.25,   None,  GATE,  1.8,  None,     None,    True),   # replica feed diode, well on D3
+    Intent("mbf_servo", "XMS18", NFET,   4,  None,   None,  None,  None, "XMB5",   0.5 * SERVO_UNIT, False),
+    Intent("mbf_servo", "XMS5",  PFET,   4,  None,   None,  None,  None, "XMS17",  1,       True),   # replica feed
     Intent("mbf_servo", "XMS6",  NFET,   4,  None,   None,  None,  None, "XMB5",   0.5 * SERVO_UNIT, False),  # replica return
     Intent("mbf_servo", "XMS7",  NFET,   4,  0.417,  None,  0,     84,   None,     None,    False),  # 20 pA per square
     Intent("mbf_servo", "XMS8",  NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
     Intent("mbf_servo", "XMS9",  NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
-    Intent("mbf_servo", "XMS15", PFET,   4,  None,   None,  None,  None, "XMS3",   1 / 3,   True),   # own well for XMS10
+    Intent("mbf_servo", "XMS15", PFET,   4,  None,   None,  None,  None, "XMS17",  1 / 3,   True),   # own well for XMS10
     Intent("mbf_servo", "XMS16", NFET,   4,  None,   None,  None,  None, "XMB5",   0.175 * SERVO_UNIT, False),
     Intent("mbf_servo", "XMS10", PFET,   4,  None,   None,  None,  None, "XMS15",  1,       True),
     Intent("mbf_servo", "XMS12", NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
