@@ -204,6 +204,15 @@ chain junctions carry part of the current. Only the capacitor acts at every corn
 times faster, but did not check it. The well on N for the last chain device was left out of this
 cut.
 
+Junction bleed on G
+~~~~~~~~~~~~~~~~~~~
+
+To take replica current away only when hot, we tried a p+ to n-well diode from G to VSS, whose
+forward current grows steeply with temperature (sky130_fd_pr__diode_pd2nw_05v5, scratch). With
+area and perimeter in metres it carried 15 fA at ff_hot, and with them in microns the operating
+point put G above VDD with 3.2 uA in the diode at tt. We did not pursue it, and the capacitor was
+used instead.
+
 Figures of the second pass
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
