@@ -44,7 +44,11 @@ XMC4 CMF P VDD P sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AS=5.8 AD=5.8 PS=40.5
 XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 90 nA at tt and ss_cold, 290 nA at ff_hot
 XMC8 XB CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58
 XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=175  ; 1 MOhm, zero near 16 kHz against XCCM
-XCCM CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=71 L=71  ; 10 pF, dominant pole of the common-mode loop
+* Four units, because a MIM side over 40 um breaks the kit's capm.6 rule
+XCCM1 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5  ; 10 pF in all, dominant pole of the common-mode loop
+XCCM2 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5
+XCCM3 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5
+XCCM4 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5
 
 * CLASS-AB OUTPUT
 XMN5 Y XA VSS XA sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; gate and body on XA, copied by XMB7 in mbf_bias
