@@ -21,6 +21,9 @@ test: tables
 signoff:
 	signoff run signoff/channel.toml
 
-layout crossings plots:
+layout:
+	$(PYTHON) layout/mbf_ota.py --out build/layout/mbf_ota.gds
+
+crossings plots:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

@@ -1,5 +1,8 @@
 aol: OTA open loop with the channel's loads
-.include circuit/mbf_channel.spice
+.include circuit/mbf_bias.spice
+.include circuit/mbf_vcm.spice
+.include circuit/mbf_feedback.spice
+.include circuit/mbf_servo.spice
 .include benches/electrode.spice
 
 VDD vdd 0 {vdd}
