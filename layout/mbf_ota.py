@@ -174,8 +174,6 @@ def read_netlist(path):
 
 def check_fingers(device):
     finger = device.finger_width
-    if device.fingers % 2:
-        raise LayoutError(f"{device.name}: nf={device.fingers} is odd, every unit holds two fingers")
     if not FINGER_MIN - 1e-9 <= finger <= FINGER_MAX + 1e-9:
         raise LayoutError(f"{device.name}: finger width {finger:g} um is outside 1 to 10 um")
     if abs(finger * 100 - round(finger * 100)) > 1e-6:
@@ -203,10 +201,12 @@ def group(devices):
 
     for members in groups:
         first = members[0]
-        for device in members[1:]:
+        for device in members[1 if len(members) == 1 else 0:]:
             shape = (device.kind, device.lvt, device.width, device.length, device.fingers)
             if shape != (first.kind, first.lvt, first.width, first.length, first.fingers):
                 raise LayoutError(f"{device.name} and {first.name} are matched but differ in size")
+            if device.fingers % 2:
+                raise LayoutError(f"{device.name}: nf={device.fingers} is odd in a matched set")
             if device.source != first.source:
                 raise LayoutError(f"{device.name} and {first.name} are matched but have different sources")
     return groups
@@ -224,8 +224,39 @@ def interleave(counts):
     return sequence
 
 
+def ends(counts):
+    """Pattern (left, units, right) with an odd finger count taken up at an end."""
+    if len(counts) == 1:
+        (name, number), = counts.items()
+        if number % 2:
+            return None, [name] * (number // 2), name
+        return name, [name] * (number // 2 - 1), name
+    odd = [name for name, number in counts.items() if number % 2]
+    if len(odd) > 2:
+        return None
+    left = odd[0] if odd else None
+    right = odd[1] if len(odd) > 1 else None
+    return left, interleave({name: number // 2 for name, number in counts.items() if number // 2}), right
+
+
+def symmetric(counts):
+    """Pattern that reads the same both ways, so every device has its centroid in the middle."""
+    if len(counts) == 1:
+        return ends(counts)
+    units = {name: number // 2 for name, number in counts.items()}
+    odd = [name for name, number in units.items() if number % 2]
+    if any(number % 2 for number in counts.values()) or len(odd) > 2:
+        return None
+    centre = odd[:1]
+    tail = odd[1] if len(odd) > 1 else None
+    for name in odd:
+        units[name] -= 1
+    half = interleave({name: number // 2 for name, number in units.items() if number // 2})
+    return tail, half + centre + half[::-1], tail
+
+
 def arrange(members, rows, columns):
-    """Unit sequence of every segment, point-symmetric about the block centre, or None."""
+    """Finger pattern of every segment, point-symmetric about the block centre, or None."""
     bodies = list(dict.fromkeys(device.body for device in members))
 
     def body_of(row, column):
@@ -234,54 +265,55 @@ def arrange(members, rows, columns):
     def mirror(row, column):
         return rows - 1 - row, columns - 1 - column
 
-    counts = {(r, c): {} for r in range(rows) for c in range(columns)}
+    fingers = {(r, c): {} for r in range(rows) for c in range(columns)}
     for body in bodies:
-        segments = [key for key in counts if body_of(*key) == body]
+        segments = [key for key in fingers if body_of(*key) == body]
         pairs = sorted({tuple(sorted((key, mirror(*key)))) for key in segments})
         owned = [device for device in members if device.body == body]
         if not owned:
             return None
         for index, device in enumerate(owned):
             if len(pairs) == 1 and pairs[0][0] == pairs[0][1]:
-                counts[pairs[0][0]][device.key] = device.units
+                fingers[pairs[0][0]][device.key] = device.fingers
                 continue
-            if any(a == b for a, b in pairs) or device.units % 2:
+            if any(a == b for a, b in pairs) or device.fingers % 2:
                 return None
-            base, extra = divmod(device.units // 2, len(pairs))
+            base, extra = divmod(device.fingers // 2, len(pairs))
             for number, (a, b) in enumerate(pairs):
                 share = base + (1 if (number - index) % len(pairs) < extra else 0)
-                counts[a][device.key] = counts[b][device.key] = share
+                fingers[a][device.key] = fingers[b][device.key] = share
 
-    sequences = {}
-    for key in sorted(counts):
+    patterns = {}
+    for key in sorted(fingers):
         other = mirror(*key)
-        units = {name: n for name, n in counts[key].items() if n}
-        if not units:
+        counts = {name: number for name, number in fingers[key].items() if number}
+        if not counts:
             return None
         if other == key:
-            odd = [name for name, n in units.items() if n % 2]
-            if len(odd) > 1:
-                return None
-            half = interleave({name: n // 2 for name, n in units.items() if n // 2})
-            sequences[key] = half + odd + half[::-1]
-        elif other in sequences:
-            sequences[key] = sequences[other][::-1]
+            pattern = symmetric(counts)
+        elif other in patterns:
+            left, units, right = patterns[other]
+            pattern = right, units[::-1], left
         else:
-            sequences[key] = interleave(units)
-    return sequences, body_of
+            pattern = ends(counts)
+        if pattern is None:
+            return None
+        patterns[key] = pattern
+    return patterns, body_of
 
 
 def choose_grid(members):
     bodies = set(device.body for device in members)
     if len(bodies) > 2:
         raise LayoutError(f"{', '.join(d.name for d in members)}: more than two bodies in one matched set")
-    pitch = 2 * (members[0].length + SD)
+    pitch = members[0].length + SD
     options = [(r, 1) for r in (1, 2, 4, 6, 8)] if len(bodies) == 1 else [(r, 2) for r in (2, 4, 6, 8)]
     for rows, columns in options:
         result = arrange(members, rows, columns)
         if result is None:
             continue
-        longest = max(len(sequence) for sequence in result[0].values()) * pitch
+        longest = max(len(units) * 2 + (left is not None) + (right is not None)
+                      for left, units, right in result[0].values()) * pitch
         if longest <= SEGMENT_MAX:
             return rows, columns, result
     raise LayoutError(f"{', '.join(d.name for d in members)}: no common-centroid pattern fits")
@@ -338,7 +370,7 @@ class Segment:
     source: str
     length: float
     finger: float
-    sequence: list
+    pattern: tuple
     devices: dict
     well: str = ""
     stubs: list = field(default_factory=list)
@@ -351,9 +383,26 @@ class Segment:
         else:
             self.well = "dnwell"
 
+    def columns(self):
+        """Nets of the source and drain strips and names of the gates, left to right."""
+        left, units, right = self.pattern
+        strips, gates = [], []
+        if left:
+            strips.append(self.devices[left].drain)
+            gates.append(left)
+        strips.append(self.source)
+        for name in units:
+            strips += [self.devices[name].drain, self.source]
+            gates += [name, name]
+        if right:
+            strips.append(self.devices[right].drain)
+            gates.append(right)
+        return strips, gates
+
     @property
     def diff_length(self):
-        return 3 * SD + 2 * self.length + len(self.sequence) * 2 * (self.length + SD)
+        strips, gates = self.columns()
+        return 2 * (SD + self.length) + len(strips) * SD + len(gates) * self.length
 
     @property
     def ring_outer(self):
@@ -376,13 +425,13 @@ class Segment:
         return grow(self.extent, KEEP_WELL)
 
     def top_nets(self):
-        nets = [self.source] + [self.devices[name].drain for name in self.sequence] + [self.body]
+        nets = self.columns()[0] + [self.body]
         if self.well == "dnwell":
             nets.append("VDD")
         return list(dict.fromkeys(nets))
 
     def gate_nets(self):
-        return list(dict.fromkeys(self.devices[name].gate for name in self.sequence))
+        return list(dict.fromkeys(self.devices[name].gate for name in self.columns()[1]))
 
     def draw(self, canvas, x, y):
         """Devices, taps and wells, with the stubs left for the buses."""
@@ -393,59 +442,61 @@ class Segment:
         def at(box):
             return box[0] + x, box[1] + y, box[2] + x, box[3] + y
 
-        canvas.rect(DIFF, *at((0, 0, length, W)))
-        canvas.rect(implant, *at(grow((0, 0, length, W), 0.125)))
+        active = (SD + L, 0, length - SD - L, W)
+        canvas.rect(DIFF, *at(active))
+        canvas.rect(implant, *at(grow(active, 0.125)))
         if self.lvt:
-            canvas.rect(LVTN, *at(grow((0, 0, length, W), 0.25)))
+            canvas.rect(LVTN, *at(grow(active, 0.25)))
         canvas.rect(NPC, *at((0, -0.81, length, -0.44)))
 
         # contact columns
         licons = cuts(0.06, W - 0.06, LICON_PITCH)
         low, high = licons[0] - CUT / 2, licons[-1] + CUT / 2
         mcons = cuts(low, high, MCON_PITCH)
+        strips, gates = self.columns()
+        pitch = SD + L
 
-        def column(left, net, tie):
-            centre = x + left + SD / 2
+        def strip_centre(index):
+            return x + SD + L + index * pitch + SD / 2
+
+        def gate_left(index):
+            return x + 2 * SD + L + index * pitch
+
+        for index, net in enumerate(strips):
+            centre = strip_centre(index)
             for cy in licons:
                 canvas.square(LICON, centre, y + cy, CUT)
-            bottom = -0.825 if tie else low - 0.08
-            canvas.rect(LI, centre - CUT / 2, y + bottom, centre + CUT / 2, y + high + 0.08)
-            if net is None:
-                return centre
+            canvas.rect(LI, centre - CUT / 2, y + low - 0.08, centre + CUT / 2, y + high + 0.08)
             for cy in mcons:
                 canvas.square(MCON, centre, y + cy, CUT)
             self.stubs.append(Stub(net, centre, y + mcons[0] - CUT / 2 - 0.06, True))
-            return centre
 
-        def gate_contact(centre):
+        def gate_contact(centre, name):
             canvas.square(LICON, centre, y + GATE_CONTACT_Y, CUT)
             canvas.rect(LI, centre - CUT / 2, y - 0.825, centre + CUT / 2, y - 0.425)
-
-        def dummy(gate_left, outer_left, inner_left):
-            canvas.rect(POLY, x + gate_left, y + BAR_LOW, x + gate_left + L, y + W + ENDCAP)
-            gate_contact(x + gate_left + L / 2)
-            outer = column(outer_left, None, True)
-            inner = x + inner_left + SD / 2
-            canvas.rect(LI, min(outer, inner) - CUT / 2, y - 0.825, max(outer, inner) + CUT / 2, y - 0.425)
-
-        # dummies at both ends, their gates tied to the source through li1
-        column(SD + L, self.source, True)
-        dummy(SD, 0, SD + L)
-        position = 2 * SD + L
-        for name in self.sequence:
-            device = self.devices[name]
-            first, drain, second = position, position + L, position + L + SD
-            canvas.rect(POLY, x + first, y + BAR_HIGH, x + first + L, y + W + ENDCAP)
-            canvas.rect(POLY, x + second, y + BAR_HIGH, x + second + L, y + W + ENDCAP)
-            canvas.rect(POLY, x + first, y + BAR_LOW, x + second + L, y + BAR_HIGH)
-            centre = column(drain, device.drain, False)
-            gate_contact(centre)
             canvas.square(MCON, centre, y + GATE_CONTACT_Y, CUT)
-            self.stubs.append(Stub(device.gate, centre, y + GATE_CONTACT_Y + CUT / 2 + 0.06, False))
-            position = second + L
-            column(position, self.source, position + SD + L >= length - SD - 1e-9)
-            position += SD
-        dummy(position, position + L, position - SD)
+            self.stubs.append(Stub(self.devices[name].gate, centre, y + GATE_CONTACT_Y + CUT / 2 + 0.06, False))
+
+        # gates, two to a bar with the contact under the drain between them
+        for index in range(len(gates)):
+            canvas.rect(POLY, gate_left(index), y + BAR_HIGH, gate_left(index) + L, y + W + ENDCAP)
+        left, units, right = self.pattern
+        first = 1 if left else 0
+        for index in range(first, first + 2 * len(units), 2):
+            canvas.rect(POLY, gate_left(index), y + BAR_LOW, gate_left(index + 1) + L, y + BAR_HIGH)
+            gate_contact(strip_centre(index + 1), gates[index])
+
+        # Dummy gates stand on field oxide and join the nearest gate. Dummy diffusion would add
+        # junction area on the forward-biased wells, and Magic hands a node's spare area to one device.
+        end = x + length
+        canvas.rect(POLY, x, y + BAR_LOW, x + L, y + W + ENDCAP)
+        canvas.rect(POLY, end - L, y + BAR_LOW, end, y + W + ENDCAP)
+        canvas.rect(POLY, x, y + BAR_LOW, gate_left(0) + L, y + BAR_HIGH)
+        canvas.rect(POLY, gate_left(len(gates) - 1), y + BAR_LOW, end, y + BAR_HIGH)
+        if left:
+            gate_contact(strip_centre(0), left)
+        if right:
+            gate_contact(strip_centre(len(strips) - 1), right)
 
         # tap ring on the body, met1 only on its left side
         outer = self.ring_outer
@@ -489,13 +540,13 @@ class Row:
 
 
 def build_block(members):
-    rows, columns, (sequences, body_of) = choose_grid(members)
+    rows, columns, (patterns, body_of) = choose_grid(members)
     devices = {device.key: device for device in members}
     first = members[0]
     grid = {}
-    for (row, column), sequence in sequences.items():
+    for (row, column), pattern in patterns.items():
         grid[row, column] = Segment(first.kind, first.lvt, body_of(row, column), first.source,
-                                    first.length, first.finger_width, sequence, devices)
+                                    first.length, first.finger_width, pattern, devices)
     width = [max(grid[r, c].keepout[2] - grid[r, c].keepout[0] for r in range(rows)) for c in range(columns)]
     top = list(dict.fromkeys(net for s in grid.values() for net in s.top_nets()))
     bottom = list(dict.fromkeys(net for s in grid.values() for net in s.gate_nets()))
