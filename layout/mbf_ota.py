@@ -180,6 +180,11 @@ def check_fingers(device):
         raise LayoutError(f"{device.name}: finger width {finger:g} um is not a multiple of 0.01 um")
 
 
+def same_shape(one, other):
+    return (one.kind, one.lvt, one.width, one.length, one.fingers) == \
+        (other.kind, other.lvt, other.width, other.length, other.fingers)
+
+
 def group(devices):
     mos = [device for device in devices if isinstance(device, Mos)]
     by_key = {device.key: device for device in mos}
@@ -190,20 +195,26 @@ def group(devices):
             groups.append(members)
             used.update(device.key for device in members)
 
-    loop = {}
+    # A and B halves of the two transconductors pair by name, the loop's devices by number
     for device in mos:
-        if device.key not in used and device.key.startswith(LOOP_PREFIX):
-            signature = (device.kind, device.lvt, device.width, device.length, device.fingers, device.source)
-            loop.setdefault(signature, []).append(device)
-            used.add(device.key)
-    groups += list(loop.values())
+        twin = by_key.get(device.key.replace("A", "B", 1))
+        if "A" in device.key and twin and device.key not in used and twin.key not in used:
+            groups.append([device, twin])
+            used.update((device.key, twin.key))
+    loop = sorted((d for d in mos if d.key not in used and re.fullmatch(LOOP_PREFIX + r"\d+", d.key)),
+                  key=lambda d: int(d.key[len(LOOP_PREFIX):]))
+    for device in loop:
+        number = int(device.key[len(LOOP_PREFIX):])
+        twin = by_key.get(f"{LOOP_PREFIX}{number + 1}")
+        if number % 2 and twin and twin.key not in used and same_shape(device, twin):
+            groups.append([device, twin])
+            used.update((device.key, twin.key))
     groups += [[device] for device in mos if device.key not in used]
 
     for members in groups:
         first = members[0]
         for device in members[1 if len(members) == 1 else 0:]:
-            shape = (device.kind, device.lvt, device.width, device.length, device.fingers)
-            if shape != (first.kind, first.lvt, first.width, first.length, first.fingers):
+            if not same_shape(device, first):
                 raise LayoutError(f"{device.name} and {first.name} are matched but differ in size")
             if device.fingers % 2:
                 raise LayoutError(f"{device.name}: nf={device.fingers} is odd in a matched set")
