@@ -58,7 +58,7 @@ BUS = 0.4
 TRUNK = 0.5
 TRUNK_PITCH = 1.1
 CHANNEL_GAP = 0.8
-SEGMENT_MAX = 130.0
+SEGMENT_MAX = 75.0
 
 # PLACEMENT ORDER, TOP TO BOTTOM
 SETS = [
@@ -318,7 +318,7 @@ def choose_grid(members):
     if len(bodies) > 2:
         raise LayoutError(f"{', '.join(d.name for d in members)}: more than two bodies in one matched set")
     pitch = members[0].length + SD
-    options = [(r, 1) for r in (1, 2, 4, 6, 8)] if len(bodies) == 1 else [(r, 2) for r in (2, 4, 6, 8)]
+    options = [(1, 1)] + [(r, 2) for r in range(1, 9)] if len(bodies) == 1 else [(r, 2) for r in (2, 4, 6, 8)]
     for rows, columns in options:
         result = arrange(members, rows, columns)
         if result is None:
