@@ -26,9 +26,9 @@ def main(argv=None):
     if Path(LAYERS).is_file():
         view.load_layer_props(LAYERS)
     view.max_hier()
-    view.zoom_fit()
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
+    view.zoom_box(box)
 
-    box = view.box()
     height = round(args.width * box.height() / box.width())
     view.save_image(args.png, args.width, height)
     print(f"{args.png}: {args.width} x {height} px")
