@@ -436,10 +436,10 @@ class Segment:
         return grow(self.extent, KEEP_WELL)
 
     def top_nets(self):
-        nets = self.columns()[0] + [self.body]
-        if self.well == "dnwell":
-            nets.append("VDD")
-        return list(dict.fromkeys(nets))
+        """Drains nearest the row, then the source and supply, then the body."""
+        drains = [net for net in self.columns()[0] if net != self.source]
+        supply = [self.source] + (["VDD"] if self.well == "dnwell" else [])
+        return drains, supply, [self.body]
 
     def gate_nets(self):
         return list(dict.fromkeys(self.devices[name].gate for name in self.columns()[1]))
@@ -559,7 +559,9 @@ def build_block(members):
         grid[row, column] = Segment(first.kind, first.lvt, body_of(row, column), first.source,
                                     first.length, first.finger_width, pattern, devices)
     width = [max(grid[r, c].keepout[2] - grid[r, c].keepout[0] for r in range(rows)) for c in range(columns)]
-    top = list(dict.fromkeys(net for s in grid.values() for net in s.top_nets()))
+    # The source and supply tracks lie between the drains and the body, so a driven body
+    # couples to its own drains only through a quiet line.
+    top = list(dict.fromkeys(net for group in range(3) for s in grid.values() for net in s.top_nets()[group]))
     bottom = list(dict.fromkeys(net for s in grid.values() for net in s.gate_nets()))
     block = []
     for row in range(rows):
@@ -623,7 +625,12 @@ def build(netlist, out):
     blocks = [build_block(members) for members in group(devices)]
     mims = [device for device in devices if isinstance(device, Mim)]
 
-    nets = list(ports)
+    # Trunks of inputs that are bodies only come first and the supplies next, to keep the
+    # inputs away from OUT and the high-gain nodes. A few fF to OUT multiply by the open-loop gain.
+    bodies_only = [port for port in ports if all(
+        port not in (d.drain, d.gate, d.source) for d in devices if isinstance(d, Mos))
+        and any(port == d.body for d in devices if isinstance(d, Mos))]
+    nets = bodies_only + [net for net in ("VSS", "VDD") if net in ports] + list(ports)
     for block in blocks:
         for row in block:
             nets += row.top + row.bottom
