@@ -48,8 +48,8 @@ RING_BELOW = 1.3
 WELL_OVER_RING = 0.3
 NWELL_WALL = 2.2        # n-well ring around an isolated p-well
 DNWELL_INSIDE = 1.8
-KEEP_WELL = 1.3
-KEEP_DNWELL = 3.25
+KEEP_WELL = 1.3         # half of n-well spacing, with margin
+KEEP_DNWELL = 3.25      # deep n-well to n-well 4.5, to deep n-well 6.3
 FINGER_MIN, FINGER_MAX = 1.0, 10.0
 
 # ROUTING
@@ -102,10 +102,6 @@ class Mos:
     @property
     def finger_width(self):
         return self.width / self.fingers
-
-    @property
-    def units(self):
-        return self.fingers // 2
 
     @property
     def key(self):
