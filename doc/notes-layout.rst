@@ -130,7 +130,10 @@ Extracted OTA has no operating point at tt
     ``rshunt`` of 1e16 did not help, and we have not found which node stops the stepping. The
     input bodies float on their junction currents (INPP sits at 0.475 V on the schematic at 1e-15
     and at 0.378 V in the extracted OTA at 1e-12). At ff_hot the extracted OTA converges and
-    gives 54.98 dB, against 53.95 dB on the schematic.
+    gives 54.98 dB, against 53.95 dB on the schematic. With Magic's netlist merged back into one
+    device with nf for each set of parallel fingers, all of Magic's capacitors kept, and given to
+    a scratch copy of ``signoff/ota.toml`` as ``extracted``, LVS and extraction still pass and
+    aol gives 67.70 dB at tt and 54.10 dB at ff_hot. That merge is not part of the sign-off.
 
 A loop MIM over the deck's limit
     The common-mode loop's XCCM is 45 um square. KLayout's capm.6 flags a MIM over 40 um in both
