@@ -30,6 +30,9 @@ crossings:
 	signoff sim crossings/crossings.toml cmrr --corner tt --samples 0 --schematic -D circuit=build/crossings/circuit --out build/crossings/junctions || status=1; \
 	exit $$status
 
-layout plots:
+layout:
+	$(PYTHON) layout/mbf_ota.py --out build/layout/mbf_ota.gds
+
+plots:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
