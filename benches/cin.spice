@@ -59,8 +59,8 @@ let c_innp = real(-imag(i(vnp)) / (2 * pi * frequency))
 let c_inpn = ac1.c_inpn
 let c_inpp = ac2.c_inpp
 let c_innn = ac3.c_innn
-* Nominal input capacitor, 130 units of 5.5 um with the kit's 0.15 um edge growth
-let cin = 130 * 2e-15 * 5.65 * 5.65
+* Nominal input capacitor, 390 units of 5.5 um with the kit's 0.15 um edge growth
+let cin = 390 * 2e-15 * 5.65 * 5.65
 wrdata cin.dat c_inpn c_inpp c_innn c_innp cin
 .endc
 .end

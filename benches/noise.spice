@@ -31,8 +31,8 @@ set wr_vecnames
 op
 listing e > listing.txt
 show m : ibs ibd gbs gbd > show.txt
-* Nominal input capacitor, 130 units of 5.5 um with the kit's 0.15 um edge growth
-let cin = 130 * 2e-15 * 5.65 * 5.65
+* Nominal input capacitor, 390 units of 5.5 um with the kit's 0.15 um edge growth
+let cin = 390 * 2e-15 * 5.65 * 5.65
 wrdata shot.dat cin
 
 noise v(out, vcm) ved dec 20 10 10k

@@ -49,7 +49,7 @@ XMR6 P2 H N OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1
 * INTEGRATOR CAPACITOR
 * At ff_hot the chain conductance is set by its junctions and by the replica near 1 UT, not by
 * the feed current, so only this capacitor moves the servo corner there.
-XCS N VS sky130_fd_pr__cap_mim_m3_1 W=200 L=200   ; 80 pF, R times C about 8 s
+XCS N VS sky130_fd_pr__cap_mim_m3_1 W=224 L=224   ; 100 pF, R times C about 10 s
 
 * OUTPUT LOAD
 * The amplifier's noise reaches VS with unity gain above the integrator corner, and VS reaches the
