@@ -1,10 +1,10 @@
-OTA core and bias after the first cut
-=====================================
+Second cut
+==========
 
 The first cut met every row at tt and did not work at ss_cold. Its output stage ran on the
 difference of the pair currents, and its PMOS bias did not fit in 0.45 V at 0 C. This plan changes
-the OTA and the bias to fix both, and recentres the input capacitor. The servo and the analog
-ground are unchanged.
+the OTA and the bias to fix both, and recentres the input capacitor. The servo resistor follows a
+replica current, and the analog ground is unchanged.
 
 Blocks and ports
 ----------------
@@ -33,7 +33,7 @@ The lvt PMOS threshold is about 0.59 V at ss and 0 C, so a plain PMOS diode at 1
 room for the NMOS mirror under it. The reference diode XMB2 now has its gate, drain and body on
 VBP. Its forward body bias equals its source-gate voltage, which limits itself at the fast corner
 and helps most at the slow one. Every PMOS current source on VBP has its body on VBP as well, so
-the mirror ratios hold. XMB2 runs at 1.7 nA per square.
+the mirror ratios hold. XMB2 runs at 3.3 nA per square.
 
 The input pairs cannot take body bias, because their bodies are the inputs and sit within 25 mV
 of their rail. They run at low density instead: the PMOS pair at 270 nA on W/L = 560 and the NMOS
@@ -109,9 +109,9 @@ of the output mirror, MP7, has its own row, because its source-drain voltage is 
 Open-loop gain is 60.9 dB at tt, 57.8 dB at ss_cold and 58.4 dB at ff_hot, short of the 62 dB
 target.
 The conductance at XA is mostly the output conductance of the pairs, the bleed and the steering
-source, not the body-diode load. The input nodes hold 5.0 pF instead of 6.6 pF, so beta is about
-1/210, and 130 units of Cin put the gain between 39.80 and 40.26 dB over tt, ss_cold, ff_hot and
-tt at 0 C and 70 C.
+source, not the body-diode load. The input nodes hold about 5 pF instead of 6.6 pF. Cf is three units and Cin 390,
+so the input junctions leak against three times the first cut's capacitance and beta is about
+1/150. The gain lies between 39.79 and 40.28 dB over tt, ss_cold, ff_hot and tt at 0 C and 70 C.
 
 Loop stability
 --------------
@@ -119,3 +119,21 @@ Loop stability
 Three loops are shown by the loop testbench at every corner: the main loop, the servo loop and the
 common-mode loop. The common-mode loop's dominant pole is at CMT, its second pole at XA, and its
 phase margin is printed as ``loop.cm_pm_deg`` with a project row of at least 50 degrees.
+
+Servo
+-----
+
+The servo integrates OUT - VCM into VS through a resistor into the amplifier's virtual ground N and
+a 100 pF MIM from N to VS. The resistor is two chains of three lvt NMOS (0.42/20 um each) from OUT
+to N, in one p-well tied to OUT, so no chain junction is biased at DC. One chain is gated from G,
+the other from H. G comes from three 84/4 um diodes with source and body on VCM, H from one such
+diode with source and body on OUT, each fed from a fixed share of the 2.5 nA servo unit. A chain at
+the replica's gate-source voltage conducts about J (W/L) / UT, so the resistance follows the bias
+current and UT rather than a threshold. The two chains pull OUT back from either side at power-up.
+The amplifier has a 20 nA tail, because the well junction of XMSB loads VS with about 1 nA at
+ff_hot.
+
+Three effects spread the resistance beyond UT: the chain and the replica sit in different model
+bins at ss_cold, the replica's gate-source voltage is near UT when hot, and the chain's junctions
+conduct when hot. At ff_hot the lower edge is set by the input-pair junctions more than by the
+servo, which is why Cf and Cin were tripled.
