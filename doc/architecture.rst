@@ -1,8 +1,8 @@
-Second cut
-==========
+Architecture of the second cut
+==============================
 
 The first cut met every row at tt and did not work at ss_cold. Its output stage ran on the
-difference of the pair currents, and its PMOS bias did not fit in 0.45 V at 0 C. This plan changes
+difference of the pair currents, and its PMOS bias did not fit in 0.45 V at 0 C. This cut changes
 the OTA and the bias to fix both, and recentres the input capacitor. The servo resistor follows a
 replica current, and the analog ground is unchanged.
 
