@@ -2,6 +2,11 @@ ac: closed-loop response of the channel
 .include circuit/mbf_channel.spice
 .include benches/electrode.spice
 
+* CONVERGENCE
+* A 10 POhm shunt on every node lets the operating point converge at ss and 0 C, where the input
+* nodes float on their junction currents.
+.option rshunt=1e16
+
 VDD vdd 0 {vdd}
 XREF vdd iref reference
 VCMS emfn 0 0

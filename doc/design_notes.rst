@@ -508,3 +508,16 @@ servo margin at ff_hot was 49.9 degrees, because the servo crossover sits on the
 input-node corner. With 100 pF it is 51.3 degrees (120 pF gave 52.7 degrees, not taken for its
 area). The same change brings the input-referred noise at tt from 22.4 to 16.4 uVrms and the
 lower edge at tt and 70 C to 1.01 Hz, just above the 1 Hz stretch row.
+
+Crossings
+---------
+
+Operating point at ss, 0 C with low R and C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first crossing run (``make crossings``, schematic) gave 101.5 mV of output offset in the gain
+testbench and a peak gain of -9.2 dB in the ac testbench at ss, 0 C, 0.45 V with low R and C, while
+the transient gain was 39.59 dB. Neither deck carried the 10 POhm shunt of the other testbenches,
+and their operating point had failed to the transient fallback, from which the 0.03 Hz servo
+cannot recover in 40 ms. The gain, ac, cmrr and neural testbenches now carry ``rshunt=1e16`` too,
+and the same crossing gives 39.89 dB, 3.4 mV of offset and a 40.5 dB peak.
