@@ -60,36 +60,4 @@ XMP8 OUT VBY VDD Y sky130_fd_pr__pfet_01v8_lvt W=300 L=2 nf=30 AS=87 AD=87 PS=60
 
 * OUTPUT POLE
 XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6  ; 2 pF, sets the crossover well below the XA and Y poles
-
-* WELL JUNCTIONS
-* The MOS models hold only source and drain junctions, so every driven body carries its well
-* capacitance, estimated at 0.1 fF/um2 and 0.5 fF/um of edge. The kit's parasitic well diodes are
-* not used because pw2dn sank 100 nA at 0.4 V reverse bias in ngspice 45.
-CJINPN INPN VDD 360f   ; 2500 um2, 220 um
-CJINNN INNN VDD 360f   ; 2500 um2, 220 um
-CJXA XA VDD 85f   ; 400 um2, 90 um
-CJXB XB VDD 85f   ; 400 um2, 90 um
-CJR R VDD 15f   ; 60 um2, 30 um
-CJINPP INPP VSS 430f   ; 3000 um2, 250 um
-CJINNP INNP VSS 430f   ; 3000 um2, 250 um
-CJY Y VSS 290f   ; 2000 um2, 180 um
-CJVBP VBP VSS 900f   ; 7500 um2, 300 um
-CJVCM VCM VSS 80f   ; 600 um2, 40 um
-CJVS VS VSS 50f   ; 300 um2, 40 um
-CJP P VSS 15f   ; 100 um2, 20 um
-
-* WIRE ESTIMATES
-CWXA XA VSS 20f
-CWXB XB VSS 20f
-CWY Y VSS 15f
-CWOUT OUT VSS 15f
-CWGAP GAP VSS 10f
-CWGBP GBP VSS 10f
-CWGAN GAN VSS 10f
-CWGBN GBN VSS 10f
-CWVSP VSP VSS 10f
-CWCMF CMF VSS 10f
-CWCMT CMT VSS 10f
-CWP P VSS 5f
-CWVBY VBY VSS 10f
 .ends mbf_ota
