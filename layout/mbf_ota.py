@@ -27,6 +27,8 @@ MET3_TEXT = (70, 5)
 MET3_PIN = (70, 16)
 VIA3 = (70, 44)
 MET4 = (71, 20)
+POLY_RESISTOR = (66, 13)
+URPM = (79, 20)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -34,7 +36,7 @@ NPC = (95, 20)
 LVTN = (125, 44)
 
 # DEVICE RULES
-SD = 0.58               # source or drain strip between gates
+SD = 0.29               # contacted strip, licon plus 0.06 to each gate
 CUT = 0.17              # licon and mcon side
 LICON_PITCH = 0.34
 MCON_PITCH = 0.36
@@ -59,22 +61,32 @@ TRUNK = 0.5
 TRUNK_PITCH = 1.1
 CHANNEL_GAP = 0.8
 SEGMENT_MAX = 75.0
+SHIELD = "~"            # suffix of a track that only fences two body buses
 
 # PLACEMENT ORDER, TOP TO BOTTOM
 SETS = [
     ("MP7", "MP8"),
+    ("MYR",),
     ("MPA3", "MPB3"),
-    ("MPS0",),
-    ("MPSA", "MPSB"),
+    ("MPA4", "MPB4"),
+    ("MSR",),
+    ("MSA", "MSB"),
+    ("MC3", "MC4"),
     ("MPA1", "MPA2", "MPB1", "MPB2"),
     ("MNA1", "MNA2", "MNB1", "MNB2"),
     ("MNA4", "MNB4"),
-    ("MNA3", "MNB3"),
+    ("MC1", "MC2"),
+    ("MC5", "MC6"),
     ("MN5", "MN6"),
+    ("MNA3", "MNB3"),
+    ("MC7", "MC8"),
+    ("MSN",),
+    ("MYN",),
 ]
 LOOP_PREFIX = "MC"
 MOS = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt)?$")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 
 
 class LayoutError(Exception):
@@ -114,6 +126,15 @@ class Mim:
     top: str
     bottom: str
     width: float
+    length: float
+
+
+@dataclass
+class Resistor:
+    name: str
+    one: str
+    other: str
+    body: str
     length: float
 
 
@@ -161,6 +182,10 @@ def read_netlist(path):
             devices.append(device)
         elif words[0][0].upper() == "X" and model == MIM and len(nets) == 2:
             devices.append(Mim(words[0], *nets, parse_value(params["W"]), parse_value(params["L"])))
+        elif words[0][0].upper() == "X" and model == RESISTOR and len(nets) == 3:
+            if nets[2] != "VSS":
+                raise LayoutError(f"{words[0]}: the resistor body must be the substrate, VSS")
+            devices.append(Resistor(words[0], *nets, parse_value(params["L"])))
         else:
             raise LayoutError(f"{words[0]}: cannot place {' '.join(words[1:])!r}")
     if ports is None:
@@ -557,7 +582,11 @@ def build_block(members):
     width = [max(grid[r, c].keepout[2] - grid[r, c].keepout[0] for r in range(rows)) for c in range(columns)]
     # The source and supply tracks lie between the drains and the body, so a driven body
     # couples to its own drains only through a quiet line.
-    top = list(dict.fromkeys(net for group in range(3) for s in grid.values() for net in s.top_nets()[group]))
+    top = list(dict.fromkeys(net for group in range(2) for s in grid.values() for net in s.top_nets()[group]))
+    bodies = list(dict.fromkeys(net for s in grid.values() for net in s.top_nets()[2]))
+    # A source track between the two body buses of a set keeps the bodies from coupling
+    # to each other along the whole row.
+    top += bodies[:1] + [first.source + SHIELD] * (len(bodies) > 1) + bodies[1:]
     bottom = list(dict.fromkeys(net for s in grid.values() for net in s.gate_nets()))
     block = []
     for row in range(rows):
@@ -616,21 +645,54 @@ def draw_mim(canvas, mim, x, y, trunk_x, vias):
     return (x - 2.0, y - 0.6, x + side_w + 0.6, y + side_l + 0.6)
 
 
+def draw_resistor(canvas, resistor, x, y, trunk_x, vias):
+    """The kit's res_xhigh_po_0p35, straight along x from (x, y), with a 2 um contact slot at each end."""
+    length = resistor.length
+    head = 2.0
+    canvas.rect(POLY, x - head - 0.08, y - 0.175, x + length + head + 0.08, y + 0.175)
+    canvas.rect(POLY_RESISTOR, x, y - 0.175, x + length, y + 0.175)
+    canvas.rect(URPM, x - head - 0.28, y - 0.635, x + length + head + 0.28, y + 0.635)
+    canvas.rect(NPC, x - head - 0.175, y - 0.27, x + length + head + 0.175, y + 0.27)
+    canvas.rect(PSDM, x - head - 0.19, y - 0.285, x + length + head + 0.19, y + 0.285)
+
+    # contact heads up to met2
+    ends = ((resistor.one, x - head), (resistor.other, x + length))
+    for net, start in ends:
+        canvas.rect(LICON, start, y - 0.095, start + head, y + 0.095)
+        canvas.rect(LI, start - 0.08, y - 0.175, start + head + 0.08, y + 0.175)
+        for cx in cuts(start + 0.08, start + head - 0.08, MCON_PITCH):
+            canvas.square(MCON, cx, y, CUT)
+        canvas.rect(MET1, start - 0.05, y - 0.16, start + head + 0.05, y + 0.16)
+        canvas.square(VIA1, start + head / 2, y, 0.15)
+        canvas.rect(MET2, start + head / 2 - 0.2, y - 0.2, start + head / 2 + 0.2, y + 0.2)
+
+    # The far end returns on its own met2 track below the body.
+    near_net, near_start = ends[0]
+    canvas.rect(MET2, trunk_x[near_net] - 0.3, y - BUS / 2, near_start + head / 2 + 0.2, y + BUS / 2)
+    vias.setdefault(near_net, []).append(("via2", y))
+    far_net, far_start = ends[1]
+    track = y - 2.0
+    canvas.rect(MET2, far_start + head / 2 - 0.2, track - BUS / 2, far_start + head / 2 + 0.2, y + 0.2)
+    canvas.rect(MET2, trunk_x[far_net] - 0.3, track - BUS / 2, far_start + head / 2 + 0.2, track + BUS / 2)
+    vias.setdefault(far_net, []).append(("via2", track))
+    return track - 1.0
+
+
 def build(netlist, out):
     ports, devices = read_netlist(netlist)
     blocks = [build_block(members) for members in group(devices)]
     mims = [device for device in devices if isinstance(device, Mim)]
+    resistors = [device for device in devices if isinstance(device, Resistor)]
 
-    # Trunks of inputs that are bodies only come first and the supplies next, to keep the
-    # inputs away from OUT and the high-gain nodes. A few fF to OUT multiply by the open-loop gain.
-    bodies_only = [port for port in ports if all(
-        port not in (d.drain, d.gate, d.source) for d in devices if isinstance(d, Mos))
-        and any(port == d.body for d in devices if isinstance(d, Mos))]
-    nets = bodies_only + [net for net in ("VSS", "VDD") if net in ports] + list(ports)
+    # Input trunks come first, each side's pair fenced by a supply, to keep the inputs away from
+    # OUT and from each other. A few fF to OUT multiply by the open-loop gain.
+    inputs = [net for net in ("INPP", "INPN", "VSS", "INNN", "INNP", "VDD") if net in ports]
+    nets = inputs + list(ports)
     for block in blocks:
         for row in block:
-            nets += row.top + row.bottom
+            nets += [net for net in row.top if not net.endswith(SHIELD)] + row.bottom
     nets += [net for mim in mims for net in (mim.top, mim.bottom)]
+    nets += [net for resistor in resistors for net in (resistor.one, resistor.other)]
     nets = list(dict.fromkeys(nets))
     trunk_x = {net: 0.6 + i * TRUNK_PITCH for i, net in enumerate(nets)}
     left = snap(0.6 + len(nets) * TRUNK_PITCH + 3.0)
@@ -664,6 +726,12 @@ def build(netlist, out):
                     canvas.rect(MET1, stub.x - M1_WIDE / 2, track - 0.16, stub.x + M1_WIDE / 2, stub.y)
                 canvas.square(VIA1, stub.x, track, 0.15)
                 reach[track] = max(reach.get(track, -math.inf), stub.x)
+        for track, net in zip(top_tracks, row.top):
+            if net.endswith(SHIELD) and reach:
+                level, net = row.y + track, net.removesuffix(SHIELD)
+                end = max(reach.values())
+                canvas.rect(MET2, trunk_x[net] - 0.3, level - BUS / 2, end + 0.3, level + BUS / 2)
+                vias.setdefault(net, []).append(("via2", level))
         for tracks, names in ((top_tracks, row.top), (bottom_tracks, row.bottom)):
             for track, net in zip(tracks, names):
                 level = row.y + track
@@ -680,6 +748,8 @@ def build(netlist, out):
         y_mim = snap(bottom - 3.0 - mim.length)
         frame = draw_mim(canvas, mim, left + 2.0, y_mim, trunk_x, vias)
         bottom = frame[1]
+    for resistor in resistors:
+        bottom = draw_resistor(canvas, resistor, left + 4.0, snap(bottom - 3.0), trunk_x, vias)
 
     # trunks and port labels
     for net in nets:
