@@ -3,7 +3,7 @@ BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin
 CROSSING_BENCHES = gain aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
 
-.PHONY: tables size netlists sim test signoff layout crossings plots
+.PHONY: tables size netlists sim test signoff layout extracted crossings plots
 
 tables:
 	$(PYTHON) -m mbf.tables --out build/tables
@@ -32,6 +32,10 @@ crossings:
 
 layout:
 	$(PYTHON) layout/mbf_ota.py --out build/layout/mbf_ota.gds
+
+extracted: layout
+	signoff extract signoff/ota.toml -D merged= -j 2 --out build/signoff/extract
+	$(PYTHON) -m mbf.fingers build/extracted/mbf_ota.spice build/layout/mbf_ota_merged.spice
 
 plots:
 	@echo "make $@: not built yet, see signoff/pending" >&2
