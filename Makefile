@@ -35,7 +35,7 @@ layout:
 
 extracted: layout
 	signoff extract signoff/ota.toml -D merged= -j 2 --out build/signoff/extract
-	$(PYTHON) -m mbf.fingers build/extracted/mbf_ota.spice build/layout/mbf_ota_merged.spice
+	$(PYTHON) -m mbf.fingers build/extracted/mbf_ota.spice build/layout/mbf_ota_merged.spice --schematic circuit/mbf_ota.spice
 
 plots:
 	@echo "make $@: not built yet, see signoff/pending" >&2
