@@ -23,11 +23,11 @@ test: tables
 signoff:
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-crossings:
-	$(PYTHON) -m mbf.crossings --out build/crossings/circuit
+crossings: extracted
+	$(PYTHON) -m mbf.crossings build/layout/mbf_ota_merged.spice build/crossings/mbf_ota_merged.spice
 	status=0; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/corners || status=1; \
-	signoff sim crossings/crossings.toml cmrr --corner tt --samples 0 --schematic -D circuit=build/crossings/circuit --out build/crossings/junctions || status=1; \
+	signoff sim crossings/crossings.toml cmrr --corner tt --samples 0 -D merged=build/crossings/mbf_ota_merged.spice --out build/crossings/junctions || status=1; \
 	exit $$status
 
 layout:

@@ -1,6 +1,5 @@
 import argparse
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -18,8 +17,8 @@ def scale_junctions(text, bodies=SCALED_BODIES, factor=1.02):
     lines, count = [], 0
     for line in text.splitlines():
         words = line.split()
-        is_mos = bool(words) and words[0][0].upper() == "X" and any("fet_01v8" in word for word in words)
-        if is_mos and len(words) > 5 and words[4] in bodies:
+        is_mos = bool(words) and words[0][0].upper() == "X" and any("fet_01v8" in word.lower() for word in words)
+        if is_mos and len(words) > 5 and words[4].upper() in bodies:
             found = {match[1].upper() for match in PARAMETER.finditer(line)}
             missing = [key for key in JUNCTION_KEYS if key not in found]
             if missing:
@@ -30,29 +29,28 @@ def scale_junctions(text, bodies=SCALED_BODIES, factor=1.02):
     return "\n".join(lines) + "\n", count
 
 
-def write_circuit(source, out, cell="mbf_ota", factor=1.02):
+def write_netlist(source, out, factor=1.02):
+    """Copy one netlist with the inverting side's input junctions scaled; the count of devices scaled."""
     source, out = Path(source), Path(out)
-    if not (source / f"{cell}.spice").is_file():
-        raise CrossingError(f"{source / cell}.spice does not exist")
-    if out.exists():
-        shutil.rmtree(out)
-    shutil.copytree(source, out)
-    text, count = scale_junctions((source / f"{cell}.spice").read_text(), factor=factor)
+    if not source.is_file():
+        raise CrossingError(f"{source} does not exist")
+    text, count = scale_junctions(source.read_text(), factor=factor)
     if count == 0:
-        raise CrossingError(f"no device of {cell} has its body on {' or '.join(SCALED_BODIES)}")
-    (out / f"{cell}.spice").write_text(text)
+        raise CrossingError(f"no device of {source} has its body on {' or '.join(SCALED_BODIES)}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
     return count
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mbf.crossings",
-                                     description="Copy the circuit with one side's input junction areas scaled.")
-    parser.add_argument("--circuit", default="circuit")
-    parser.add_argument("--out", default="build/crossings/circuit")
+                                     description="Copy a netlist with one side's input junction areas scaled.")
+    parser.add_argument("source", help="netlist of mbf_ota, for example the merged extraction")
+    parser.add_argument("out")
     parser.add_argument("--factor", type=float, default=1.02)
     arguments = parser.parse_args(argv)
     try:
-        count = write_circuit(arguments.circuit, arguments.out, factor=arguments.factor)
+        count = write_netlist(arguments.source, arguments.out, arguments.factor)
     except (CrossingError, OSError) as error:
         print(f"mbf.crossings: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,7 @@ def areas(line):
 
 
 def test_only_the_scaled_side_moves(tmp_path):
-    count = crossings.write_circuit(CASE, tmp_path / "out", factor=1.02)
+    count = crossings.write_netlist(CASE / "mbf_ota.spice", tmp_path / "out" / "mbf_ota.spice", factor=1.02)
     lines = {line.split()[0]: line for line in (tmp_path / "out" / "mbf_ota.spice").read_text().splitlines()
              if line.startswith("X")}
 
@@ -30,12 +30,18 @@ def test_missing_area_fails():
 
 
 def test_no_scaled_device_fails(tmp_path):
-    (tmp_path / "in").mkdir()
-    (tmp_path / "in" / "mbf_ota.spice").write_text("XM1 D G S VSS sky130_fd_pr__nfet_01v8 W=1 L=1\n")
+    (tmp_path / "mbf_ota.spice").write_text("XM1 D G S VSS sky130_fd_pr__nfet_01v8 W=1 L=1\n")
     with pytest.raises(CrossingError, match="no device"):
-        crossings.write_circuit(tmp_path / "in", tmp_path / "out")
+        crossings.write_netlist(tmp_path / "mbf_ota.spice", tmp_path / "out.spice")
 
 
-def test_missing_cell_fails(tmp_path):
+def test_lower_case_extraction_is_scaled():
+    text, count = crossings.scale_junctions("XMNA2 xa gan VSS INNN sky130_fd_pr__nfet_01v8_lvt w=340 l=2 "
+                                            "nf=34 as=49.3 ad=52.2 ps=349.86 pd=370.44\n")
+    assert count == 1
+    assert "as=50.286 ad=53.244 ps=356.857 pd=377.849" in text
+
+
+def test_missing_netlist_fails(tmp_path):
     with pytest.raises(CrossingError, match="does not exist"):
-        crossings.write_circuit(tmp_path, tmp_path / "out")
+        crossings.write_netlist(tmp_path / "missing.spice", tmp_path / "out.spice")
