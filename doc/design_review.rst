@@ -13,8 +13,9 @@ Its fixes changed the architecture (a common-mode loop in the OTA, a PMOS bias w
 VBP, a servo resistor that follows a replica current), and the changed plan went to one more
 reviewer who had only the specification and that plan. That reviewer worked cases by hand and in
 small ngspice decks of its own, with ideal stand-ins for the analog ground and the feedback
-network (C1 to C6). The second table gives both, with figures from the schematic in the whole run
-``signoff run signoff/channel.toml -j 6`` of the integrated second cut.
+network (C1 to C6). The second table gives both, with figures from the whole run
+``signoff run signoff/channel.toml`` of the second cut, in which the OTA is extracted from its
+layout and the other blocks are schematics.
 
 Findings
 --------
@@ -136,25 +137,25 @@ Second cut
        gain fell to 55.06 dB.
      - high
      - A common-mode loop (XMC1 to XMC8) holds the mean of XA and XB at R by trim sinks, fed by a
-       PMOS bleed. MN5 and MN6 carry 317, 324 and 272 nA at tt, ss_cold and ff_hot, and the loop
-       has 110, 114 and 70 degrees of margin.
+       PMOS bleed. MN5 carries 318, 324 and 270 nA at tt, ss_cold and ff_hot, and the loop has
+       106, 111 and 67 degrees of margin.
      - ``common_mode_phase_margin``, ``output_stage_current_mn5`` and ``_mn6``, ``ota_open_loop_gain``
    * - T2
      - CMRR under mismatch came from the VBP mirror starving the output stage through T1. Ten of 30
        samples were under 40 dB, the lowest 30.5 dB.
      - high
-     - Fixed by T1. The lowest of the 30 samples is 66.8 dB (sample 15), and the output-stage
-       currents of every sample stay within 264 to 399 nA.
+     - Fixed by T1. The lowest of the 30 samples is 64.7 dB (sample 26), and the output-stage
+       currents of every sample stay within 258 to 368 nA.
      - ``cmrr_mismatch``, ``cmrr_mismatch_stretch``, ``output_stage_current_mn5_mismatch`` and
        ``_mn6_mismatch``
    * - T3
      - The input nodes held 6.6 pF, so beta was about 1/220 and the gain row needed 58.8 dB of
        open-loop gain at every corner. At tt with 0 C or 70 C the gain was already 39.6 dB.
      - high
-     - The input nodes now hold about 4.3 pF (60% of Cin), and the OTA gives 60.9, 57.8 and
-       58.4 dB. The 62 dB target is missed, so Cin is recentred at 130 units instead. The gain is
-       40.26, 39.78 and 39.96 dB at the three corners and 40.25 and 39.95 dB at tt with 0 C and
-       70 C.
+     - The input nodes now hold about 4.4 pF on the extracted OTA, against 25 pF of Cin (three Cf
+       units and 390 Cin units), and the OTA gives 60.7, 57.6 and 60.1 dB. The 62 dB target is
+       missed. The gain is 40.33, 39.85 and 40.38 dB at the three corners and 40.31 and 40.25 dB
+       at tt with 0 C and 70 C.
      - ``midband_gain``, ``midband_gain_temperature``, ``ota_open_loop_gain``
    * - T4
      - The lvt PMOS threshold is about 0.59 V at ss and 0 C, so the PMOS bias did not fit in
@@ -162,16 +163,17 @@ Second cut
      - high
      - The VBP diode and every PMOS source on VBP have their bodies on VBP, and the input pairs run
        at low density. The smallest drain-source voltage of the current sources is 7.9 mV above
-       4 UT at ss_cold.
+       4 UT at ss_cold, and every crossing keeps its headroom (``doc/crossings.rst``).
      - ``bias_headroom``, ``output_mirror_headroom``, every row at ss_cold
    * - T5
      - The servo pseudo-resistor fell 17 times from 27 C to 70 C, so the lower edge was 7.5 Hz at
        tt and 70 C and 56 Hz at ff_hot.
      - high
      - The servo resistor is two chains of lvt NMOS whose gates follow replicas at a fixed current
-       density from the VBS branch, so the conductance goes as current over UT. The lower edge is
-       0.28, 0.083 and 3.09 Hz at tt, ss_cold and ff_hot, and 2.80 Hz at tt and 70 C. The 1 Hz
-       stretch row at 70 C is still missed.
+       density from the VBS branch, so the conductance goes as current over UT. With Cf and Cin tripled
+       and the input diffusions drawn at their minimum, the lower edge is 0.074, 0.031 and
+       0.79 Hz at tt, ss_cold and ff_hot, and 0.39 Hz at tt and 70 C, so the 1 Hz stretch row at
+       70 C is met.
      - ``lower_band_edge``, ``lower_band_edge_temperature``, ``servo_phase_margin``, ``startup``,
        ``lower_band_edge_hot_stretch``
    * - T6
@@ -192,23 +194,23 @@ Second cut
        reviewer's decks the gain reached 40.99 to 41.01 dB at ff, 0 C and 0.55 V over its mismatch
        seeds, and 39.5 dB at ff, 70 C and 0.45 V.
      - medium
-     - No change yet. The schematic gives 39.51 dB at ff, 70 C and 0.45 V and 40.08 dB at ff, 0 C
-       and 0.55 V is not one of the crossings. The unit count is to be recentred once the OTA is
-       extracted, because extraction moves the loop gain.
+     - Cf and Cin were tripled for the lower edge, which raises beta to about 1/150 and the loop
+       gain with it. On the extracted OTA the gain is 39.85 to 40.38 dB over the corners and 39.97
+       to 40.38 dB over the crossings. ff, 0 C and 0.55 V was not run.
      - ``midband_gain``, ``make crossings`` (gain at each crossing)
    * - C3
      - At power-up VS starts at 0 V, not at VCM, so at ss_cold OUT sits at VSS for about 5 ms and
        is still 31 mV off at 0.5 s in the reviewer's deck.
      - medium
-     - The start-up row reads the gain from 0.4 to 0.5 s and gives 39.16 dB at ss_cold, inside its
-       limits but close to them.
+     - The start-up row reads the gain from 0.4 to 0.5 s. With the 20 nA servo amplifier it gives
+       39.90 dB at ss_cold.
      - ``startup``
    * - C4
      - The well junction of XMSB loads VS with 1.25 nA at ff_hot, and the reviewer's channel deck
        gave +20.7 mV of output offset there.
      - low
-     - Confirmed on the integrated design, where the offset is 47.3 mV at ff_hot and fails its row.
-       Open in ``signoff/pending``.
+     - Confirmed on the integrated design, where the offset was 47.3 mV at ff_hot. The servo
+       amplifier now has a 20 nA tail, and the offset is 5.9 mV at ff_hot.
      - ``output_offset``
    * - C5
      - MP7 kept only 2.5 UT of source-drain voltage at ff_hot with its gate on VBP.
