@@ -521,3 +521,99 @@ the transient gain was 39.59 dB. Neither deck carried the 10 POhm shunt of the o
 and their operating point had failed to the transient fallback, from which the 0.03 Hz servo
 cannot recover in 40 ms. The gain, ac, cmrr and neural testbenches now carry ``rshunt=1e16`` too,
 and the same crossing gives 39.89 dB, 3.4 mV of offset and a 40.5 dB peak.
+
+
+Second cut: OTA layout
+----------------------
+
+These notes come from drawing the OTA (``doc/layout.rst``). Figures come from
+``signoff run signoff/ota.toml``, ``signoff run signoff/channel.toml`` and ``signoff sim``
+with scratch copies of the configurations, as each note says.
+
+
+Finger width moved the open-loop gain
+    Our first nf choice put the PMOS inputs at 4.75 um fingers and the output devices at 3 to 4 um.
+    The schematic aol then gave 64.1 dB at tt and 46.8 dB at ff_hot, against 68.0 dB and
+    55.06 dB for the first cut. With the widths in the table it gives 67.7 dB and 53.95 dB
+    (``signoff sim signoff/channel.toml aol``). The PMOS inputs need 26 fingers for that, an odd
+    13 per device in each half of the quad, so a device's odd finger now takes a row end.
+
+Tap-ring corners broke li.5
+    The li1 over the tap rings was 0.25 um wide, which left 0.04 um around the corner licons. Both
+    decks flagged it (20 places in KLayout, 40 in Magic). The ring li1 is 0.33 um wide now.
+
+Magic gave a dummy the whole source area
+    Dummies on diffusion, with every terminal on the source, came out of Magic with a node's spare
+    junction area: one XA-well dummy had AS = 635 um2 of VSS diffusion and one INPP-well dummy
+    587 um2 of VDD diffusion, both forward biased. Dummy gates now stand on field oxide one strip
+    beyond the diffusion and join the nearest gate, so the extracted junctions are those of the
+    devices. The first try put the dummy poly against the diffusion edge and failed Magic's poly.4
+    in 2212 places.
+
+Input nodes coupled to OUT
+    The cin bench on the extracted OTA gave 10.6 pF at INNN and 11.1 pF at INNP against 5.7 pF
+    and 5.3 pF on the schematic. The INNP trunk ran beside the OUT trunk (5.1 fF) and INNN picked up
+    3.2 fF, which the open-loop gain multiplies. The inputs that are bodies only now take the first
+    trunks, VSS and VDD follow, and the body buses sit beyond the source tracks. OUT now couples
+    0.35 fF to each input, and the largest input node is 6.94 pF.
+
+Extracted OTA has no operating point at tt
+    With Magic's netlist, where every finger is its own device, ngspice fails dynamic gmin, true
+    gmin and source stepping at tt with gmin at 1e-15, and the transient operating point fails
+    too, so the aol row has no value there. The same happens to the schematic written finger by
+    finger, and not to the schematic with nf, so the layout is not the cause. Either netlist
+    converges at gmin 1e-12, where the extracted OTA gives 67.97 dB and the finger-by-finger
+    schematic 67.93 dB, so the layout costs no gain. ``itl1``, ``gminsteps``, ``.nodeset`` and an
+    ``rshunt`` of 1e16 did not help, and we have not found which node stops the stepping. The
+    input bodies float on their junction currents (INPP sits at 0.475 V on the schematic at 1e-15
+    and at 0.378 V in the extracted OTA at 1e-12). At ff_hot the extracted OTA converges and
+    gives 54.98 dB, against 53.95 dB on the schematic. With Magic's netlist merged back into one
+    device with nf for each set of parallel fingers, all of Magic's capacitors kept, and given to
+    a scratch copy of ``signoff/ota.toml`` as ``extracted``, LVS and extraction still pass and
+    aol gives 67.70 dB at tt and 54.10 dB at ff_hot. That merge is not part of the sign-off.
+
+A loop MIM over the deck's limit
+    The common-mode loop's XCCM is 45 um square. KLayout's capm.6 flags a MIM over 40 um in both
+    directions, so the script stops on it. It must be split into units in the netlist (four of
+    22.5 um pass in a scratch copy).
+
+Extracted fingers have no operating point at tt and ss_cold
+    The benches' ``rshunt`` of 1e16 did not change this. On the redesigned OTA, Magic's netlist gives
+    no aol value at tt or ss_cold (dynamic gmin, true gmin and source stepping fail, and the post then
+    reports that the magnitude never falls through 1), and 59.23 dB at ff_hot. The merged netlist
+    of ``make extracted`` converges at all three corners and is what the sign-off simulates.
+
+Merged devices lost the posts' device look-ups
+    The first merge named each device after its first finger (X0, X2) and took that finger's
+    drain and source. The power and headroom posts then found no device with drain OUT, gate XB and
+    source VSS, because half the fingers of a device are drawn the other way round. The merge now
+    takes the name, drain and source of the matching schematic device.
+
+The operating point followed the node order
+    With the devices in Magic's order, and XMC5 and XMC6 merged into one device, the channel had no
+    operating point at tt and 0 C. ngspice fell back to a transient operating point that left OUT
+    214 mV off and gave 29.6 dB. The same netlist with the schematic's device order and XMC5 and
+    XMC6 kept apart gives 40.39 dB. In scratch decks, single changes as small as merging XMC5 and
+    XMC6 or changing their junction areas by 0.3 um2 turned convergence on or off. The merge now
+    keeps the schematic's order and its parallel devices.
+
+No operating point at ss_cold in four channel benches
+    The gain, cmrr, ac and neural benches carry no ``rshunt``. On the extracted OTA at ss_cold,
+    ngspice fails every stepping method and the transient fallback leaves OUT 136 mV off: midband
+    gain 38.23 dB, no CMRR value, 21.9 % residual, and an upper edge of 205 kHz that is not
+    physical. The schematic converges there by true gmin stepping. With ``.option rshunt=1e16``
+    added to scratch copies of those four benches (``build/try/benches``), the extracted OTA gives
+    39.94 dB, 97.3 dB CMRR, 34.5 kHz, 0.043 Hz and 0.49 % at ss_cold, and the tt and ff_hot
+    figures do not move. All channel benches now carry the shunt.
+
+Input body buses coupled to each other
+    In the input quads the two body buses ran side by side along every row. Magic found 10.3 fF
+    between INNN and INPN and 5.2 fF between INNP and INPP. A source track now runs between the two
+    body buses of every two-body set, and the couplings are 0.40 fF and 1.02 fF.
+
+Input junctions smaller than the schematic
+    The 0.58 um source and drain strips of the first pass doubled the junction area of the shared
+    strips. At 0.29 um the input devices carry about half of the schematic's AS and AD. The ff_hot
+    neural residual is 7.63 % on the extracted OTA against 16.9 % on the schematic, and the lower
+    band edge at ff_hot is 1.33 Hz against 3.10 Hz (``signoff sim signoff/channel.toml neural ac
+    --corner ff_hot --schematic``). The schematic's junction areas overstate the layout's.

@@ -1,0 +1,131 @@
+OTA layout
+==========
+
+The OTA core is drawn by ``layout/mbf_ota.py`` from ``circuit/mbf_ota.spice``. ``make layout``
+writes ``build/layout/mbf_ota.gds``, ``signoff/ota.toml`` checks it, and
+``$PYTHON_EXE layout/picture.py --width 320`` renders ``doc/mbf_ota_layout.png``. The script reads each
+device's W, L and nf and the ports of the subcircuit, so a resizing redraws without edits. It stops
+with a message on a device it cannot place, a missing nf, an odd nf in a matched set, matched
+devices of different size or source, more than two bodies in one set, a MIM side over 40 um, or a
+resistor whose body is not VSS.
+
+Floorplan
+---------
+
+Every matched set is a block of rows, the blocks are stacked from the top down, and the MIM units
+and the loop resistor sit at the bottom. Each net has one vertical met3 trunk in a channel along the
+left edge. A row holds one or two segments, and every segment sits in its own well inside a tap
+ring on its body net:
+
+- an NMOS on a body other than VSS gets an isolated p-well, which is the hole of an n-well ring over
+  its own deep n-well, with an n-tap ring on VDD in that wall,
+- a PMOS gets its own n-well, tapped by its n-tap ring,
+- an NMOS on VSS sits in the substrate inside a p-tap ring.
+
+Gates join in pairs under the diffusion, so two fingers of one device share a drain and
+neighbouring pairs share the source. Gate contacts drop on met1 to met2 buses below the row.
+Source, drain and tap contacts rise on met1 to met2 buses above it, drains nearest and the body
+farthest, with the source and supply tracks between them. Where a set has two bodies, a source
+track runs between the two body buses. Every bus runs left to its trunk.
+
+Each matched set is placed point-symmetric about its block centre, so every device of a set has
+its centroid there. A set on two bodies is a cross-coupled grid of two columns with the two bodies
+on alternate diagonals. A device whose share of fingers in one segment is odd puts its single finger
+at a row end. Every row ends in a dummy gate on each side.
+
+=========================  ==========================  =====================  ========
+Block                      Devices                     Wells                  Segments
+=========================  ==========================  =====================  ========
+output PMOS                XMP7, XMP8                  n-well Y               1 x 2
+output mirror replica      XMYR                        n-well VCM             1
+NMOS-pair sources          XMPA3, XMPB3                n-well VBP             2 x 2
+bleeds                     XMPA4, XMPB4                n-well VBP             3 x 2
+steering replica           XMSR                        n-well VCM             1
+steering pair              XMSA, XMSB                  n-wells VCM, VS        2 x 2
+loop PMOS mirror           XMC3, XMC4                  n-well P               1
+PMOS inputs                XMPA1, XMPA2, XMPB1, XMPB2  n-wells INPP, INNP     2 x 2
+NMOS inputs                XMNA1, XMNA2, XMNB1, XMNB2  p-wells INPN, INNN     4 x 2
+body-diode loads           XMNA4, XMNB4                p-wells XA, XB         2 x 2
+loop sense pair            XMC1, XMC2                  p-wells XA, XB         2 x 2
+loop reference pair        XMC5, XMC6                  p-well R               1
+output NMOS                XMN5, XMN6                  p-wells XA, XB         2 x 2
+PMOS-pair sources          XMNA3, XMNB3                substrate              1
+loop trims                 XMC7, XMC8                  substrate              1 x 2
+steering sink              XMSN                        substrate              1
+output mirror sink         XMYN                        substrate              1
+loop capacitor             XCCM1 to XCCM4              (none)                 4
+output capacitor           XCC                         (none)                 1
+loop resistor              XRCM                        substrate              1
+=========================  ==========================  =====================  ========
+
+XRCM is the kit's res_xhigh_po_0p35 drawn straight, 175 um of poly between two 2 um contact slots,
+with the urpm, npc, psdm and poly resistor marker layers as Magic's own cell has them. Its far end
+returns on a met2 track below the body.
+
+XMSR shares its n-well net with XMSA but not the pair's common centroid. Its fingers are 8 um
+(W=48, nf=6) against 9.6 um for XMSA and XMSB, so it stands in its own row just above the pair.
+
+The cell is 213.2 um by 737.3 um (``mbf_ota.area_um2`` = 157169 from ``signoff run
+signoff/ota.toml -j 3``).
+
+Finger counts
+-------------
+
+The finger width is W/nf of the netlist, from 1 to 10 um on a 0.01 um step, with an even nf in
+every matched set and one W, L and nf for all devices of a set.
+
+===========================  ==  ========  ====
+Devices                      nf  Finger    L
+===========================  ==  ========  ====
+XMPA1, XMPA2, XMPB1, XMPB2   56  10 um     1 um
+XMNA1, XMNA2, XMNB1, XMNB2   34  10 um     2 um
+XMPA3, XMPB3                 42  10 um     2 um
+XMPA4, XMPB4                 48  9 um      4 um
+XMNA3, XMNB3                 6   8.55 um   4 um
+XMNA4, XMNB4                 2   2 um      2 um
+XMSR                         6   8 um      2 um
+XMSA, XMSB                   10  9.6 um    2 um
+XMSN                         2   4.75 um   4 um
+XMC1, XMC2, XMC5, XMC6       2   1 um      8 um
+XMC3, XMC4                   2   10 um     2 um
+XMC7, XMC8                   12  10 um     4 um
+XMN5, XMN6                   6   10 um     4 um
+XMYR                         4   10 um     2 um
+XMYN                         2   4.2 um    4 um
+XMP7, XMP8                   30  10 um     2 um
+===========================  ==  ========  ====
+
+Source and drain strips are 0.29 um wide, the licon and 0.06 um to each gate, which is the least
+that the contact rules allow. Shared strips then give each input device about half the junction
+area of ``mbf.tables.junctions``: Magic reports AS + AD of 101.5 to 107.3 um2 for an NMOS input
+device (197.2 um2 in the schematic) and 165.3 um2 for a PMOS input device (324.8 um2).
+
+Merged fingers
+--------------
+
+Magic writes every finger as its own device. With that netlist ngspice finds no operating point for
+the aol bench at tt or ss_cold, even with the benches' ``rshunt`` of 1e16, so the sign-off simulates
+a merged copy. ``make extracted`` runs ``signoff extract``, and ``python3 -m mbf.fingers`` joins
+the fingers that share model, gate, body, L and the pair of source and drain into one device with
+W, AS, AD, PS and PD summed and nf counted. Every capacitor and every other line of Magic's
+netlist is kept. Given the schematic, each device takes the schematic's name, drain and source,
+and place in the netlist, and parallel schematic devices (XMC5, XMC6) share their fingers instead
+of merging. The posts find devices by their drain, gate and source nets, and the operating point
+turned out to depend on node order (see the failures below). ``signoff/ota.toml`` and
+``signoff/channel.toml`` name the result as ``extracted``, which signoff checks against the
+schematic and against Magic's capacitance.
+
+Sign-off
+--------
+
+``signoff run signoff/ota.toml`` passes DRC (KLayout and Magic), LVS (40 devices and 15 ports) and
+extraction. The OTA row on the merged extracted OTA gives 60.67 dB at tt, 57.64 dB at ss_cold and
+60.09 dB at ff_hot. Magic's netlist finger by finger gives no value at tt and ss_cold.
+
+The cin bench of the channel on the extracted OTA gives a largest input node of 4.38 pF at tt,
+4.32 pF at ss_cold and 4.13 pF at ff_hot (17.6 % of Cin at tt). The extraction keeps the well
+capacitance as plain capacitors on area, with no junction leakage: INPN 340 fF and INNN 326 fF to
+VDD (deep n-well), INPP 263 fF and INNP 266 fF to VSS (n-well), XA 225 fF and XB 251 fF to VDD,
+Y 260 fF and VBP 1141 fF to VSS. OUT couples 0.35 fF to INNN, 0.30 fF to INPN, 0.18 fF to INNP and
+0.15 fF to INPP. The two NMOS input nodes couple 0.40 fF to each other and the two PMOS input nodes
+1.02 fF. The channel's figures on the extracted OTA are in the README.
