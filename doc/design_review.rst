@@ -222,7 +222,7 @@ Second cut
      - The plan's text disagreed with itself: XMB2 runs at 3.3 nA per square, not 1.7, and the
        G and H replicas of the servo do not run at one density.
      - low
-     - The comment on XMB2 in ``mbf_bias`` is corrected. The servo's description in
-       ``doc/design_notes.rst`` gives the replica densities as built.
+     - The comment on XMB2 in ``mbf_bias`` is corrected, and ``doc/architecture.rst`` no longer
+       gives one density for the G and H replicas.
      - none
 
