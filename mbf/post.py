@@ -289,6 +289,15 @@ def _number(value):
     return repr(float(f"{value:.6g}"))
 
 
+def _from_environment(given, name):
+    if given is not None or not os.environ.get(name):
+        return given
+    try:
+        return float(os.environ[name])
+    except ValueError:
+        raise PostError(f"{name} '{os.environ[name]}' is not a number") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mbf.post", description="Print the figures of one bench.")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -308,21 +317,14 @@ def main(argv=None):
     if not folder.is_dir():
         return fail(f"run folder {folder} does not exist")
 
-    vdd = args.vdd
-    if vdd is None and os.environ.get("SIGNOFF_VDD"):
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except ValueError:
-            return fail(f"SIGNOFF_VDD '{os.environ['SIGNOFF_VDD']}' is not a number")
+    try:
+        vdd = _from_environment(args.vdd, "SIGNOFF_VDD")
+        temp = _from_environment(args.temp, "SIGNOFF_TEMP")
+    except PostError as error:
+        return fail(str(error))
     if vdd is not None and not (math.isfinite(vdd) and vdd > 0):
         return fail(f"supply {vdd} V is not a positive number")
 
-    temp = args.temp
-    if temp is None and os.environ.get("SIGNOFF_TEMP"):
-        try:
-            temp = float(os.environ["SIGNOFF_TEMP"])
-        except ValueError:
-            return fail(f"SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is not a number")
     extra = {"temp": temp} if args.bench == "headroom" else {}
 
     try:
