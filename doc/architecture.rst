@@ -76,8 +76,9 @@ integrator slews a few tens of mV per second.
 Budgets
 -------
 
-Currents at tt, from the power testbench in ``signoff run signoff/channel.toml`` and an operating
-point of the schematic:
+Currents at tt on the schematic with estimated loads, from the power testbench in
+``signoff run signoff/channel.toml`` before the OTA was drawn and an operating point of that
+schematic:
 
 .. list-table::
    :header-rows: 1
@@ -106,12 +107,14 @@ less 4 UT (94 mV at 0 C). The tightest devices are the PMOS-pair sinks XMNA3 and
 diode takes 0.34 V) and the mirrors under the PMOS diodes (XMB3, XMSN, XMYN). The body-diode side
 of the output mirror, MP7, has its own row, because its source-drain voltage is its body bias.
 
-Open-loop gain is 60.9 dB at tt, 57.8 dB at ss_cold and 58.4 dB at ff_hot, short of the 62 dB
-target.
-The conductance at XA is mostly the output conductance of the pairs, the bleed and the steering
-source, not the body-diode load. The input nodes hold about 5 pF instead of 6.6 pF. Cf is three units and Cin 390,
-so the input junctions leak against three times the first cut's capacitance and beta is about
-1/150. The gain lies between 39.79 and 40.28 dB over tt, ss_cold, ff_hot and tt at 0 C and 70 C.
+On the schematic with estimated loads (``signoff run signoff/channel.toml`` before the OTA was
+drawn) the open-loop gain is 60.9 dB at tt, 57.8 dB at ss_cold and 58.4 dB at ff_hot, and on the
+extracted OTA (the same run with ``make extracted`` done) 60.7, 57.6 and 60.1 dB, short of the
+62 dB target in both. The conductance at XA is mostly the output conductance of the pairs, the
+bleed and the steering source, not the body-diode load. The input nodes hold about 4.4 pF on the
+extracted OTA instead of 6.6 pF. Cf is three units and Cin 390, so the input junctions leak against
+three times the first cut's capacitance and beta is about 1/150. On the extracted OTA the gain lies
+between 39.85 and 40.38 dB over tt, ss_cold, ff_hot and tt at 0 C and 70 C.
 
 Loop stability
 --------------
