@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note gives a failure met while bringing the channel up, its cause and the fix. Every figure is
-from the schematic. Bench figures come from ``signoff sim signoff/channel.toml BENCH --corner tt``,
+Each note gives a failure met while bringing the channel up, its cause and the fix. Every figure of
+the first cut is from the schematic, and each later section says which netlist its figures come from. Bench figures come from ``signoff sim signoff/channel.toml BENCH --corner tt``,
 or from the whole ``signoff run signoff/channel.toml`` where a note names ss_cold, ff_hot or the
 mismatch samples. Node voltages and device currents were read from a scratch operating-point deck
 run the same way, the per-device noise split from a ``.noise`` run with a summary, and the 326 kHz
@@ -617,3 +617,15 @@ Input junctions smaller than the schematic
     neural residual is 7.63 % on the extracted OTA against 16.9 % on the schematic, and the lower
     band edge at ff_hot is 1.33 Hz against 3.10 Hz (``signoff sim signoff/channel.toml neural ac
     --corner ff_hot --schematic``). The schematic's junction areas overstate the layout's.
+
+First layout in the channel
+    The first layout, drawn from the first-cut OTA, was put into a scratch copy of
+    ``signoff/channel.toml`` with Magic's netlist finger by finger (``signoff sim ... gain neural
+    startup ac --corner tt``). The gain fell from 40.1 to 38.8 dB, the neural residual rose from
+    0.36 to 4.2 %, the upper edge at 70 C fell to 9.2 kHz, and the startup bench left OUT at VDD
+    (-61.5 dB). The coupling of INNN and INNP to OUT (3.2 and 4.1 fF) explains the gain, as the
+    note on input coupling above says. The start-up failure was not traced, because the OTA was
+    redesigned before it was drawn again. On the second cut's merged extraction the startup row
+    gives 40.29, 39.90 and 40.40 dB at tt, ss_cold and ff_hot in ``signoff run
+    signoff/channel.toml``.
+
