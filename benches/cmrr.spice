@@ -19,13 +19,11 @@ CLOAD out 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vdd) v(vcm) v(xdut.vs)
+save v(out) v(vdd)
 op
 let vout_dc = v(out)
 let vdd = v(vdd)
-let vs_dc = v(xdut.vs)
-let vcm_dc = v(vcm)
-wrdata op.dat vout_dc vdd vs_dc vcm_dc
+wrdata op.dat vout_dc vdd
 ac lin 3 40 60
 let vdm = v(out)
 alter @vcms[acmag] = 1

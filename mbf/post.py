@@ -120,9 +120,8 @@ def ac(folder, vdd):
 def cmrr(folder, vdd):
     data = read(folder / "cmrr.dat", ["vdm", "vcmo"])
     frequency = data.expect_scale("frequency")
-    op = read(folder / "op.dat", ["vout_dc", "vdd", "vs_dc", "vcm_dc"])
+    op = read(folder / "op.dat", ["vout_dc", "vdd"])
     vout_dc, supply = _single(op, "vout_dc"), _single(op, "vdd")
-    vs_offset = _single(op, "vs_dc") - _single(op, "vcm_dc")
     _check_vdd(supply, vdd, "op.dat")
 
     differential = measure.magnitude_at(frequency, data["vdm"], MAINS_HZ)
@@ -138,8 +137,7 @@ def cmrr(folder, vdd):
         raise PostError(f"channel not working: differential gain at {MAINS_HZ:g} Hz is "
                         f"{dm_gain_db:.2f} dB, outside {low:g} to {high:g} dB, no CMRR")
 
-    return [("cmrr_db", float(measure.cmrr_db(differential, common))), ("dm_gain_db", dm_gain_db),
-            ("vs_offset_mv", abs(vs_offset) * 1e3)]
+    return [("cmrr_db", float(measure.cmrr_db(differential, common))), ("dm_gain_db", dm_gain_db)]
 
 
 def cin(folder, vdd):

@@ -20,7 +20,7 @@ EXPECTED = {
     "gain": {"midband_db": (20 * math.log10(95), 0.01), "out_dc_v": (0.262, 1e-4), "out_offset_mv": (12.0, 0.01)},
     "startup": {"gain_db": (20 * math.log10(102), 0.01)},
     "ac": {"fhigh_hz": (20e3, 200.0), "flow_hz": (2.0, 0.02), "peak_db": (40.0, 0.01)},
-    "cmrr": {"cmrr_db": (100.0, 0.01), "dm_gain_db": (40.0, 0.01), "vs_offset_mv": (21.0, 1e-6)},
+    "cmrr": {"cmrr_db": (100.0, 0.01), "dm_gain_db": (40.0, 0.01)},
     # white 100 nV/sqrt(Hz) over 9990 Hz, and 2 pA of junction current into 6 pF
     "noise": {
         "vin_uvrms": (math.hypot(0.1 * math.sqrt(9990), 6.711766), 1e-3),

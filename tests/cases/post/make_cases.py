@@ -70,7 +70,7 @@ def cmrr_case(folder, dm_gain, vout_dc):
     vcmo = 2e-5j * f
     write(folder / "cmrr.dat", "frequency", f, [("vdm", vdm), ("vcmo", vcmo)])
     write(folder / "op.dat", "vdd", [VDD],
-          [("vout_dc", [vout_dc]), ("vdd", [VDD]), ("vs_dc", [VCM - 0.021]), ("vcm_dc", [VCM])])
+          [("vout_dc", [vout_dc]), ("vdd", [VDD])])
 
 
 def main(root):
