@@ -25,12 +25,13 @@ WORST = Corner("ss", 0, 0.45)
 TYPICAL = Corner("tt", 27, 0.5)
 
 # BUDGETS AT THE WORST CORNER
-UT_COLD = 0.02354                  # V, kT/q at 0 C
+UT_COLD = 8.617333262e-5 * 273.15  # V, kT/q at 0 C
 SATURATION = 4 * UT_COLD           # drain-source margin of every current source
 STACK = WORST.vdd - SATURATION     # largest gate-source drop over one current source
 VCM_BODY = WORST.vdd / 2           # forward bias of a PMOS whose body sits on VCM
 SERVO_PAIR = WORST.vdd / 2 - 0.03  # servo input pair on VCM, its tail keeps 30 mV (1.3 UT)
-SERVO_UNIT = 4 / 26.7              # one 4 um servo unit of XMB5
+SERVO_DIODE_W = 26.7               # um, XMB5 at 16.7 nA
+SERVO_UNIT = 4 / SERVO_DIODE_W      # one 4 um, 2.5 nA servo unit of XMB5
 
 # DESIGN INTENT
 # A density device gets W from the worst-corner table at its current, VGS budget, VBS and L. A
@@ -84,7 +85,7 @@ INTENT = [
     Intent("mbf_bias",  "XMB2",  PFET,   2,  100,    STACK,  GATE,     60,   None,     None,    True),   # VBP diode
     Intent("mbf_bias",  "XMB3",  NFET,   4,  None,   None,   None,     None, "XMB1",   1,       False),
     Intent("mbf_bias",  "XMB4",  PFET,   2,  None,   None,   None,     None, "XMB2",   1 / 6,   True),   # servo bias, one finger
-    Intent("mbf_bias",  "XMB5",  NFET,   4,  16.7,   None,   0,        26.7, None,     None,    False),  # 2.5 nA per 4 um
+    Intent("mbf_bias",  "XMB5",  NFET,   4,  16.7,   None,   0,        SERVO_DIODE_W, None,     None,    False),  # 2.5 nA per 4 um
     Intent("mbf_bias",  "XMB6",  PFET,   2,  None,   None,   None,     None, "XMB2",   1,       True),
     Intent("mbf_bias",  "XMB7",  NFET,   4,  None,   None,   None,     None, "XMN5",   0.3,     False),  # MN5 replica
     Intent("mbf_bias",  "XMB8",  PFET,   2,  None,   None,   None,     None, "XMB2",   0.2,     True),
