@@ -14,13 +14,13 @@ size: tables
 netlists:
 	$(PYTHON) circuit/mbf_feedback.py
 
-sim:
+sim: extracted
 	for bench in $(BENCHES); do signoff sim signoff/channel.toml $$bench --corner tt || exit 1; done
 
 test: tables
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 crossings: extracted

@@ -103,7 +103,7 @@ The whole sign-off over corners and mismatch, as CI runs it:
 
     make signoff
 
-The whole sign-off first needs the drawn and extracted OTA:
+The drawn and extracted OTA, which `make sim` and `make signoff` build first:
 
     make extracted
 
