@@ -1,9 +1,9 @@
 PYTHON ?= python3
-BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin
+BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin model
 CROSSING_BENCHES = gain aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
 
-.PHONY: tables size netlists sim test signoff layout extracted crossings plots
+.PHONY: tables size netlists sim test signoff layout extracted crossings model plots
 
 tables:
 	$(PYTHON) -m mbf.tables --out build/tables
@@ -36,6 +36,10 @@ layout:
 extracted: layout
 	signoff extract signoff/ota.toml -D merged= -j 2 --out build/signoff/extract
 	$(PYTHON) -m mbf.fingers build/extracted/mbf_ota.spice build/layout/mbf_ota_merged.spice --schematic circuit/mbf_ota.spice
+
+model:
+	signoff sim signoff/channel.toml model --corner tt --out build/model
+	$(PYTHON) -m mbf.model --parameters build/model/spec/model/tt/parameters.json --record build/model/record.dat
 
 plots:
 	@echo "make $@: not built yet, see signoff/pending" >&2
