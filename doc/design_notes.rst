@@ -629,3 +629,43 @@ First layout in the channel
     gives 40.29, 39.90 and 40.40 dB at tt, ss_cold and ff_hot in ``signoff run
     signoff/channel.toml``.
 
+
+Model
+-----
+
+The figures here are from ``signoff sim signoff/channel.toml model --corner tt,ss_cold,ff_hot``
+with the extracted OTA, and from the same bench's parameter files read back in Python.
+
+Second pole fitted from the phase
+    The OTA's second pole was first set from the phase of A at the crossover of beta A. The
+    two-pole A then fell faster than the simulated one above 30 kHz (26.6 dB against 27.7 dB at
+    100 kHz at tt) and the model's upper edge was 5.2 % low. With the simulated A itself in the
+    closed-loop equation the edge came out 3 % high, so the closed loop has about 6 degrees more
+    phase margin than beta A alone gives (69.9 degrees from the loop bench against 63.9). Both
+    poles are now solved from abs(A) at its -3 dB point and at the crossover, and the upper edge
+    agrees within 2.6, 0.9 and 2.5 % at tt, ss_cold and ff_hot.
+
+Servo testbench settled in a false state
+    The servo's own testbench holds VS at VCM through an ideal integrator that drives OUT. At
+    ss_cold the operating point settled with OUT at -0.2 V and VCM at the supply, and the integrator
+    read as a flat 0.0013 instead of 1/(s tau). The drive is now limited to 50 mV about VCM and the
+    solver starts from mid-supply with the replica gates 0.1 V above it (``.nodeset``). OUT then sits
+    3.3 mV below VCM as in the channel, tau is 125 s, and the model's lower edge at ss_cold is
+    0.0303 Hz against 0.0307 Hz on the transistors.
+
+Lower edge set partly by the input junctions
+    Without the junction conductance of the input nodes the model's lower edge was 0.090 Hz at tt
+    against 0.082 Hz. The body junctions of the input devices load INNN with 13 pS at tt and 1.3 nS
+    at ff_hot. With that conductance in the input factors the edge agrees within 0.3 % at tt.
+    At ff_hot the model gives 0.62 Hz against 0.79 Hz, because the OTA gain drops from 60.1 dB at
+    10 Hz to 57.7 dB below 1 Hz there and the two-pole A holds its 10 Hz value. With the simulated
+    A in the equation the edge is 0.81 Hz. A low-frequency doublet fitted to abs(A) gave 0.66 Hz,
+    so it is not in the model.
+
+Slow recovery from an offset step
+    The same junction conductance leaves a slow tail after an electrode offset step. The input node
+    keeps most of the step and discharges through its junctions with a time constant of tens of
+    seconds at tt, and the servo follows with a lag. In the linear model OUT comes back within
+    1 mV of VCM 218 s after a 20 mV step at tt, 1547 s at ss_cold and 3.2 s at ff_hot, so the
+    recovery is taken from the step alone over 20000 s at 20 Hz, as the 60 s record is too short.
+    The model does not clip, and the step drives OUT 2.2 V from VCM in it.
