@@ -85,8 +85,13 @@ on the extracted OTA alone. The cell is 213.2 um by 737.3 um (157169 um2).
 
 The crossings beyond the three corners (slow and cold with low R and C, fast and hot at 0.45 V, sf,
 fs, and one side's input junctions scaled by 2 %) meet every row, as `doc/crossings.rst` records.
-`signoff/pending` lists what is open: the model and its agreement row, the datasheet, the planted
-faults, the plots, well leakage (not simulated) and fs at 70 C, where the channel loses gain.
+Three planted faults stand as `[[fault]]` entries, two circuit slips in `signoff/channel.toml` and
+one layout slip in `signoff/ota.toml`, each a patch in `tests/faults/`. The input capacitor typed as
+130 units fails midband_gain, an unscaled output-stage replica fails the MN5 current row, and lvtn
+left off the PMOS fails LVS. `doc/notes-faults.rst` gives their figures.
+
+`signoff/pending` lists what is open: the model and its agreement row, the datasheet, the plots,
+well leakage (not simulated) and fs at 70 C, where the channel loses gain.
 `doc/design_notes.rst` records the failures met and `doc/design_review.rst` the review findings.
 
 ## Commands
@@ -131,5 +136,5 @@ that everything that failed stands in `signoff/pending`.
 | `layout/` | the gdstk script of the OTA core and its picture script |
 | `signoff/` | the channel and OTA configurations, the copied locked limits and the pending list |
 | `crossings/` | the crossing configuration, run by `make crossings` and not by CI |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | architecture, layout, crossings, design review, design notes and the layout picture |
