@@ -88,7 +88,7 @@ fs, and one side's input junctions scaled by 2 %) meet every row, as `doc/crossi
 Three planted faults stand as `[[fault]]` entries, two circuit slips in `signoff/channel.toml` and
 one layout slip in `signoff/ota.toml`, each a patch in `tests/faults/`. The input capacitor typed as
 130 units fails midband_gain, an unscaled output-stage replica fails the MN5 current row, and lvtn
-left off the PMOS fails LVS. `doc/notes-faults.rst` gives their figures.
+left off the PMOS fails LVS. `doc/faults.rst` gives their figures.
 
 `signoff/pending` lists what is open: the model and its agreement row, the datasheet, the plots,
 well leakage (not simulated) and fs at 70 C, where the channel loses gain.
