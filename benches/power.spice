@@ -30,5 +30,12 @@ wrdata power.dat ivdd vdd
 * The post script finds MN5 and MN6 by their nets, because an extracted OTA renumbers them.
 listing e > listing.txt
 show m : id > show.txt
+
+* SUPPLY SPLIT
+* altshow prints whole device names, which the plain show cuts at 21 characters. The post script
+* adds up, block by block, the current that enters each device from VDD and IREF.
+set altshow
+show m : id ibd ibs vds > supply_m.txt
+show r : i > supply_r.txt
 .endc
 .end

@@ -126,3 +126,125 @@ def total(devices, parameter):
         return sum(device.values[parameter] for device in devices)
     except KeyError:
         raise DeviceError(f"{parameter} was not shown") from None
+
+
+# WHOLE CIRCUIT
+# The supply split reads every element of the listing, not only the MOS devices, and a `show`
+# written with altshow set, which names each device in full.
+
+ELEMENT_LINE = re.compile(r"^\s*(\d+)\s*:\s*([a-z][^\s:]*)\s+(.*)$")
+MODEL_LINE = re.compile(r"^\s*\d+\s*:\s*\.model\s+(\S+)\s+(\S+)", re.IGNORECASE)
+NODE_COUNT = {"m": 4, "r": 2, "c": 2, "l": 2, "d": 2, "b": 2, "v": 2, "i": 2, "e": 4, "g": 4, "f": 2, "h": 2}
+
+
+def read_elements(path):
+    """{name: nodes} of every element in `listing e` output."""
+    elements = {}
+    for number, line in enumerate(_read(path).splitlines(), 1):
+        match = ELEMENT_LINE.match(line)
+        # Card 1 is the title, which ngspice lists unless it is a comment
+        if not match or match[1] == "1":
+            continue
+        _, name, rest = match.groups()
+        count = NODE_COUNT.get(name[0])
+        words = rest.split()
+        if count is None:
+            raise DeviceError(f"{path}:{number}: element {name} is of a kind that has no node count here")
+        if len(words) < count:
+            raise DeviceError(f"{path}:{number}: element {name} has {len(words)} nodes, {count} expected")
+        elements[name] = tuple(words[:count])
+    if not elements:
+        raise DeviceError(f"{path}: no element in the listing")
+    return elements
+
+
+def read_model_types(path):
+    """{model name: type} from the .model lines of `listing e` output."""
+    types = {}
+    for line in _read(path).splitlines():
+        match = MODEL_LINE.match(line)
+        if match:
+            types[match[1]] = match[2].lower()
+    return types
+
+
+def read_named_show(path):
+    """{device: (model, {parameter: value})} from `show` output written with altshow set."""
+    shown, current = {}, None
+    for number, line in enumerate(_read(path).splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) == 1 and words[0].endswith(":"):
+            current = words[0][:-1]
+            if current in shown:
+                raise DeviceError(f"{path}:{number}: {current} is shown twice")
+            shown[current] = [None, {}]
+        elif current is None:
+            raise DeviceError(f"{path}:{number}: a row before any device")
+        elif len(words) == 3 and words[:2] == ["model", "="]:
+            shown[current][0] = words[2]
+        elif len(words) == 2 and NUMBER.match(words[1]):
+            shown[current][1][words[0]] = float(words[1])
+        else:
+            raise DeviceError(f"{path}:{number}: unparsed row {line.strip()!r}")
+    if not shown:
+        raise DeviceError(f"{path}: no device shown")
+    return {name: tuple(entry) for name, entry in shown.items()}
+
+
+def mos_terminal_currents(values, polarity):
+    """Currents into drain, gate, source and body of one MOS, from its shown id, ibd, ibs and vds.
+
+    BSIM4 gives id, ibd, ibs and vds in the frame of an NMOS. id runs from whichever terminal acts as
+    the drain, so it takes the sign of vds. The gate current is taken as zero, because the kit's
+    models have no gate tunnelling (igcmod and igbmod are 0).
+    """
+    if polarity not in ("nmos", "pmos"):
+        raise DeviceError(f"MOS polarity {polarity!r} is neither nmos nor pmos")
+    missing = [name for name in ("id", "ibd", "ibs", "vds") if name not in values]
+    if missing:
+        raise DeviceError(f"{', '.join(missing)} was not shown")
+    sign = 1.0 if polarity == "nmos" else -1.0
+    mode = 1.0 if values["vds"] >= 0 else -1.0
+    drain = sign * (mode * values["id"] - values["ibd"])
+    body = sign * (values["ibs"] + values["ibd"])
+    return drain, 0.0, -(drain + body), body
+
+
+def element_path(name):
+    """r.xdut.xvcm.xr1.x0.rend1 -> xdut.xvcm.xr1.x0.rend1; a top-level element has none."""
+    return name.split(".", 1)[1] if "." in name else ""
+
+
+def supply_currents(listing_path, show_paths, nodes, within):
+    """{element: current into its terminals on the given nodes} for every element inside the
+    instance path `within` that touches them. MOS devices and resistors are read from the shown
+    tables. Capacitors are left out, since they carry no current at an idle operating point, and
+    any other kind fails."""
+    elements = read_elements(listing_path)
+    types = read_model_types(listing_path)
+    shown = {}
+    for path in show_paths:
+        shown.update(read_named_show(path))
+
+    currents = {}
+    for name, terminals in elements.items():
+        on_nodes = [index for index, node in enumerate(terminals) if node in nodes]
+        if not on_nodes or not element_path(name).startswith(within) or name[0] == "c":
+            continue
+        if name not in shown:
+            raise DeviceError(f"{name} is on {', '.join(nodes)} and was not shown")
+        model, values = shown[name]
+        if name[0] == "m":
+            if model not in types:
+                raise DeviceError(f"{name}: model {model} has no .model line in the listing")
+            into = mos_terminal_currents(values, types[model])
+        elif name[0] == "r":
+            if "i" not in values:
+                raise DeviceError(f"{name}: its current was not shown")
+            into = (values["i"], -values["i"])
+        else:
+            raise DeviceError(f"{name} is on {', '.join(nodes)} and its kind has no current reader")
+        currents[name] = sum(into[index] for index in on_nodes)
+    return currents

@@ -61,6 +61,17 @@ HEADROOM_DEVICES = {
 }
 MIRROR_DIODE = (OTA, OTA + "y", OTA + "vby", "vdd")
 OUTPUT_STAGE = {"imn5_na": HEADROOM_DEVICES["mn5"], "imn6_na": HEADROOM_DEVICES["mn6"]}
+# Blocks of the supply split by instance path. The bench's reference feeds IREF from VDD, so the
+# current into IREF is supply current of the bias.
+SUPPLY_NODES = ("vdd", "iref")
+BLOCKS = {
+    "bias": ("xdut.xbias.",),
+    "vcm": ("xdut.xvcm.",),
+    "ota": (OTA,),
+    "servo": ("xdut.xservo.",),
+    "feedback": ("xdut.xfnn.", "xdut.xfnp.", "xdut.xfpn.", "xdut.xfpp."),
+}
+SPLIT_TOLERANCE = 1e-3  # of the supply power
 
 
 class PostError(Exception):
@@ -208,6 +219,33 @@ def found_by_nets(found, role, what):
     return selected
 
 
+def _block_of(path):
+    for block, prefixes in BLOCKS.items():
+        if path.startswith(prefixes):
+            return block
+    return None
+
+
+def supply_split(folder, supply_v):
+    """Supply power of each block in watts at the last time point."""
+    listing = folder / "listing.txt"
+    paths = [devices.element_path(name) for name in devices.read_elements(listing)]
+    for prefixes in BLOCKS.values():
+        for prefix in prefixes:
+            if not any(path.startswith(prefix) for path in paths):
+                raise PostError(f"no element under {prefix} in the listing")
+
+    found = devices.supply_currents(listing, [folder / "supply_m.txt", folder / "supply_r.txt"],
+                                    SUPPLY_NODES, within="xdut.")
+    currents = dict.fromkeys(BLOCKS, 0.0)
+    for name, current in found.items():
+        block = _block_of(devices.element_path(name))
+        if block is None:
+            raise PostError(f"{name} draws supply current and is in no block")
+        currents[block] += current
+    return {block: current * supply_v for block, current in currents.items()}
+
+
 def power(folder, vdd):
     data = read(folder / "power.dat", ["ivdd", "vdd"])
     time = data.expect_scale("time")
@@ -221,6 +259,14 @@ def power(folder, vdd):
     figures = [("supply_uw", supply_w * 1e6)]
     for name, role in OUTPUT_STAGE.items():
         figures.append((name, devices.total(found_by_nets(found, role, name), "id") * 1e9))
+
+    # SUPPLY SPLIT
+    split = supply_split(folder, supply[-1])
+    difference = sum(split.values()) - supply_w
+    if abs(difference) > SPLIT_TOLERANCE * abs(supply_w):
+        raise PostError(f"the blocks draw {sum(split.values()) * 1e9:.6g} nW in all against "
+                        f"{supply_w * 1e9:.6g} nW from the supply, beyond {SPLIT_TOLERANCE:.1%}")
+    figures += [(f"power_{block}_nw", watts * 1e9) for block, watts in split.items()]
     return figures
 
 

@@ -19,3 +19,25 @@ def write_device_tables(folder, rows):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "listing.txt").write_text("\n".join(listing) + "\n")
     (folder / "show.txt").write_text("\n".join(show) + "\n")
+
+
+def write_supply_tables(folder, mos, resistors, others=()):
+    """The .model lines and altshow tables of the supply split, added to a case of write_device_tables.
+
+    mos rows are (instance path, polarity, {id, ibd, ibs, vds}) of devices already in the listing,
+    resistors are (name, node, node, current), and others are listing lines with nothing shown.
+    """
+    listing = (folder / "listing.txt").read_text().splitlines()
+    shown_mos, shown_resistors = [], []
+    for path, polarity, values in mos:
+        listing.append(f"  2378 : .model {path}:nlowvt_model.2 {polarity} level=54 version=4.5")
+        shown_mos.append(f"m.{path}.msky130_fd_pr__nfet_01v8_lvt:")
+        shown_mos.append(f"    model              = {path}:nlowvt_model.2")
+        shown_mos += [f"{key:>11} {value:>21.10g}" for key, value in values.items()]
+    for name, first, second, current in resistors:
+        listing.append(f"  3857 : {name} {first} {second} r= 1e6")
+        shown_resistors += [f"{name}:", "    model              = R", f"{'i':>11} {current:>21.10g}"]
+    listing += list(others)
+    (folder / "listing.txt").write_text("\n".join(listing) + "\n")
+    (folder / "supply_m.txt").write_text("\n".join(shown_mos) + "\n")
+    (folder / "supply_r.txt").write_text("\n".join(shown_resistors) + "\n")

@@ -79,3 +79,82 @@ def test_bad_tables_fail(tmp_path):
     with pytest.raises(DeviceError, match="was not shown"):
         devices.total(devices.join(listing, [("m.xdut.xota.xmna1.ms", "xdut.xota.xmna1:n", {}),
                                              ("m.xdut.xota.xmna12.m", "xdut.xota.xmna12:n", {})]), "gbs")
+
+
+# SUPPLY CURRENTS
+
+@pytest.fixture(scope="module")
+def supplied(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("supply")
+    shutil.copy(CASES / "supply.spice", folder)
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    done = subprocess.run(["ngspice", "-b", "supply.spice"], cwd=folder, capture_output=True, text=True,
+                          env=environment, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return folder
+
+
+def supply_files(folder):
+    return folder / "listing.txt", [folder / "supply_m.txt", folder / "supply_r.txt"]
+
+
+def test_supply_currents_add_up_to_the_source(supplied):
+    listing, shown = supply_files(supplied)
+    currents = devices.supply_currents(listing, shown, ("vdd",), within="xcell.")
+    reference = read(supplied / "supply.dat", ["supply"]).real("supply")[0]
+
+    assert sorted(name.split(".")[2] for name in currents) == ["r1", "xn2", "xp1", "xp2"]
+    assert sum(currents.values()) == pytest.approx(reference, rel=1e-5)
+
+
+def test_reversed_device_draws_from_its_drain(supplied):
+    # XP2 has its drain on VDD and BSIM4 swaps its terminals, so its vds is negative
+    listing, shown = supply_files(supplied)
+    currents = devices.supply_currents(listing, shown, ("vdd",), within="xcell.xp2.")
+    [(name, current)] = currents.items()
+    model, values = devices.read_named_show(supplied / "supply_m.txt")[name]
+
+    assert values["vds"] < 0
+    assert current == pytest.approx(values["id"], rel=1e-3)
+    assert current > 0
+
+
+@pytest.mark.parametrize("polarity, vds, expected", [
+    ("nmos", 0.3, (1.02e-6, 0.0, -1.05e-6, 0.03e-6)),
+    ("nmos", -0.3, (-0.98e-6, 0.0, 0.95e-6, 0.03e-6)),
+    ("pmos", 0.3, (-1.02e-6, 0.0, 1.05e-6, -0.03e-6)),
+    ("pmos", -0.3, (0.98e-6, 0.0, -0.95e-6, -0.03e-6)),
+])
+def test_mos_terminal_currents(polarity, vds, expected):
+    values = {"id": 1e-6, "ibd": -0.02e-6, "ibs": 0.05e-6, "vds": vds}
+    assert devices.mos_terminal_currents(values, polarity) == pytest.approx(expected, abs=1e-15)
+
+
+def test_bad_supply_tables_fail(supplied, tmp_path):
+    listing, shown = supply_files(supplied)
+    with pytest.raises(DeviceError, match="was not shown"):
+        devices.supply_currents(listing, shown[:1], ("vdd",), within="xcell.")
+    with pytest.raises(DeviceError, match="file not found"):
+        devices.supply_currents(listing, [tmp_path / "absent.txt"], ("vdd",), within="xcell.")
+    with pytest.raises(DeviceError, match="ibd, ibs was not shown"):
+        devices.mos_terminal_currents({"id": 1.0, "vds": 0.1}, "nmos")
+    with pytest.raises(DeviceError, match="neither nmos nor pmos"):
+        devices.mos_terminal_currents({"id": 1.0, "ibd": 0, "ibs": 0, "vds": 0.1}, "npn")
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("m.x1.xm1.msky130_fd_pr__nfet_01v8:\n    model = x1.xm1:nlowvt_model.2\n"
+                       "         id             ?????????\n")
+    with pytest.raises(DeviceError, match="unparsed row"):
+        devices.read_named_show(garbled)
+    garbled.write_text("         id           1e-9\n")
+    with pytest.raises(DeviceError, match="before any device"):
+        devices.read_named_show(garbled)
+
+    unknown = tmp_path / "unknown.txt"
+    unknown.write_text("   12 : q.x1.q1 c b e npn\n")
+    with pytest.raises(DeviceError, match="no node count"):
+        devices.read_elements(unknown)
+    diode = tmp_path / "diode.txt"
+    diode.write_text(listing.read_text() + "   13 : d.xcell.d1 vdd 0 dmodel\n")
+    with pytest.raises(DeviceError, match="d.xcell.d1 is on vdd and was not shown"):
+        devices.supply_currents(diode, shown, ("vdd",), within="xcell.")

@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
 from mbf.stimulus import neural_record  # noqa: E402
-from tests.device_tables import write_device_tables  # noqa: E402
+from tests.device_tables import write_device_tables, write_supply_tables  # noqa: E402
 
 VCM = 0.25
 VDD = 0.5
@@ -73,6 +73,55 @@ def cmrr_case(folder, dm_gain, vout_dc):
           [("vout_dc", [vout_dc]), ("vdd", [VDD])])
 
 
+def power_case(folder, ota_id=9070.9e-9, stray=False):
+    """MN5 in two fingers, 2015 nA, and MN6, 310.5 nA. The blocks draw 298, 80, 9119.9, 2.1 and 0 nA
+    from VDD and IREF (bias, vcm, ota, servo, feedback), 9.5 uA in all."""
+    supplied = [
+        # bias: a diode on IREF and a PMOS source that loses 2 nA to its drain junction
+        ("xdut.xbias.x1", "iref", "iref", "0", "0", "nmos", {"id": 100e-9, "ibd": 0.0, "ibs": 0.0, "vds": 0.3}),
+        ("xdut.xbias.x2", "xdut.vbp", "xdut.vbp", "vdd", "vdd", "pmos",
+         {"id": 200e-9, "ibd": 2e-9, "ibs": 0.0, "vds": 0.3}),
+        # ota: a PMOS source and a PMOS whose drain on VDD acts as its source
+        ("xdut.xota.x7", "xdut.xota.y", "xdut.xota.vby", "vdd", "vdd", "pmos",
+         {"id": ota_id, "ibd": 1e-9, "ibs": 0.0, "vds": 0.25}),
+        ("xdut.xota.x8", "vdd", "xdut.xota.g", "xdut.xota.n", "xdut.xota.n", "pmos",
+         {"id": 50e-9, "ibd": 0.0, "ibs": 0.0, "vds": -0.1}),
+        # servo: an NMOS drain on VDD with 0.1 nA of junction leakage
+        ("xdut.xservo.x9", "vdd", "xdut.vbs", "xdut.xservo.t", "0", "nmos",
+         {"id": 2e-9, "ibd": -0.1e-9, "ibs": 0.0, "vds": 0.4}),
+    ]
+    rows = [
+        ("xdut.xota.x3", "xdut.xota.y", "xdut.xota.xa", "0", "xdut.xota.xa", {"id": 1e-6}),
+        ("xdut.xota.x4", "xdut.xota.y", "xdut.xota.xa", "0", "xdut.xota.xa", {"id": 1.015e-6}),
+        ("xdut.xota.x5", "out", "xdut.xota.xb", "0", "xdut.xota.xb", {"id": 310.5e-9}),
+        ("xdut.xota.x6", "xdut.xota.y", "xdut.xota.xb", "0", "0", {"id": 7e-6}),
+    ]
+    rows += [(path, drain, gate, source, body, {"id": values["id"]})
+             for path, drain, gate, source, body, _, values in supplied]
+    rows += [(f"xdut.{network}.xmr1", f"xdut.{network}.x", "xdut.mid", "xdut.mid", "xdut.mid", {"id": 0.0})
+             for network in ("xfnn", "xfnp", "xfpn", "xfpp")]
+    if stray:
+        rows.append(("xdut.xextra", "vdd", "vdd", "0", "0", {"id": 1e-9}))
+        supplied.append(("xdut.xextra", "vdd", "vdd", "0", "0", "nmos", {"id": 1e-9, "ibd": 0.0, "ibs": 0.0, "vds": 0.5}))
+
+    t = np.concatenate((np.arange(101) * 0.1e-6, 20e-6 + np.arange(99) * 10e-6))
+    pulse = t <= 10e-6
+    ivdd = np.where(pulse, -108e-6, -8e-6)
+    write(folder / "power.dat", "time", t, [("ivdd", ivdd), ("vdd", np.full_like(t, VDD))])
+    write_device_tables(folder, rows)
+    write_supply_tables(
+        folder,
+        [(path, polarity, values) for path, _, _, _, _, polarity, values in supplied],
+        # vcm: 80 nA down the divider, and a resistor that does not touch the supply
+        [("r.xdut.xvcm.xr1.x0.rend1", "vdd", "xdut.xvcm.t1", 80e-9),
+         ("r.xdut.xvcm.xr4.x0.rend1", "xdut.vnb", "0", 80e-9)],
+        # capacitors and the bench's own reference carry nothing that is counted
+        ["  4020 : c.xdut.xbias.xcvbp.c1 xdut.vbp vdd c= 5e-12",
+         "  8483 : i.xref.iref vdd iref 100n",
+         "  8493 : vdd vdd 0 5.0e-01"],
+    )
+
+
 def main(root):
     root = Path(root)
 
@@ -120,13 +169,9 @@ def main(root):
     pulse = t <= 10e-6
     ivdd = np.where(pulse, -108e-6, -8e-6)
     write(root / "power" / "power.dat", "time", t, [("ivdd", ivdd), ("vdd", np.full_like(t, VDD))])
-    write_device_tables(root / "power", [
-        # MN5 in two fingers, 2015 nA, and MN6, 310.5 nA
-        ("xdut.xota.x3", "xdut.xota.y", "xdut.xota.xa", "0", "xdut.xota.xa", {"id": 1e-6}),
-        ("xdut.xota.x4", "xdut.xota.y", "xdut.xota.xa", "0", "xdut.xota.xa", {"id": 1.015e-6}),
-        ("xdut.xota.x5", "out", "xdut.xota.xb", "0", "xdut.xota.xb", {"id": 310.5e-9}),
-        ("xdut.xota.x6", "xdut.xota.y", "xdut.xota.xb", "0", "0", {"id": 7e-6}),
-    ])
+    power_case(root / "power")
+    power_case(root / "power_split_short", ota_id=8e-6)
+    power_case(root / "power_split_stray", stray=True)
 
     # AOL
     f = 1.3e-3 * 10 ** (np.arange(200) / 20)
