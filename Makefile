@@ -3,7 +3,7 @@ BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin
 CROSSING_BENCHES = gain aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
 
-.PHONY: tables size netlists sim test signoff layout extracted crossings plots
+.PHONY: tables size netlists sim test signoff layout extracted crossings plots area
 
 tables:
 	$(PYTHON) -m mbf.tables --out build/tables
@@ -36,6 +36,9 @@ layout:
 extracted: layout
 	signoff extract signoff/ota.toml -D merged= -j 2 --out build/signoff/extract
 	$(PYTHON) -m mbf.fingers build/extracted/mbf_ota.spice build/layout/mbf_ota_merged.spice --schematic circuit/mbf_ota.spice
+
+area:
+	$(PYTHON) -m mbf.area build/signoff/ota/report.json
 
 plots:
 	@echo "make $@: not built yet, see signoff/pending" >&2
