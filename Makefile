@@ -2,6 +2,7 @@ PYTHON ?= python3
 BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin
 CROSSING_BENCHES = gain aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
+PLOT_RUN ?= build/signoff/channel/spec
 
 .PHONY: tables size netlists sim test signoff layout extracted crossings plots area
 
@@ -41,5 +42,4 @@ area:
 	$(PYTHON) -m mbf.area build/signoff/ota/report.json
 
 plots:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+	$(PYTHON) -m mbf.plots $(PLOT_RUN)
