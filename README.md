@@ -89,6 +89,25 @@ fs, and one side's input junctions scaled by 2 %) meet every row, as `doc/crossi
 faults, the plots, well leakage (not simulated) and fs at 70 C, where the channel loses gain.
 `doc/design_notes.rst` records the failures met and `doc/design_review.rst` the review findings.
 
+## Power and area
+
+The power bench splits the supply power by block at the end of its idle transient. At tt, from
+`signoff sim signoff/channel.toml power --corner tt` with the extracted OTA, the bias draws
+169 nW (the 100 nA reference included), the analog ground 39 nW, the OTA 2100 nW, the servo 11 nW
+and the feedback networks nothing from the supply, 2319 nW in all. The post script fails if the
+blocks and the supply differ by more than 0.1 %.
+
+`make area` estimates the blocks that are not drawn from their netlists and the kit's rules, and
+adds the drawn OTA from `build/signoff/ota/report.json`: about 0.31 mm2 in all, of which the OTA
+is 157169 um2, the four feedback networks 65819 um2 and the servo 77765 um2, nearly all MIM. The
+estimate allows nothing for routing, and prints its assumptions.
+
+`make plots` draws the gain at the three corners, the noise density, the CMRR of the mismatch
+samples and the neural record from a channel run into `doc/plot_*.png`. It reads
+`build/signoff/channel/spec` unless `PLOT_RUN=` names another run, and fails while the model's
+record is missing. `doc/notes-plots.rst` gives the figures and the run that made the committed
+plots.
+
 ## Commands
 
 The main job, every channel bench at the typical corner:
@@ -110,13 +129,13 @@ The drawn and extracted OTA, which `make sim` and `make signoff` build first:
 Other targets: `make tables` builds the body-sweep gm/ID tables into `build/tables/`, `make size`
 prints every device's width and its operating points at ss and tt from them (`python3 -m mbf.size
 --check` holds the netlists to it), `make netlists` types out `circuit/mbf_feedback.spice`,
-`make layout` draws `build/layout/mbf_ota.gds`, and `make crossings` runs the crossings. `make plots`
-is not built yet and fails with a message.
+`make layout` draws `build/layout/mbf_ota.gds`, `make crossings` runs the crossings, `make area`
+prints the area estimate and `make plots` draws the plots of a run.
 
 ## Tools
 
 The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Magic, netgen and KLayout, Python 3
-with numpy, gdstk and pytest, and
+with numpy, gdstk, matplotlib and pytest, and
 `signoff`, the sign-off tool that runs the benches at every corner and holds each figure to the
 specification's locked limits. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`.
@@ -127,9 +146,9 @@ that everything that failed stands in `signoff/pending`.
 | --- | --- |
 | `circuit/` | one hand-written subcircuit per block and the top level `mbf_channel`. `mbf_feedback.spice` is typed out by `mbf_feedback.py` beside it |
 | `benches/` | plain ngspice decks, one per bench, and the shared electrode and reference models |
-| `mbf/` | tables, sizing, stimulus, measurement and post scripts, the device-table reader, the finger merge and the crossing copy |
+| `mbf/` | tables, sizing, stimulus, measurement and post scripts, the device-table reader, the finger merge, the crossing copy, the area estimate and the plots |
 | `layout/` | the gdstk script of the OTA core and its picture script |
 | `signoff/` | the channel and OTA configurations, the copied locked limits and the pending list |
 | `crossings/` | the crossing configuration, run by `make crossings` and not by CI |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `doc/` | architecture, layout, crossings, design review, design notes and the layout picture |
+| `doc/` | architecture, layout, crossings, design review, design notes, the layout picture and the plots |
