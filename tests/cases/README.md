@@ -17,3 +17,10 @@ ngspice in a temporary folder during the tests, and the reader is checked on the
 ## Stimulus
 
 `stimulus/filesource.sp` feeds a generated record through the XSPICE filesource model. `tests/test_stimulus.py` runs it with ngspice in a temporary folder.
+
+## Device tables
+
+`devices/deck.spice` and `devices/supply.spice` are run by ngspice in a temporary folder. The first
+gives the device-table reader a long instance path, the second gives the supply split a PMOS whose
+drain on VDD acts as its source and junctions biased forward at 70 C, against the source current.
+The other files in `devices/` are written by hand.
