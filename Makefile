@@ -2,8 +2,9 @@ PYTHON ?= python3
 BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin model
 CROSSING_BENCHES = gain aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
+PLOT_RUN ?= build/signoff/channel/spec
 
-.PHONY: tables size netlists sim test signoff layout extracted crossings model plots
+.PHONY: tables size netlists sim test signoff layout extracted crossings model area plots
 
 tables:
 	$(PYTHON) -m mbf.tables --out build/tables
@@ -41,6 +42,8 @@ model:
 	signoff sim signoff/channel.toml model --corner tt --out build/model
 	$(PYTHON) -m mbf.model --parameters build/model/spec/model/tt/parameters.json --record build/model/record.dat
 
+area:
+	$(PYTHON) -m mbf.area build/signoff/ota/report.json
+
 plots:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+	$(PYTHON) -m mbf.plots $(PLOT_RUN)
