@@ -3,6 +3,7 @@ BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin model
 CROSSING_BENCHES = gain aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
 PLOT_RUN ?= build/signoff/channel/spec
+PYTHON_EXE ?= $(PYTHON)
 
 .PHONY: tables size netlists sim test signoff layout extracted crossings model area plots
 
@@ -45,5 +46,6 @@ model:
 area:
 	$(PYTHON) -m mbf.area build/signoff/ota/report.json
 
-plots:
+plots: layout
 	$(PYTHON) -m mbf.plots $(PLOT_RUN)
+	$(PYTHON_EXE) layout/picture.py --width 320

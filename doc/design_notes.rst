@@ -669,3 +669,28 @@ Slow recovery from an offset step
     1 mV of VCM 218 s after a 20 mV step at tt, 1547 s at ss_cold and 3.2 s at ff_hot, so the
     recovery is taken from the step alone over 20000 s at 20 Hz, as the 60 s record is too short.
     The model does not clip, and the step drives OUT 2.2 V from VCM in it.
+
+Power split
+-----------
+
+The figures here are from ``signoff sim signoff/channel.toml power`` and scratch decks run the same way.
+
+BSIM4 gives no terminal currents
+    A first ``show m : id is ig ib`` printed question marks for ``is``, ``ig`` and ``ib``, which
+    BSIM4 does not report. The split now takes ``id``, ``ibd``, ``ibs`` and ``vds``. A scratch
+    deck with forward-biased junctions at 70 C showed that ``id`` runs from whichever terminal acts
+    as the drain, so it takes the sign of ``vds``, and all four figures are in the NMOS frame. With
+    that the sum of the terminal currents on VDD matched the source current to 5e-8.
+    ``tests/cases/devices/supply.spice`` keeps the case, with a PMOS whose drain on VDD acts as its
+    source.
+
+Cut device names in ``show``
+    ``show`` prints 21 characters of each name, so the two contact heads of one xhigh_po resistor
+    (``...x0.rend1`` and ``...x0.rend2``) came out with one name and one model. Setting
+    ``altshow`` before the second ``show`` gives whole names. The first ``show``, which the
+    output-stage currents read, is unchanged.
+
+Title card in the listing
+    ``listing e`` lists the title as card 1 when it is not a comment. The hand-written test
+    listings start that way, and the element reader took the title for an element of no known
+    kind. Card 1 is now skipped.

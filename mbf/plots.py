@@ -247,7 +247,8 @@ def model(run, path):
     for axes in (top, bottom):
         axes.grid(True, lw=0.3)
     _save(figure, path, f"Python model, configuration {_configuration(run)}, signoff run in {run}, tt.\n"
-                        f"Parameters from block benches. Netlist: {netlist}.")
+                        f"Parameters from block benches. Netlist: {netlist}.\n"
+                        "The model is linear, so OUT is not held within the supply as the transistors hold it.")
     return time, vin, vout
 
 
