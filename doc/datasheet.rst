@@ -1,0 +1,499 @@
+morebodyfrontend datasheet
+==========================
+
+morebodyfrontend is one capacitively coupled recording channel for an implantable neural sensing
+chip in SKY130. It runs from a single 0.5 V supply, amplifies the difference of two electrodes by
+40 dB from below 5 Hz to above 10 kHz, and draws 2.3 uW. The core is a dual-path body-driven OTA.
+The bodies of its NMOS and PMOS input pairs both take the input, a body-driven PMOS mirror converts
+to a single output and a gate-driven class-AB stage drives OUT, with the dominant pole at the
+output and no Miller capacitor. A servo integrator holds OUT on the analog ground through a
+steering device in the OTA and sets the lower band edge.
+
+Block diagram
+-------------
+
+::
+
+                +-[mbf_feedback]- INNN -+
+     ELEC  -----+                       |    +-----------+
+                +-[mbf_feedback]- INNP -+----+           +--+-- OUT -- 1 pF
+                +-[mbf_feedback]- INPN -+    |  mbf_ota  |  |
+     ELREF -----+                       |    |           |<-+-- VS <-[mbf_servo]<- OUT, VCM
+                +-[mbf_feedback]- INPP -+    +-----+-----+  |
+                                                   | VBN VBP VB4 R
+     VDD -[mbf_vcm]- VNB VCM VPB            IREF -[mbf_bias]
+
+Each electrode drives two feedback networks, one into the NMOS bodies (referred to VNB) and one into
+the PMOS bodies (referred to VPB). A network holds Cin (390 MIM units of 5.5 um), Cf (3 units) and a
+pfet_01v8 pseudo-resistor. The inverting networks return OUT through Cf and the non-inverting ones
+return VCM, so in band OUT - VCM = -(Cin/Cf)(V(ELEC) - V(ELREF)) with Cin/Cf = 130.
+doc/architecture.rst describes the blocks and doc/layout.rst the drawn OTA.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 0.45 to 0.55 V
+   * - ELEC, ELREF
+     - input
+     - recording and reference electrodes, AC coupled through Cin
+   * - IREF
+     - input
+     - 100 nA reference current, sunk from VDD
+   * - OUT
+     - output
+     - amplified signal about VCM, for a 1 pF load
+   * - VCM
+     - output
+     - analog ground at VDD/2, the reference of OUT
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply
+     - 0.45 to 0.55 V
+   * - temperature
+     - 0 to 70 C
+   * - load on OUT
+     - 1 pF
+   * - reference current
+     - 100 nA into IREF
+   * - electrode, in every testbench
+     - 10 kOhm in series with 500 pF parallel to 50 MOhm
+   * - input
+     - 1 mVpp differential in band
+
+Sign-off corners
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - typical
+     - 0.5 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 0.45 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 0.55 V
+     - 70 C
+     - low
+
+The mismatch run is 30 fixed-seed samples at tt.
+
+Results
+-------
+
+Every figure of the transistors below comes from one whole run of ``signoff run
+signoff/channel.toml``, in which the OTA is its layout extracted by Magic with parallel fingers
+merged (``make extracted``) and the other blocks are their schematics with estimated wire and well
+loads. Those figures are marked "extracted". The run's own table labels every row "on the
+schematic", although its netlist holds the extracted OTA (a tool item in signoff/pending). Figures
+marked "model" come from the model bench of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - source
+     - tt
+     - ss_cold
+     - ff_hot
+     - 30 samples
+   * - midband gain, 1 kHz, 1 mVpp
+     - 39 to 41 dB
+     - extracted
+     - 40.33 dB
+     - 39.85 dB
+     - 40.38 dB
+     -
+   * - upper band edge
+     - at least 10 kHz
+     - extracted
+     - 47.8 kHz
+     - 38.3 kHz
+     - 42.8 kHz
+     -
+   * - lower band edge
+     - at most 5 Hz
+     - extracted
+     - 0.074 Hz
+     - 0.031 Hz
+     - 0.79 Hz
+     -
+   * - CMRR at 50 Hz
+     - at least 40 dB
+     - extracted
+     - 101.4 dB
+     - 96.5 dB
+     - 82.4 dB
+     - 64.7 dB
+   * - input noise, 10 Hz to 10 kHz
+     - at most 25 uVrms at tt
+     - extracted
+     - 16.0 uVrms
+     -
+     -
+     -
+   * - main loop phase margin
+     - at least 50 deg
+     - extracted
+     - 69.9 deg
+     - 79.5 deg
+     - 75.3 deg
+     -
+   * - servo loop phase margin
+     - at least 50 deg
+     - extracted
+     - 68.5 deg
+     - 88.0 deg
+     - 69.5 deg
+     -
+   * - common-mode loop phase margin
+     - at least 50 deg
+     - extracted
+     - 105.6 deg
+     - 111.2 deg
+     - 66.8 deg
+     -
+   * - supply power
+     - at most 5 uW at tt
+     - extracted
+     - 2.32 uW
+     -
+     -
+     -
+   * - OTA open-loop gain
+     - at least 56 dB
+     - extracted
+     - 60.7 dB
+     - 57.6 dB
+     - 60.1 dB
+     -
+   * - neural record residual
+     - at most 5 % at tt, 10 %
+     - extracted
+     - 1.28 %
+     - 1.59 %
+     - 2.15 %
+     -
+   * - gain 0.4 s after power-up
+     - 39 to 41 dB
+     - extracted
+     - 40.29 dB
+     - 39.90 dB
+     - 40.40 dB
+     -
+   * - output offset, OUT against VCM
+     - at most 20 mV
+     - extracted
+     - 0.11 mV
+     - 3.4 mV
+     - 5.9 mV
+     -
+   * - servo output VS against VCM
+     - at most 60 mV
+     - extracted
+     - 0.27 mV
+     - 0.54 mV
+     - 0.92 mV
+     - 54.2 mV
+   * - MN5 and MN6 currents
+     - 200 to 500 nA
+     - extracted
+     - 318, 316 nA
+     - 324, 320 nA
+     - 270, 276 nA
+     - 258 to 368 nA
+   * - model's upper band edge against the transistors
+     - at most 10 %
+     - model
+     - 2.6 %
+     - 0.9 %
+     - 2.5 %
+     -
+
+The noise figure is the ``.noise`` figure of the transistors plus an upper estimate of the input
+junctions' shot noise (2qI of each input node referred through Cin), because BSIM4 in ngspice has
+no junction shot noise. The neural record is a 0.3 s synthetic record of LFP and spikes, and the
+residual is what is left in the 10 Hz to 5 kHz band after the best gain and delay are removed.
+
+Both stretch rows are met. CMRR over the 30 samples is at least 64.7 dB (50 dB asked), and the lower
+band edge at 70 C is 0.39 Hz on tt devices, 0.28 Hz on ss devices and 0.79 Hz at ff_hot (1 Hz
+asked). The run also holds the midband gain (40.31 and 40.25 dB) and the lower band edge (0.067 and
+0.39 Hz) on tt devices at 0 C and 70 C, and the headroom of every OTA and bias current source above
+4 UT (7.9 mV at worst, at ss_cold).
+
+The drawn OTA alone passes ``signoff run signoff/ota.toml``: DRC in KLayout and Magic, LVS in
+netgen, extraction, and an open-loop gain of 60.67, 57.64 and 60.09 dB at tt, ss_cold and ff_hot.
+
+Model
+-----
+
+``mbf/model.py`` gives the channel as the equations of its design. The model bench of the channel
+run (``python3 -m mbf.model_bench``) simulates the blocks at the corner of the call, takes the
+model's parameters from them and writes them to ``parameters.json``. The blocks are the feedback
+network (Cin, Cf and the pseudo-resistor's conductance), the OTA input nodes (capacitance from the
+cin testbench and junction conductance from the operating point), the OTA open loop with the
+channel's loads (A0 and two poles, the common-mode gain, the gain from VS to OUT and the noise
+density), the servo alone (its integrator time constant) and the testbench electrode. The bench
+then simulates the transistor channel's AC response at the same corner and compares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gain at 1 kHz
+     - model
+     - 40.39 dB
+     - 39.90 dB
+     - 40.40 dB
+   * -
+     - extracted
+     - 40.34 dB
+     - 39.87 dB
+     - 40.39 dB
+   * - upper band edge
+     - model
+     - 46.6 kHz
+     - 38.0 kHz
+     - 43.9 kHz
+   * -
+     - extracted
+     - 47.8 kHz
+     - 38.3 kHz
+     - 42.8 kHz
+   * - lower band edge
+     - model
+     - 0.074 Hz
+     - 0.030 Hz
+     - 0.62 Hz
+   * -
+     - extracted
+     - 0.074 Hz
+     - 0.031 Hz
+     - 0.79 Hz
+   * - CMRR at 50 Hz
+     - model
+     - 99.9 dB
+     - 85.8 dB
+     - 82.4 dB
+   * -
+     - extracted
+     - 101.4 dB
+     - 96.5 dB
+     - 82.4 dB
+   * - input noise, 10 Hz to 10 kHz
+     - model
+     - 15.3 uVrms
+     - 14.8 uVrms
+     - 28.3 uVrms
+   * -
+     - extracted
+     - 16.0 uVrms
+     -
+     -
+
+The transistors' gain here is the AC gain at 1 kHz of the model bench's own run, and their band
+edges are the ac bench's. The other transistor figures are the rows above.
+
+The model's lower edge at ff_hot is 21 % low, because the OTA's gain falls from 60.1 dB at 10 Hz to
+57.7 dB below 1 Hz there, and the model's A keeps its 10 Hz value. Its CMRR at ss_cold is 11 dB
+below the transistors', because the common-mode gain of the open-loop OTA is not the closed
+channel's. The model's noise adds both electrodes' thermal noise and the same junction shot
+estimate over all four input nodes, which dominates at ff_hot.
+
+Long record
+~~~~~~~~~~~
+
+The model carries a 60 s record at 20 kHz: synthetic LFP and spikes, an electrode drift of 20 uV/s
+and a 20 mV offset step at 20 s, through the channel's transfer function with the servo. The
+recovery from the step is taken from the step alone, over 20000 s at 20 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OUT back within 1 mV of VCM after the step
+     - model
+     - 218 s
+     - 1547 s
+     - 3.2 s
+   * - peak excursion of OUT after the step
+     - model
+     - 2196 mV
+     - 2142 mV
+     - 2090 mV
+   * - spike-band residual, 300 Hz to 5 kHz, last 2 s
+     - model
+     - 0.040 %
+     - 0.043 %
+     - 0.054 %
+
+The model is linear, so OUT is not held within the supply. In the transistors a 20 mV step drives
+OUT to a rail, the loop opens, and the servo can hold only a small part of it (the VS shift it asks
+for in the linear model is about 0.3 V), so the transistors are expected to recover more slowly
+than these figures. The slow tail comes from the input nodes, which keep most of the step and
+discharge through their junctions over tens of seconds at tt and much longer when cold. No
+transistor run covers the step, because it is far longer than a transient that CI can carry.
+
+``make model`` runs the model bench at tt and the long record in about 15 s.
+
+Area
+----
+
+The OTA core is drawn: 213.2 um by 737.3 um, ``mbf_ota.area_um2`` = 157169 um2 in
+``signoff run signoff/ota.toml``. The other blocks are not drawn, and ``make area``
+(``python3 -m mbf.area build/signoff/ota/report.json``) estimates them from their netlists and the
+kit's rules, with no allowance for routing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - instances
+     - area (um2)
+     - source
+   * - mbf_ota
+     - 1
+     - 157169
+     - drawn
+   * - mbf_servo
+     - 1
+     - 77765
+     - estimate, 71142 of it MIM (100 pF and 40 pF)
+   * - mbf_feedback
+     - 4
+     - 65819
+     - estimate, 16455 each
+   * - mbf_bias
+     - 1
+     - 6190
+     - estimate
+   * - mbf_vcm
+     - 1
+     - 5295
+     - estimate
+   * - channel
+     -
+     - 312238
+     - estimate, about 0.31 mm2
+
+The same rules give 28575 um2 for the OTA's schematic, 5.5 times less than its drawn cell, because
+the drawn OTA gives every matched segment its own well and tap ring. The undrawn blocks will grow
+when drawn, although their MIM capacitors, which dominate them, grow least.
+
+Power
+-----
+
+The power bench splits the supply power by block at the end of its idle transient. The bias figure
+includes the 100 nA reference, and the feedback networks draw nothing from the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - source
+     - tt
+     - ss_cold
+     - ff_hot
+     - 30 samples at tt
+   * - mbf_ota
+     - extracted
+     - 2100 nW
+     - 1717 nW
+     - 2750 nW
+     - 1968 to 2208 nW
+   * - mbf_bias
+     - schematic
+     - 169 nW
+     - 143 nW
+     - 200 nW
+     - 161 to 176 nW
+   * - mbf_vcm
+     - schematic
+     - 39 nW
+     - 28 nW
+     - 56 nW
+     - 39 to 40 nW
+   * - mbf_servo
+     - schematic
+     - 11 nW
+     - 7 nW
+     - 15 nW
+     - 9 to 12 nW
+   * - channel
+     -
+     - 2319 nW
+     - 1894 nW
+     - 3020 nW
+     - 2181 to 2432 nW
+
+Crossings
+---------
+
+``make crossings`` runs the shortest testbenches once, outside CI, at ss_cold_lowrc (ss, 0.45 V,
+0 C, low R and C), ff_hot_lowv (ff, 0.45 V, 70 C, low R and C), sf and fs (0.5 V, 27 C), and the
+cmrr testbench with one side's input junctions scaled by 2 %. Every row is met there, as
+doc/crossings.rst records with its figures.
+
+Not met
+-------
+
+- Input node capacitance against Cin, a stretch row of the architecture's budget: 17.6 % at tt
+  (10 % asked). The depletion capacitance under the body-driven gates dominates.
+- The architecture's open-loop gain target of 62 dB: 57.6 dB at ss_cold. The 56 dB row is met.
+- fs devices at 0.5 V and 70 C, beyond the specified crossings: midband gain 33.97 dB, upper edge
+  12.8 kHz, lower edge 2.68 Hz, because the VBP diode of the bias sits below 4 UT there.
+- Well junction leakage is not simulated, because the kit's well diode does not conserve current in
+  ngspice 45. Only the wells' capacitance is estimated.
+
+Plots
+-----
+
+Every plot names in its footnote the run and netlist that made it. ``make plots`` draws them from
+the last channel run.
+
+.. image:: plot_gain.png
+
+.. image:: plot_noise.png
+
+.. image:: plot_cmrr.png
+
+.. image:: plot_neural.png
+
+.. image:: plot_model.png
+
+.. image:: mbf_ota_layout.png
