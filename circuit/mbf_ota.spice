@@ -39,11 +39,14 @@ XMC1 P XA VSS XA sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.5
 XMC2 P XB VSS XB sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 XMC5 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58  ; compares XA and XB with R
 XMC6 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.58 PD=4.58
-XMC3 P P VDD P sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AS=5.8 AD=5.8 PS=40.58 PD=40.58  ; gate and body on P
-XMC4 CMF P VDD P sky130_fd_pr__pfet_01v8_lvt W=20 L=2 nf=2 AS=5.8 AD=5.8 PS=40.58 PD=40.58
+* The lvt PMOS is faster at fs than at ff (its vth0 moves by 0.155 V against 0.09 V). With 10 um
+* fingers XMC3 fell to 10 mV at fs and 70 C, XMC4 ran at four times its ratio and XA and XB sat
+* 30 to 100 mV below R, so the mirror runs at the densest point that ss_cold allows.
+XMC3 P P VDD P sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 AS=2.32 AD=2.32 PS=16.58 PD=16.58  ; gate and body on P, 5.5 nA per square
+XMC4 CMF P VDD P sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 AS=2.32 AD=2.32 PS=16.58 PD=16.58
 XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 90 nA at tt and ss_cold, 290 nA at ff_hot
 XMC8 XB CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58
-XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=175  ; 1 MOhm, zero near 16 kHz against XCCM
+XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=70  ; 0.4 MOhm, zero near 40 kHz against XCCM. At 1 MOhm the trim gates' pole cost 25 degrees at fs, 70 C
 * Four units, because a MIM side over 40 um breaks the kit's capm.6 rule
 XCCM1 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5  ; 10 pF in all, dominant pole of the common-mode loop
 XCCM2 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5
@@ -53,9 +56,9 @@ XCCM4 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5
 * CLASS-AB OUTPUT
 XMN5 Y XA VSS XA sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; gate and body on XA, copied by XMB7 in mbf_bias
 XMN6 OUT XB VSS XB sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58
-XMYR VBY VBY VDD VCM sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 AS=11.6 AD=11.6 PS=80.58 PD=80.58  ; replica of MP7 at 44 nA with its body on VCM
+XMYR VBY VBY VDD VCM sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; replica of MP7 at 44 nA with its body on VCM
 XMYN VBY VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8.4 L=4 nf=2 AS=2.436 AD=2.436 PS=17.38 PD=17.38  ; 0.44 of XMB1
-XMP7 Y VBY VDD Y sky130_fd_pr__pfet_01v8_lvt W=300 L=2 nf=30 AS=87 AD=87 PS=600.58 PD=600.58  ; 7.5 times XMYR, so Y settles near VCM
+XMP7 Y VBY VDD Y sky130_fd_pr__pfet_01v8_lvt W=300 L=2 nf=30 AS=87 AD=87 PS=600.58 PD=600.58  ; 5 times XMYR, so Y sits below VCM and MP7 keeps 4 UT where XMYR falls under 1 UT (fs, 70 C)
 XMP8 OUT VBY VDD Y sky130_fd_pr__pfet_01v8_lvt W=300 L=2 nf=30 AS=87 AD=87 PS=600.58 PD=600.58
 
 * OUTPUT POLE

@@ -71,16 +71,16 @@ INTENT = [
     Intent("mbf_ota",   "XMC2",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),
     Intent("mbf_ota",   "XMC5",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),
     Intent("mbf_ota",   "XMC6",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),
-    Intent("mbf_ota",   "XMC3",  PFET,   2,  11,     STACK,  GATE,     20,   None,     None,    True),
-    Intent("mbf_ota",   "XMC4",  PFET,   2,  11,     STACK,  GATE,     20,   None,     None,    True),
+    Intent("mbf_ota",   "XMC3",  PFET,   4,  11,     STACK,  GATE,     8,    None,     None,    True),   # dense for fs at 70 C
+    Intent("mbf_ota",   "XMC4",  PFET,   4,  11,     STACK,  GATE,     8,    None,     None,    True),
     Intent("mbf_ota",   "XMC7",  NFET,   4,  100,    STACK,  0,        120,  None,     None,    False),  # common-mode trim
     Intent("mbf_ota",   "XMC8",  NFET,   4,  100,    STACK,  0,        120,  None,     None,    False),
     Intent("mbf_ota",   "XMN5",  NFET,   4,  333,    STACK,  GATE,     60,   None,     None,    False),  # XA under the PMOS pair
     Intent("mbf_ota",   "XMN6",  NFET,   4,  333,    STACK,  GATE,     60,   None,     None,    False),
-    Intent("mbf_ota",   "XMYR",  PFET,   2,  44,     STACK,  VCM_BODY, 40,   None,     None,    True),   # MP7 replica
+    Intent("mbf_ota",   "XMYR",  PFET,   2,  44,     STACK,  VCM_BODY, 60,   None,     None,    True),   # MP7 replica
     Intent("mbf_ota",   "XMYN",  NFET,   4,  None,   None,   None,     None, "XMB1",   0.44,    False),
-    Intent("mbf_ota",   "XMP7",  PFET,   2,  None,   None,   None,     None, "XMYR",   7.5,     True),
-    Intent("mbf_ota",   "XMP8",  PFET,   2,  None,   None,   None,     None, "XMYR",   7.5,     True),
+    Intent("mbf_ota",   "XMP7",  PFET,   2,  None,   None,   None,     None, "XMYR",   5,       True),
+    Intent("mbf_ota",   "XMP8",  PFET,   2,  None,   None,   None,     None, "XMYR",   5,       True),
     Intent("mbf_bias",  "XMB1",  NFET,   4,  100,    None,   0,        19,   None,     None,    False),  # IREF diode
     Intent("mbf_bias",  "XMB2",  PFET,   2,  100,    STACK,  GATE,     60,   None,     None,    True),   # VBP diode
     Intent("mbf_bias",  "XMB3",  NFET,   4,  None,   None,   None,     None, "XMB1",   1,       False),
