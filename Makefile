@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin
 CROSSING_BENCHES = gain aol ac loop power headroom
-CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
+CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs,fs_hot
 
 .PHONY: tables size netlists sim test signoff layout extracted crossings plots
 
