@@ -49,19 +49,24 @@ carries the 20 nA of its replica XMB9.
 
 - XMC1 and XMC2 (gates and bodies on XA and XB) feed the PMOS diode XMC3, which XMC4 mirrors into
   CMF. XMC5 and XMC6 (gates and bodies on R) sink the reference from CMF.
+- XMC3 and XMC4 run at 5.5 nA per square, the densest that keeps XMC1 above 4 UT at ss_cold. The
+  lvt PMOS is faster at fs than at ff, and at fs and 70 C a sparser diode falls under 1 UT, so the
+  mirror leaves its ratio and the loop settles with XA and XB far below R.
 - CMF drives the gates of two NMOS trims (XMC7, XMC8) that sink from XA and XB.
 - The bleed is sized so that the trims carry about 90 nA at tt and ss_cold and 290 nA at ff_hot.
   The trims can only sink, so the bleed must exceed the worst shortfall at every corner and sample.
-- CMT carries 10 pF through 1 MOhm. The capacitor sets the dominant pole and the resistor a zero
-  near 16 kHz, ahead of the XA pole.
+- CMT carries 10 pF through 0.4 MOhm. The capacitor sets the dominant pole and the resistor a zero
+  near 40 kHz, ahead of the XA pole. The trims' gates load CMT, and with 1 MOhm their pole fell
+  inside the loop at fs and 70 C, where the trims sink 0.8 uA and the crossover is near 55 kHz.
 
 MN5, MN6 and their replica XMB7 have their gates and bodies tied, which lowers the gate voltage of
 MN5 at ss_cold to about 0.30 V and keeps the PMOS pair's output above 4 UT.
 
 MP7 and MP8 keep the body-driven mirror, with their bodies on Y. Their common gate VBY comes from a
-replica of MP7 (XMYR, fed by XMYN) whose body sits on VCM, so Y settles near VCM at every corner.
-MN5 and MP7 then both have about VDD/2 across them, and MP7 has the same source-drain voltage as
-MP8, which keeps MN5 and MN6 within 2% of each other at ff_hot.
+replica of MP7 (XMYR, fed by XMYN) whose body sits on VCM. MP7 is five times XMYR, so Y settles
+below VCM: 0.18 V at tt, 0.14 V at ss_cold and 0.29 V at ff_hot. At fs and 70 C XMYR is under
+1 UT, Y rises to 0.37 V, and MP7 still has 4 UT. MN5 and MN6 stay within 3% of each other at the
+three corners.
 
 Offset steering
 ---------------

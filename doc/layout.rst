@@ -58,15 +58,15 @@ output capacitor           XCC                         (none)                 1
 loop resistor              XRCM                        substrate              1
 =========================  ==========================  =====================  ========
 
-XRCM is the kit's res_xhigh_po_0p35 drawn straight, 175 um of poly between two 2 um contact slots,
+XRCM is the kit's res_xhigh_po_0p35 drawn straight, 70 um of poly between two 2 um contact slots,
 with the urpm, npc, psdm and poly resistor marker layers as Magic's own cell has them. Its far end
 returns on a met2 track below the body.
 
 XMSR shares its n-well net with XMSA but not the pair's common centroid. Its fingers are 8 um
 (W=48, nf=6) against 9.6 um for XMSA and XMSB, so it stands in its own row just above the pair.
 
-The cell is 213.2 um by 737.3 um (``mbf_ota.area_um2`` = 157169 from ``signoff run
-signoff/ota.toml -j 3``).
+The cell is 196.7 um by 731.3 um (``mbf_ota.area_um2`` = 143810 from ``signoff run
+signoff/ota.toml -j 2``).
 
 Finger counts
 -------------
@@ -87,10 +87,10 @@ XMSR                         6   8 um      2 um
 XMSA, XMSB                   10  9.6 um    2 um
 XMSN                         2   4.75 um   4 um
 XMC1, XMC2, XMC5, XMC6       2   1 um      8 um
-XMC3, XMC4                   2   10 um     2 um
+XMC3, XMC4                   2   4 um      4 um
 XMC7, XMC8                   12  10 um     4 um
 XMN5, XMN6                   6   10 um     4 um
-XMYR                         4   10 um     2 um
+XMYR                         6   10 um     2 um
 XMYN                         2   4.2 um    4 um
 XMP7, XMP8                   30  10 um     2 um
 ===========================  ==  ========  ====
@@ -119,11 +119,11 @@ Sign-off
 --------
 
 ``signoff run signoff/ota.toml`` passes DRC (KLayout and Magic), LVS (40 devices and 15 ports) and
-extraction. The OTA row on the merged extracted OTA gives 60.67 dB at tt, 57.64 dB at ss_cold and
-60.09 dB at ff_hot. Magic's netlist finger by finger gives no value at tt and ss_cold.
+extraction. The OTA row on the merged extracted OTA gives 60.68 dB at tt, 57.66 dB at ss_cold and
+60.05 dB at ff_hot. Magic's netlist finger by finger gives no value at tt and ss_cold.
 
 The cin bench of the channel on the extracted OTA gives a largest input node of 4.38 pF at tt,
-4.32 pF at ss_cold and 4.13 pF at ff_hot (17.6 % of Cin at tt). The extraction keeps the well
+4.31 pF at ss_cold and 4.12 pF at ff_hot (17.6 % of Cin at tt). The extraction keeps the well
 capacitance as plain capacitors on area, with no junction leakage: INPN 340 fF and INNN 326 fF to
 VDD (deep n-well), INPP 263 fF and INNP 266 fF to VSS (n-well), XA 225 fF and XB 251 fF to VDD,
 Y 260 fF and VBP 1141 fF to VSS. OUT couples 0.35 fF to INNN, 0.30 fF to INPN, 0.18 fF to INNP and

@@ -48,20 +48,20 @@ OTA. The corners are tt (0.5 V, 27 C), ss_cold (0.45 V, 0 C, high R and C) and f
 | row | limit | tt | ss_cold | ff_hot | 30 samples |
 | --- | --- | --- | --- | --- | --- |
 | midband gain, 1 kHz, 1 mVpp | 39 to 41 dB | 40.33 dB | 39.85 dB | 40.38 dB | |
-| upper band edge | at least 10 kHz | 47.8 kHz | 38.3 kHz | 42.8 kHz | |
-| lower band edge | at most 5 Hz | 0.074 Hz | 0.031 Hz | 0.79 Hz | |
-| CMRR at 50 Hz | at least 40 dB | 101.4 dB | 96.5 dB | 82.4 dB | 64.7 dB |
+| upper band edge | at least 10 kHz | 48.3 kHz | 37.7 kHz | 50.2 kHz | |
+| lower band edge | at most 5 Hz | 0.073 Hz | 0.031 Hz | 0.79 Hz | |
+| CMRR at 50 Hz | at least 40 dB | 97.0 dB | 95.5 dB | 91.4 dB | 64.3 dB |
 | input noise, 10 Hz to 10 kHz | at most 25 uVrms | 16.0 uVrms | | | |
-| phase margin, main loop | at least 50 deg | 69.9 deg | 79.5 deg | 75.3 deg | |
+| phase margin, main loop | at least 50 deg | 69.6 deg | 79.4 deg | 72.5 deg | |
 | phase margin, servo loop | at least 50 deg | 68.5 deg | 88.0 deg | 69.5 deg | |
-| supply power | at most 5 uW | 2.32 uW | | | |
-| OTA open-loop gain | at least 56 dB | 60.7 dB | 57.6 dB | 60.1 dB | |
-| synthetic neural record, residual | at most 5 % at tt, 10 % | 1.28 % | 1.59 % | 2.15 % | |
-| gain 0.4 s after power-up | 39 to 41 dB | 40.29 dB | 39.90 dB | 40.40 dB | |
+| supply power | at most 5 uW | 2.33 uW | | | |
+| OTA open-loop gain | at least 56 dB | 60.7 dB | 57.7 dB | 60.0 dB | |
+| synthetic neural record, residual | at most 5 % at tt, 10 % | 1.28 % | 1.60 % | 2.15 % | |
+| gain 0.4 s after power-up | 39 to 41 dB | 40.30 dB | 39.92 dB | 40.39 dB | |
 | model's upper band edge against the transistors | at most 10 % | not built | | | |
 
 The noise figure is from `.noise`, with the input junctions' shot noise added as an upper estimate,
-because BSIM4 in ngspice has none. The stretch rows: CMRR over the 30 samples is at least 64.7 dB
+because BSIM4 in ngspice has none. The stretch rows: CMRR over the 30 samples is at least 64.3 dB
 (50 dB asked), and the lower band edge at 70 C is 0.39 Hz at tt, 0.28 Hz on ss devices and 0.79 Hz
 at ff_hot (1 Hz asked).
 
@@ -69,24 +69,25 @@ The project adds rows of its own to the same run:
 
 | row | limit | tt | ss_cold | ff_hot | 30 samples |
 | --- | --- | --- | --- | --- | --- |
-| output offset, OUT against VCM | at most 20 mV | 0.11 mV | 3.4 mV | 5.9 mV | |
-| servo output against VCM | at most 60 mV | 0.27 mV | 0.54 mV | 0.92 mV | 54.2 mV |
-| common-mode loop phase margin | at least 50 deg | 105.6 deg | 111.2 deg | 66.8 deg | |
-| MN5 and MN6 currents | 200 to 500 nA | 318, 316 nA | 324, 320 nA | 270, 276 nA | 258 to 368 nA |
-| current-source headroom above 4 UT | at least 0 | 110.5 mV | 7.9 mV | 96.7 mV | |
-| MP7 headroom above 4 UT | at least 0 | 165.5 mV | 170.4 mV | 82.5 mV | |
-| midband gain at 0 C and 70 C, tt devices | 39 to 41 dB | 40.31, 40.25 dB | | | |
-| lower band edge at 0 C and 70 C, tt devices | at most 5 Hz | 0.067, 0.39 Hz | | | |
+| output offset, OUT against VCM | at most 20 mV | 0.08 mV | 3.4 mV | 5.8 mV | |
+| servo output against VCM | at most 60 mV | 1.28 mV | 1.50 mV | 0.10 mV | 55.2 mV |
+| common-mode loop phase margin | at least 50 deg | 91.8 deg | 94.8 deg | 79.2 deg | |
+| MN5 and MN6 currents | 200 to 500 nA | 328, 321 nA | 324, 315 nA | 334, 335 nA | 264 to 379 nA |
+| current-source headroom above 4 UT | at least 0 | 76.6 mV | 8.3 mV | 104.0 mV | |
+| MP7 headroom above 4 UT | at least 0 | 216.5 mV | 214.2 mV | 140.5 mV | |
+| midband gain at 0 C and 70 C, tt devices | 39 to 41 dB | 40.31, 40.24 dB | | | |
+| lower band edge at 0 C and 70 C, tt devices | at most 5 Hz | 0.066, 0.39 Hz | | | |
 | largest OTA input node against Cin (stretch) | at most 10 % | 17.6 % | 17.3 % | 16.6 % | |
 
 The drawn OTA has its own configuration, `signoff/ota.toml`, which passes DRC (KLayout and Magic),
-LVS and extraction, and gives 60.67, 57.64 and 60.09 dB of open-loop gain at tt, ss_cold and ff_hot
-on the extracted OTA alone. The cell is 213.2 um by 737.3 um (157169 um2).
+LVS and extraction, and gives 60.68, 57.66 and 60.05 dB of open-loop gain at tt, ss_cold and ff_hot
+on the extracted OTA alone. The cell is 196.7 um by 731.3 um (143810 um2).
 
 The crossings beyond the three corners (slow and cold with low R and C, fast and hot at 0.45 V, sf,
-fs, and one side's input junctions scaled by 2 %) meet every row, as `doc/crossings.rst` records.
+fs, fs at 70 C, and one side's input junctions scaled by 2 %) meet every row, as `doc/crossings.rst`
+records.
 `signoff/pending` lists what is open: the model and its agreement row, the datasheet, the planted
-faults, the plots, well leakage (not simulated) and fs at 70 C, where the channel loses gain.
+faults, the plots and well leakage (not simulated).
 `doc/design_notes.rst` records the failures met and `doc/design_review.rst` the review findings.
 
 ## Commands
