@@ -129,29 +129,29 @@ marked "model" come from the model bench of the same run.
      - extracted
      - 40.33 dB
      - 39.85 dB
-     - 40.38 dB
+     - 40.37 dB
      -
    * - upper band edge
      - at least 10 kHz
      - extracted
-     - 47.8 kHz
-     - 38.3 kHz
-     - 42.8 kHz
+     - 48.3 kHz
+     - 37.7 kHz
+     - 50.2 kHz
      -
    * - lower band edge
      - at most 5 Hz
      - extracted
-     - 0.074 Hz
+     - 0.073 Hz
      - 0.031 Hz
      - 0.79 Hz
      -
    * - CMRR at 50 Hz
      - at least 40 dB
      - extracted
-     - 101.4 dB
-     - 96.5 dB
-     - 82.4 dB
-     - 64.7 dB
+     - 97.0 dB
+     - 95.5 dB
+     - 91.4 dB
+     - 64.3 dB
    * - input noise, 10 Hz to 10 kHz
      - at most 25 uVrms at tt
      - extracted
@@ -162,9 +162,9 @@ marked "model" come from the model bench of the same run.
    * - main loop phase margin
      - at least 50 deg
      - extracted
-     - 69.9 deg
-     - 79.5 deg
-     - 75.3 deg
+     - 69.6 deg
+     - 79.4 deg
+     - 72.5 deg
      -
    * - servo loop phase margin
      - at least 50 deg
@@ -176,14 +176,14 @@ marked "model" come from the model bench of the same run.
    * - common-mode loop phase margin
      - at least 50 deg
      - extracted
-     - 105.6 deg
-     - 111.2 deg
-     - 66.8 deg
+     - 91.8 deg
+     - 94.8 deg
+     - 79.2 deg
      -
    * - supply power
      - at most 5 uW at tt
      - extracted
-     - 2.32 uW
+     - 2.33 uW
      -
      -
      -
@@ -191,50 +191,50 @@ marked "model" come from the model bench of the same run.
      - at least 56 dB
      - extracted
      - 60.7 dB
-     - 57.6 dB
-     - 60.1 dB
+     - 57.7 dB
+     - 60.0 dB
      -
    * - neural record residual
      - at most 5 % at tt, 10 %
      - extracted
      - 1.28 %
-     - 1.59 %
+     - 1.60 %
      - 2.15 %
      -
    * - gain 0.4 s after power-up
      - 39 to 41 dB
      - extracted
-     - 40.29 dB
-     - 39.90 dB
-     - 40.40 dB
+     - 40.30 dB
+     - 39.92 dB
+     - 40.39 dB
      -
    * - output offset, OUT against VCM
      - at most 20 mV
      - extracted
-     - 0.11 mV
+     - 0.08 mV
      - 3.4 mV
-     - 5.9 mV
+     - 5.8 mV
      -
    * - servo output VS against VCM
      - at most 60 mV
      - extracted
-     - 0.27 mV
-     - 0.54 mV
-     - 0.92 mV
-     - 54.2 mV
+     - 1.3 mV
+     - 1.5 mV
+     - 0.10 mV
+     - 55.2 mV
    * - MN5 and MN6 currents
      - 200 to 500 nA
      - extracted
-     - 318, 316 nA
-     - 324, 320 nA
-     - 270, 276 nA
-     - 258 to 368 nA
+     - 328, 321 nA
+     - 324, 315 nA
+     - 334, 335 nA
+     - 264 to 379 nA
    * - model's upper band edge against the transistors
      - at most 10 %
      - model
-     - 2.6 %
-     - 0.9 %
-     - 2.5 %
+     - 2.8 %
+     - 0.3 %
+     - 0.6 %
      -
 
 The noise figure is the ``.noise`` figure of the transistors plus an upper estimate of the input
@@ -242,14 +242,14 @@ junctions' shot noise (2qI of each input node referred through Cin), because BSI
 no junction shot noise. The neural record is a 0.3 s synthetic record of LFP and spikes, and the
 residual is what is left in the 10 Hz to 5 kHz band after the best gain and delay are removed.
 
-Both stretch rows are met. CMRR over the 30 samples is at least 64.7 dB (50 dB asked), and the lower
+Both stretch rows are met. CMRR over the 30 samples is at least 64.3 dB (50 dB asked), and the lower
 band edge at 70 C is 0.39 Hz on tt devices, 0.28 Hz on ss devices and 0.79 Hz at ff_hot (1 Hz
-asked). The run also holds the midband gain (40.31 and 40.25 dB) and the lower band edge (0.067 and
-0.39 Hz) on tt devices at 0 C and 70 C, and the headroom of every OTA and bias current source above
-4 UT (7.9 mV at worst, at ss_cold).
+asked). The run also holds the midband gain (40.31 and 40.24 dB) and the lower band edge (0.066 and
+0.39 Hz) on tt devices at 0 C and 70 C, the headroom of every OTA and bias current source above
+4 UT (8.3 mV at worst, at ss_cold) and that of the output mirror diode MP7 (140 mV at worst).
 
 The drawn OTA alone passes ``signoff run signoff/ota.toml``: DRC in KLayout and Magic, LVS in
-netgen, extraction, and an open-loop gain of 60.67, 57.64 and 60.09 dB at tt, ss_cold and ff_hot.
+netgen, extraction, and an open-loop gain of 60.68, 57.66 and 60.05 dB at tt, ss_cold and ff_hot.
 
 Model
 -----
@@ -274,8 +274,8 @@ then simulates the transistor channel's AC response at the same corner and compa
    * - gain at 1 kHz
      - model
      - 40.39 dB
-     - 39.90 dB
-     - 40.40 dB
+     - 39.91 dB
+     - 40.39 dB
    * -
      - extracted
      - 40.34 dB
@@ -283,34 +283,34 @@ then simulates the transistor channel's AC response at the same corner and compa
      - 40.39 dB
    * - upper band edge
      - model
-     - 46.6 kHz
-     - 38.0 kHz
-     - 43.9 kHz
+     - 46.9 kHz
+     - 37.6 kHz
+     - 49.9 kHz
    * -
      - extracted
-     - 47.8 kHz
-     - 38.3 kHz
-     - 42.8 kHz
+     - 48.3 kHz
+     - 37.7 kHz
+     - 50.2 kHz
    * - lower band edge
      - model
-     - 0.074 Hz
+     - 0.073 Hz
      - 0.030 Hz
      - 0.62 Hz
    * -
      - extracted
-     - 0.074 Hz
+     - 0.073 Hz
      - 0.031 Hz
      - 0.79 Hz
    * - CMRR at 50 Hz
      - model
-     - 99.9 dB
-     - 85.8 dB
-     - 82.4 dB
+     - 102.6 dB
+     - 90.6 dB
+     - 91.2 dB
    * -
      - extracted
-     - 101.4 dB
-     - 96.5 dB
-     - 82.4 dB
+     - 97.0 dB
+     - 95.5 dB
+     - 91.4 dB
    * - input noise, 10 Hz to 10 kHz
      - model
      - 15.3 uVrms
@@ -326,9 +326,9 @@ The transistors' gain here is the AC gain at 1 kHz of the model bench's own run,
 edges are the ac bench's. The other transistor figures are the rows above.
 
 The model's lower edge at ff_hot is 21 % low, because the OTA's gain falls from 60.1 dB at 10 Hz to
-57.7 dB below 1 Hz there, and the model's A keeps its 10 Hz value. Its CMRR at ss_cold is 11 dB
-below the transistors', because the common-mode gain of the open-loop OTA is not the closed
-channel's. The model's noise adds both electrodes' thermal noise and the same junction shot
+57.7 dB below 1 Hz there, and the model's A keeps its 10 Hz value. Its CMRR differs from the
+transistors' by up to 5.6 dB, because the common-mode gain of the open-loop OTA is not exactly the
+closed channel's. The model's noise adds both electrodes' thermal noise and the same junction shot
 estimate over all four input nodes, which dominates at ff_hot.
 
 Long record
@@ -348,19 +348,19 @@ recovery from the step is taken from the step alone, over 20000 s at 20 Hz.
      - ff_hot
    * - OUT back within 1 mV of VCM after the step
      - model
-     - 218 s
-     - 1547 s
-     - 3.2 s
+     - 219 s
+     - 1568 s
+     - 3.3 s
    * - peak excursion of OUT after the step
      - model
-     - 2196 mV
-     - 2142 mV
-     - 2090 mV
+     - 2197 mV
+     - 2144 mV
+     - 2089 mV
    * - spike-band residual, 300 Hz to 5 kHz, last 2 s
      - model
-     - 0.040 %
-     - 0.043 %
-     - 0.054 %
+     - 0.041 %
+     - 0.042 %
+     - 0.052 %
 
 The model is linear, so OUT is not held within the supply. In the transistors a 20 mV step drives
 OUT to a rail, the loop opens, and the servo can hold only a small part of it (the VS shift it asks
@@ -374,7 +374,7 @@ transistor run covers the step, because it is far longer than a transient that C
 Area
 ----
 
-The OTA core is drawn: 213.2 um by 737.3 um, ``mbf_ota.area_um2`` = 157169 um2 in
+The OTA core is drawn: 196.7 um by 731.3 um, ``mbf_ota.area_um2`` = 143810 um2 in
 ``signoff run signoff/ota.toml``. The other blocks are not drawn, and ``make area``
 (``python3 -m mbf.area build/signoff/ota/report.json``) estimates them from their netlists and the
 kit's rules, with no allowance for routing.
@@ -388,7 +388,7 @@ kit's rules, with no allowance for routing.
      - source
    * - mbf_ota
      - 1
-     - 157169
+     - 143810
      - drawn
    * - mbf_servo
      - 1
@@ -408,10 +408,10 @@ kit's rules, with no allowance for routing.
      - estimate
    * - channel
      -
-     - 312238
-     - estimate, about 0.31 mm2
+     - 298878
+     - estimate, about 0.30 mm2
 
-The same rules give 28575 um2 for the OTA's schematic, 5.5 times less than its drawn cell, because
+The same rules give 28518 um2 for the OTA's schematic, five times less than its drawn cell, because
 the drawn OTA gives every matched segment its own well and tap ring. The undrawn blocks will grow
 when drawn, although their MIM capacitors, which dominate them, grow least.
 
@@ -432,10 +432,10 @@ includes the 100 nA reference, and the feedback networks draw nothing from the s
      - 30 samples at tt
    * - mbf_ota
      - extracted
-     - 2100 nW
-     - 1717 nW
-     - 2750 nW
-     - 1968 to 2208 nW
+     - 2107 nW
+     - 1714 nW
+     - 2815 nW
+     - 1975 to 2216 nW
    * - mbf_bias
      - schematic
      - 169 nW
@@ -456,17 +456,17 @@ includes the 100 nA reference, and the feedback networks draw nothing from the s
      - 9 to 12 nW
    * - channel
      -
-     - 2319 nW
-     - 1894 nW
-     - 3020 nW
-     - 2181 to 2432 nW
+     - 2326 nW
+     - 1892 nW
+     - 3086 nW
+     - 2188 to 2439 nW
 
 Crossings
 ---------
 
 ``make crossings`` runs the shortest testbenches once, outside CI, at ss_cold_lowrc (ss, 0.45 V,
-0 C, low R and C), ff_hot_lowv (ff, 0.45 V, 70 C, low R and C), sf and fs (0.5 V, 27 C), and the
-cmrr testbench with one side's input junctions scaled by 2 %. Every row is met there, as
+0 C, low R and C), ff_hot_lowv (ff, 0.45 V, 70 C, low R and C), sf and fs (0.5 V, 27 C), fs_hot
+(fs, 0.5 V, 70 C), and the cmrr testbench with one side's input junctions scaled by 2 %. Every row is met there, as
 doc/crossings.rst records with its figures.
 
 Not met
@@ -474,9 +474,8 @@ Not met
 
 - Input node capacitance against Cin, a stretch row of the architecture's budget: 17.6 % at tt
   (10 % asked). The depletion capacitance under the body-driven gates dominates.
-- The architecture's open-loop gain target of 62 dB: 57.6 dB at ss_cold. The 56 dB row is met.
-- fs devices at 0.5 V and 70 C, beyond the specified crossings: midband gain 33.97 dB, upper edge
-  12.8 kHz, lower edge 2.68 Hz, because the VBP diode of the bias sits below 4 UT there.
+- The architecture's open-loop gain target of 62 dB: 57.7 dB at ss_cold. The 56 dB row is met,
+  with 0.45 dB to spare at fs_hot in the crossings run.
 - Well junction leakage is not simulated, because the kit's well diode does not conserve current in
   ngspice 45. Only the wells' capacitance is estimated.
 
@@ -484,7 +483,8 @@ Plots
 -----
 
 Every plot names in its footnote the run and netlist that made it. ``make plots`` draws them from
-the last channel run.
+the last channel run, and the committed plots come from the run that gives the results above. The
+layout picture is rendered from the GDS by ``layout/picture.py``.
 
 .. image:: plot_gain.png
 
