@@ -2,10 +2,66 @@
 
 morebodyfrontend is a capacitively coupled neural recording channel for an implantable sensing chip,
 built on a single 0.5 V supply in SKY130. It amplifies the difference of two electrodes by 40 dB
-from below 5 Hz to above 10 kHz on under 5 uW. The core is a dual-path body-driven OTA: the bodies of
-both its NMOS and its PMOS input pairs take the input, a body-driven PMOS mirror converts to a single
-output, and a gate-driven class-AB stage drives the output without a Miller capacitor. A slow servo
-holds the output on the analog ground and sets the lower band edge.
+from below 5 Hz to above 10 kHz on 2.3 uW. The core is a dual-path body-driven OTA, in which the
+bodies of both its NMOS and its PMOS input pairs take the input. `doc/datasheet.rst` is the
+datasheet.
+
+## Results
+
+The transistor figures ("extracted") come from one whole run of `signoff run signoff/channel.toml`,
+with the OTA extracted from its layout and the other blocks as schematics. The model figures come
+from the model bench of the same run. tt is 0.5 V and 27 C, ss_cold 0.45 V and 0 C, ff_hot 0.55 V
+and 70 C, and the last column is the worst of 30 fixed-seed mismatch samples at tt.
+
+| row | limit | from | tt | ss_cold | ff_hot | 30 samples |
+| --- | --- | --- | --- | --- | --- | --- |
+| midband gain, 1 kHz, 1 mVpp | 39 to 41 dB | extracted | 40.33 dB | 39.85 dB | 40.37 dB | |
+| upper band edge | at least 10 kHz | extracted | 48.3 kHz | 37.7 kHz | 50.2 kHz | |
+| lower band edge | at most 5 Hz | extracted | 0.073 Hz | 0.031 Hz | 0.79 Hz | |
+| CMRR at 50 Hz | at least 40 dB | extracted | 97.0 dB | 95.5 dB | 91.4 dB | 64.3 dB |
+| input noise, 10 Hz to 10 kHz | at most 25 uVrms | extracted | 16.0 uVrms | | | |
+| phase margin, main loop | at least 50 deg | extracted | 69.6 deg | 79.4 deg | 72.5 deg | |
+| phase margin, servo loop | at least 50 deg | extracted | 68.5 deg | 88.0 deg | 69.5 deg | |
+| supply power | at most 5 uW | extracted | 2.33 uW | | | |
+| OTA open-loop gain | at least 56 dB | extracted | 60.7 dB | 57.7 dB | 60.0 dB | |
+| neural record residual | at most 5 % at tt, 10 % | extracted | 1.28 % | 1.60 % | 2.15 % | |
+| gain 0.4 s after power-up | 39 to 41 dB | extracted | 40.30 dB | 39.92 dB | 40.39 dB | |
+| model's upper band edge against the transistors | at most 10 % | model | 2.8 % | 0.3 % | 0.6 % | |
+
+The noise figure is from `.noise` with the input junctions' shot noise added as an upper estimate.
+Both stretch rows are met, and the input node capacitance against Cin (17.6 %, 10 % asked) is the
+one stretch row missed. The drawn OTA passes `signoff run signoff/ota.toml` (DRC, LVS, extraction)
+and is 196.7 um by 731.3 um. `signoff/pending` lists what is open.
+
+## Commands
+
+The main job, every channel bench at the typical corner:
+
+    make sim
+
+The tests, as CI calls them (this builds the body-sweep tables first):
+
+    make test
+
+The whole sign-off over corners and mismatch:
+
+    make signoff
+
+Other targets:
+
+| target | does |
+| --- | --- |
+| `make extracted` | draws the OTA and extracts it with its fingers merged, for `make sim` and `make signoff` |
+| `make model` | runs the model bench at tt and the model's long record, in about 15 s |
+| `make plots` | draws the main curves of the last channel run and the layout into `doc/` |
+| `make area` | prints the area of the drawn OTA and an estimate of the other blocks |
+| `make crossings` | runs the shortest benches at the crossings beyond the corners, outside CI |
+| `make tables` | builds the body-sweep gm/ID tables into `build/tables/` |
+| `make size` | prints every device's width and operating points from the tables |
+| `make netlists` | types out `circuit/mbf_feedback.spice` |
+| `make layout` | draws `build/layout/mbf_ota.gds` |
+
+## Design
 
 ```
             +-[fb]- INNN -+
@@ -18,15 +74,15 @@ holds the output on the analog ground and sets the lower band edge.
  VDD -[mbf_vcm]- VNB VCM VPB    IREF-[mbf_bias]
 ```
 
-Each electrode drives two feedback networks (`mbf_feedback`), one into the NMOS bodies referred to
-VNB and one into the PMOS bodies referred to VPB. The inverting networks return OUT through Cf, the
-non-inverting ones return VCM. In band, OUT - VCM = -(Cin/Cf)(V(ELEC) - V(ELREF)) with Cf of three
-unit MIMs and Cin of 390, a ratio of 130. A common-mode loop in the OTA holds its first-stage nodes
-at a replica level from `mbf_bias`, so the class-AB output stage carries a defined current at every
-corner. `doc/architecture.rst` describes the OTA, the bias and the servo, and `doc/layout.rst` the
-drawn OTA.
-
-## Pins
+A body-driven PMOS mirror converts the OTA's two input paths to one output, and a gate-driven
+class-AB stage drives the output without a Miller capacitor. Each electrode drives two feedback
+networks (`mbf_feedback`), one into the NMOS bodies referred to VNB and one into the PMOS bodies
+referred to VPB. The inverting networks return OUT through Cf, the non-inverting ones return VCM.
+In band, OUT - VCM = -(Cin/Cf)(V(ELEC) - V(ELREF)) with Cf of three unit MIMs and Cin of 390, a
+ratio of 130. A common-mode loop in the OTA holds its first-stage nodes at a replica level from
+`mbf_bias`, so the class-AB output stage carries a defined current at every corner. A slow servo
+holds OUT on the analog ground and sets the lower band edge. `doc/architecture.rst` describes the
+OTA, the bias and the servo, and `doc/layout.rst` the drawn OTA.
 
 | pin | direction | function |
 | --- | --- | --- |
@@ -36,107 +92,12 @@ drawn OTA.
 | OUT | output | amplified signal around VCM, 1 pF load |
 | VCM | output | analog ground at VDD/2 |
 
-## Results
-
-Every figure below comes from one whole run of `signoff run signoff/channel.toml`, in which the OTA
-is its layout, extracted by Magic with its parallel fingers merged (`make extracted`), and the bias,
-analog ground, feedback networks and servo are their schematics with estimated wire and well loads.
-The run's own table calls every row "on the schematic", although its netlist holds the extracted
-OTA. The corners are tt (0.5 V, 27 C), ss_cold (0.45 V, 0 C, high R and C) and ff_hot (0.55 V,
-70 C, low R and C). The mismatch column gives the worst of 30 fixed-seed samples at tt.
-
-| row | limit | tt | ss_cold | ff_hot | 30 samples |
-| --- | --- | --- | --- | --- | --- |
-| midband gain, 1 kHz, 1 mVpp | 39 to 41 dB | 40.33 dB | 39.85 dB | 40.38 dB | |
-| upper band edge | at least 10 kHz | 48.3 kHz | 37.7 kHz | 50.2 kHz | |
-| lower band edge | at most 5 Hz | 0.073 Hz | 0.031 Hz | 0.79 Hz | |
-| CMRR at 50 Hz | at least 40 dB | 97.0 dB | 95.5 dB | 91.4 dB | 64.3 dB |
-| input noise, 10 Hz to 10 kHz | at most 25 uVrms | 16.0 uVrms | | | |
-| phase margin, main loop | at least 50 deg | 69.6 deg | 79.4 deg | 72.5 deg | |
-| phase margin, servo loop | at least 50 deg | 68.5 deg | 88.0 deg | 69.5 deg | |
-| supply power | at most 5 uW | 2.33 uW | | | |
-| OTA open-loop gain | at least 56 dB | 60.7 dB | 57.7 dB | 60.0 dB | |
-| synthetic neural record, residual | at most 5 % at tt, 10 % | 1.28 % | 1.60 % | 2.15 % | |
-| gain 0.4 s after power-up | 39 to 41 dB | 40.30 dB | 39.92 dB | 40.39 dB | |
-| model's upper band edge against the transistors | at most 10 % | not built | | | |
-
-The noise figure is from `.noise`, with the input junctions' shot noise added as an upper estimate,
-because BSIM4 in ngspice has none. The stretch rows: CMRR over the 30 samples is at least 64.3 dB
-(50 dB asked), and the lower band edge at 70 C is 0.39 Hz at tt, 0.28 Hz on ss devices and 0.79 Hz
-at ff_hot (1 Hz asked).
-
-The project adds rows of its own to the same run:
-
-| row | limit | tt | ss_cold | ff_hot | 30 samples |
-| --- | --- | --- | --- | --- | --- |
-| output offset, OUT against VCM | at most 20 mV | 0.08 mV | 3.4 mV | 5.8 mV | |
-| servo output against VCM | at most 60 mV | 1.28 mV | 1.50 mV | 0.10 mV | 55.2 mV |
-| common-mode loop phase margin | at least 50 deg | 91.8 deg | 94.8 deg | 79.2 deg | |
-| MN5 and MN6 currents | 200 to 500 nA | 328, 321 nA | 324, 315 nA | 334, 335 nA | 264 to 379 nA |
-| current-source headroom above 4 UT | at least 0 | 76.6 mV | 8.3 mV | 104.0 mV | |
-| MP7 headroom above 4 UT | at least 0 | 216.5 mV | 214.2 mV | 140.5 mV | |
-| midband gain at 0 C and 70 C, tt devices | 39 to 41 dB | 40.31, 40.24 dB | | | |
-| lower band edge at 0 C and 70 C, tt devices | at most 5 Hz | 0.066, 0.39 Hz | | | |
-| largest OTA input node against Cin (stretch) | at most 10 % | 17.6 % | 17.3 % | 16.6 % | |
-
-The drawn OTA has its own configuration, `signoff/ota.toml`, which passes DRC (KLayout and Magic),
-LVS and extraction, and gives 60.68, 57.66 and 60.05 dB of open-loop gain at tt, ss_cold and ff_hot
-on the extracted OTA alone. The cell is 196.7 um by 731.3 um (143810 um2).
-
-The crossings beyond the three corners (slow and cold with low R and C, fast and hot at 0.45 V, sf,
-fs, fs at 70 C, and one side's input junctions scaled by 2 %) meet every row, as `doc/crossings.rst`
-records.
-Three planted faults stand as `[[fault]]` entries, two circuit slips in `signoff/channel.toml` and
-one layout slip in `signoff/ota.toml`, each a patch in `tests/faults/`. The input capacitor typed as
-130 units fails midband_gain, an unscaled output-stage replica fails the MN5 current row, and lvtn
-left off the PMOS fails LVS. `doc/faults.rst` gives their figures.
-
-`signoff/pending` lists what is open: the model and its agreement row, the datasheet, the plots,
-well leakage (not simulated) and fs at 70 C, where the channel loses gain.
-`doc/design_notes.rst` records the failures met and `doc/design_review.rst` the review findings.
-
-## Power and area
-
-The power bench splits the supply power by block at the end of its idle transient. At tt, from
-`signoff sim signoff/channel.toml power --corner tt` with the extracted OTA, the bias draws
-169 nW (the 100 nA reference included), the analog ground 39 nW, the OTA 2100 nW, the servo 11 nW
-and the feedback networks nothing from the supply, 2319 nW in all. The post script fails if the
-blocks and the supply differ by more than 0.1 %.
-
-`make area` estimates the blocks that are not drawn from their netlists and the kit's rules, and
-adds the drawn OTA from `build/signoff/ota/report.json`: about 0.31 mm2 in all, of which the OTA
-is 157169 um2, the four feedback networks 65819 um2 and the servo 77765 um2, nearly all MIM. The
-estimate allows nothing for routing, and prints its assumptions.
-
-`make plots` draws the gain at the three corners, the noise density, the CMRR of the mismatch
-samples and the neural record from a channel run into `doc/plot_*.png`. It reads
-`build/signoff/channel/spec` unless `PLOT_RUN=` names another run, and fails while the model's
-record is missing. `doc/notes-plots.rst` gives the figures and the run that made the committed
-plots.
-
-## Commands
-
-The main job, every channel bench at the typical corner:
-
-    make sim
-
-The tests (this builds the body-sweep tables first):
-
-    make test
-
-The whole sign-off over corners and mismatch, as CI runs it:
-
-    make signoff
-
-The drawn and extracted OTA, which `make sim` and `make signoff` build first:
-
-    make extracted
-
-Other targets: `make tables` builds the body-sweep gm/ID tables into `build/tables/`, `make size`
-prints every device's width and its operating points at ss and tt from them (`python3 -m mbf.size
---check` holds the netlists to it), `make netlists` types out `circuit/mbf_feedback.spice`,
-`make layout` draws `build/layout/mbf_ota.gds`, `make crossings` runs the crossings, `make area`
-prints the area estimate and `make plots` draws the plots of a run.
+`mbf/model.py` gives the channel as its equations, with parameters that the model bench takes from
+block testbenches at each corner (`benches/model/`). Three planted faults stand as `[[fault]]`
+entries, two circuit slips in `signoff/channel.toml` and one layout slip in `signoff/ota.toml`, each a
+patch in `tests/faults/` (`doc/faults.rst`). `doc/crossings.rst` gives the crossings, every one of
+which meets every row, `doc/design_notes.rst` the failures met and `doc/design_review.rst` the review
+findings.
 
 ## Tools
 
@@ -151,8 +112,8 @@ that everything that failed stands in `signoff/pending`.
 | folder | contents |
 | --- | --- |
 | `circuit/` | one hand-written subcircuit per block and the top level `mbf_channel`. `mbf_feedback.spice` is typed out by `mbf_feedback.py` beside it |
-| `benches/` | plain ngspice decks, one per bench, and the shared electrode and reference models |
-| `mbf/` | tables, sizing, stimulus, measurement and post scripts, the device-table reader, the finger merge, the crossing copy, the area estimate and the plots |
+| `benches/` | plain ngspice decks, one per bench, the shared electrode and reference models, and the model's block decks in `benches/model/` |
+| `mbf/` | tables, sizing, stimulus, measurement and post scripts, the device-table reader, the finger merge, the crossing copy, the model and its bench, the area estimate and the plots |
 | `layout/` | the gdstk script of the OTA core and its picture script |
 | `signoff/` | the channel and OTA configurations, the copied locked limits and the pending list |
 | `crossings/` | the crossing configuration, run by `make crossings` and not by CI |
