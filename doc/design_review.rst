@@ -70,7 +70,7 @@ Findings
      - medium
      - R1 keeps the junction conductance far below 2 pi 50 Hz Ctot at tt. A crossing run with one
        side's junction areas scaled by 2% is planned and not run yet.
-     - ``make crossings`` (not built yet, listed as pending)
+     - ``make crossings`` (doc/crossings.rst)
    * - R7
      - Pseudo-resistor mismatch enters against omega Ctot and not omega Cf.
      - medium
