@@ -1,5 +1,5 @@
 PYTHON ?= python3
-BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin model
+BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin model wells
 CROSSING_BENCHES = gain aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs
 
@@ -36,6 +36,7 @@ layout:
 extracted: layout
 	signoff extract signoff/ota.toml -D merged= -j 2 --out build/signoff/extract
 	$(PYTHON) -m mbf.fingers build/extracted/mbf_ota.spice build/layout/mbf_ota_merged.spice --schematic circuit/mbf_ota.spice
+	$(PYTHON) -m mbf.wells build/layout/mbf_ota.gds build/extracted/mbf_ota.spice build/layout/mbf_ota_wells.spice --work build/wells
 
 model:
 	signoff sim signoff/channel.toml model --corner tt --out build/model

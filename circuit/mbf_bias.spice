@@ -31,8 +31,8 @@ XCVB4 VB4 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22  ; 1 pF
 XCR R VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22      ; 1 pF
 
 * WELL JUNCTIONS
-CJR R VDD 19f   ; 40 um2, 30 um
-CJVBP VBP VSS 60f   ; 400 um2, 40 um
+CJR R VDD 19f   ; p-well, 40 um2, 30 um
+CJVBP VBP VSS 60f   ; n-well, 400 um2, 40 um
 
 * WIRE ESTIMATES
 CWIREF IREF VSS 10f
