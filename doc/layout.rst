@@ -115,6 +115,39 @@ turned out to depend on node order (see the failures below). ``signoff/ota.toml`
 ``signoff/channel.toml`` name the result as ``extracted``, which signoff checks against the
 schematic and against Magic's capacitance.
 
+Well junctions
+--------------
+
+Magic extracts each well as a plain capacitor and no junction. After the merge, ``make extracted``
+runs ``python3 -m mbf.wells``, which extracts the GDS once more in Magic without capacitance and
+reads the area and perimeter of the p-well, deep n-well and n-well classes of every net from the
+``.ext`` file. Magic names the internal nets by position, so they take their schematic names from
+``build/extracted/mbf_ota.spice``, whose devices come in the same order from the same layout. The
+step stops if any device differs, if the deep n-well area disagrees with the GDS by more than
+0.5%, or if the deep n-wells sit on more than one net. It writes one diode line per well into
+``build/layout/mbf_ota_wells.spice``:
+
+- each isolated p-well is the anode of a ``pw2dn`` diode to the deep n-well net (VDD),
+- each n-well is the cathode of a ``ps2nw`` diode from the substrate net (VSS),
+- the wells on VDD and VSS themselves get none.
+
+The diodes do not enter the merged netlist, because signoff holds that netlist to the schematic.
+The wells testbench places them (see ``doc/notes-wells.rst``).
+
+==========  =======  ========  ==============
+Net         Well     Area      Perimeter
+==========  =======  ========  ==============
+INNN, INPN  p-well   2517 um2  481.5 um
+INNP, INPP  n-well   2102 um2  366.0 um
+R           p-well   237 um2   114.8 um
+VBP         n-well   9029 um2  1669.6 um
+VCM         n-well   978 um2   256.1 um
+VS          n-well   503 um2   129.2 um
+xa, xb      p-well   1026 um2  344.9 um
+y           n-well   2061 um2  359.8 um
+p           n-well   228 um2   60.8 um
+==========  =======  ========  ==============
+
 Sign-off
 --------
 

@@ -78,6 +78,16 @@ The project adds rows of its own to the same run:
 | midband gain at 0 C and 70 C, tt devices | 39 to 41 dB | 40.31, 40.25 dB | | | |
 | lower band edge at 0 C and 70 C, tt devices | at most 5 Hz | 0.067, 0.39 Hz | | | |
 | largest OTA input node against Cin (stretch) | at most 10 % | 17.6 % | 17.3 % | 16.6 % | |
+| servo output against VCM, well junctions simulated | at most 60 mV | 0.43 mV | 1.53 mV | 0.95 mV | 54.1 mV |
+| input body forward bias, well junctions simulated | at most 100 mV | 31.3 mV | 59.4 mV | 50.1 mV | |
+
+The last two rows come from the `wells` bench, the only one that simulates the well junctions. It
+places the kit's well diode cards without series resistance beside every well of the netlist, the
+drawn OTA's from its layout and the other blocks' from their well estimates, and compares the
+channel's operating point with and without them. The junction currents move the PMOS input wells
+by -12.2 mV at tt and -34.9 mV at ff_hot and the NMOS input wells by +1.9 and +5.4 mV, equally on
+both sides, so VS moves by at most 0.99 mV at the three corners and 0.40 mV over the 30 samples. `doc/notes-wells.rst` says why the other benches carry
+no well junction current.
 
 The drawn OTA has its own configuration, `signoff/ota.toml`, which passes DRC (KLayout and Magic),
 LVS and extraction, and gives 60.67, 57.64 and 60.09 dB of open-loop gain at tt, ss_cold and ff_hot
@@ -108,7 +118,8 @@ The whole sign-off over corners and mismatch, as CI runs it:
 
     make signoff
 
-The drawn and extracted OTA, which `make sim` and `make signoff` build first:
+The drawn and extracted OTA, with the list of its well junctions, which `make sim` and
+`make signoff` build first:
 
     make extracted
 

@@ -17,3 +17,10 @@ ngspice in a temporary folder during the tests, and the reader is checked on the
 ## Stimulus
 
 `stimulus/filesource.sp` feeds a generated record through the XSPICE filesource model. `tests/test_stimulus.py` runs it with ngspice in a temporary folder.
+
+## Well extraction
+
+`wells/cell.ext` is a hand-written Magic extraction of a small cell with one p-well on a port, one
+unnamed p-well, one unnamed n-well and a deep n-well on VDD, in the units that Magic writes for
+sky130A. `wells/own.spice` and `wells/reference.spice` are the same three devices with Magic's
+generated net names and with schematic names.
