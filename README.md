@@ -99,6 +99,10 @@ patch in `tests/faults/` (`doc/faults.rst`). `doc/crossings.rst` gives the cross
 which meets every row, `doc/design_notes.rst` the failures met and `doc/design_review.rst` the review
 findings.
 
+The wells testbench adds the input wells' junction leakage, with the drawn OTA's well areas read
+from its layout (`mbf/wells.py`), and holds VS within 60 mV of VCM (0.43, 1.53 and 0.95 mV at tt,
+ss_cold and ff_hot, 54.1 mV over the samples) and every input body's forward bias under 100 mV.
+
 ## Tools
 
 The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Magic, netgen and KLayout, Python 3

@@ -24,3 +24,10 @@ ngspice in a temporary folder during the tests, and the reader is checked on the
 gives the device-table reader a long instance path, the second gives the supply split a PMOS whose
 drain on VDD acts as its source and junctions biased forward at 70 C, against the source current.
 The other files in `devices/` are written by hand.
+
+## Well extraction
+
+`wells/cell.ext` is a hand-written Magic extraction of a small cell with one p-well on a port, one
+unnamed p-well, one unnamed n-well and a deep n-well on VDD, in the units that Magic writes for
+sky130A. `wells/own.spice` and `wells/reference.spice` are the same three devices with Magic's
+generated net names and with schematic names.
