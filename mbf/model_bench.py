@@ -45,24 +45,28 @@ def compose(deck, header, netlist, root=ROOT):
     return "\n".join(out) + "\n"
 
 
-def run_deck(deck, folder, header, netlist):
-    name = Path(deck).stem
-    where = Path(folder, name).resolve()
+def run_spice(text, where):
+    """Run one composed deck as where/run.sp and return where."""
+    where = Path(where).resolve()
     where.mkdir(parents=True, exist_ok=True)
-    path = where / "run.sp"
-    path.write_text(compose(deck, header, netlist))
+    (where / "run.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=where, capture_output=True, text=True,
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True,
                                 timeout=NGSPICE_TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
-    (where / "run.log").write_text(result.stdout + result.stderr)
+        raise BenchError(f"{where}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
+    log = result.stdout + result.stderr
+    (where / "run.log").write_text(log)
     if result.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exited with {result.returncode}, see {where / 'run.log'}")
-    for line in (result.stdout + result.stderr).splitlines():
+        raise BenchError(f"ngspice exited with {result.returncode}, see {where / 'run.log'}")
+    for line in log.splitlines():
         if re.search(r"\berror\b|singular|timestep too small|no convergence", line, re.IGNORECASE):
-            raise BenchError(f"{deck}: {line.strip()}")
+            raise BenchError(f"{where / 'run.log'}: {line.strip()}")
     return where
+
+
+def run_deck(deck, folder, header, netlist):
+    return run_spice(compose(deck, header, netlist), Path(folder, Path(deck).stem))
 
 
 # PARAMETERS
@@ -186,10 +190,10 @@ def transistors(folder):
 
 # ENTRY
 
-def _environment(name):
+def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise BenchError(f"{name} is not set; the model bench runs under signoff")
+        raise BenchError(f"{name} is not set; this bench runs under signoff")
     return value
 
 
@@ -199,10 +203,10 @@ def main(argv=None):
     parser.parse_args(argv)
 
     try:
-        folder = Path(_environment("SIGNOFF_DIR"))
-        header = _environment("SIGNOFF_HEADER")
-        netlist = _environment("SIGNOFF_NETLIST")
-        temp = float(_environment("SIGNOFF_TEMP"))
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        temp = float(environment("SIGNOFF_TEMP"))
 
         folders = {Path(deck).stem: run_deck(deck, folder, header, netlist) for deck in BLOCK_DECKS}
         p = parameters(folders, temp)

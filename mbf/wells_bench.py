@@ -1,12 +1,10 @@
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from mbf.model_bench import NGSPICE_TIMEOUT_S, BenchError, compose
+from mbf.model_bench import BenchError, compose, environment, run_spice
 from mbf.spicedata import SpiceDataError, read
 from mbf.wells import PS2NW, PW2DN
 
@@ -109,26 +107,6 @@ def wells_deck(deck, header, netlist, cards, currents):
     return "\n".join(lines) + "\n"
 
 
-def run(text, where):
-    """Run one composed deck as where/run.sp and return where."""
-    where = Path(where).resolve()
-    where.mkdir(parents=True, exist_ok=True)
-    (where / "run.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True,
-                                timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{where}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (where / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {where / 'run.log'}")
-    for line in log.splitlines():
-        if re.search(r"\berror\b|singular|timestep too small|no convergence", line, re.IGNORECASE):
-            raise BenchError(f"{where / 'run.log'}: {line.strip()}")
-    return where
-
-
 # FIGURES
 
 def _single(data, name):
@@ -164,13 +142,6 @@ def figures(without, with_wells, currents, names):
     return values
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the wells bench runs under signoff")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mbf.wells_bench",
                                      description="The channel's operating point with the well junction diodes.")
@@ -178,10 +149,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        folder = Path(_environment("SIGNOFF_DIR"))
-        header = _environment("SIGNOFF_HEADER")
-        netlist_path = Path(_environment("SIGNOFF_NETLIST"))
-        kit = Path(_environment("PDK_ROOT"))
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist_path = Path(environment("SIGNOFF_NETLIST"))
+        kit = Path(environment("PDK_ROOT"))
         cards = [kit / KIT_CARDS.format(model=model) for model in (PW2DN, PS2NW)]
         for card in cards:
             if not card.is_file():
@@ -202,8 +173,8 @@ def main(argv=None):
         wells_netlist.write_text(text)
         names = diode_names(cells)
 
-        without = run(wells_deck(DECK, header, str(netlist_path), [], []), folder / "without")
-        with_wells = run(wells_deck(DECK, header, str(wells_netlist), cards, names), folder / "with")
+        without = run_spice(wells_deck(DECK, header, str(netlist_path), [], []), folder / "without")
+        with_wells = run_spice(wells_deck(DECK, header, str(wells_netlist), cards, names), folder / "with")
         values = figures(read(without / "nodes.dat"), read(with_wells / "nodes.dat"),
                          read(with_wells / "currents.dat"), names)
     except (BenchError, SpiceDataError, OSError) as error:
