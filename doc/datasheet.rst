@@ -477,9 +477,9 @@ Not met
 - The architecture's open-loop gain target of 62 dB: 57.7 dB at ss_cold. The 56 dB row is met,
   with 0.45 dB to spare at fs_hot in the crossings run.
 - Well junction leakage is simulated in the wells testbench only, with the kit's well diode cards
-  without series resistance, because signoff does not take the diodes into a cell. There VS stays
-  within 0.43, 1.53 and 0.95 mV of VCM at tt, ss_cold and ff_hot (54.1 mV over the samples) and
-  every input body's forward bias under 60 mV. The other testbenches carry the wells' capacitance
+  without series resistance, because signoff does not take the diodes into a cell. In the channel
+  run (extracted OTA) VS stays within 1.24, 2.37 and 0.10 mV of VCM at tt, ss_cold and ff_hot
+  (55.5 mV over the samples, limit 60 mV) and every input body's forward bias under 60 mV. The other testbenches carry the wells' capacitance
   only.
 - By the kit's junction formula an input p-well holds about 0.96 pF against the 0.30 pF that Magic
   extracts, which would add about 0.65 pF to each NMOS input node. This is a hand estimate.

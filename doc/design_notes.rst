@@ -935,6 +935,11 @@ the smallest conductance (about 0.6 pS at tt). Over the 30 samples at tt VS stay
 of VCM with the wells (54.2 mV without), and the largest shift of VS is 0.40 mV. The same samples
 at ss_cold reach 58.0 mV, which no row holds because mismatch rows run at tt.
 
+The figures of this section were taken on the OTA before its resize for fs at 70 C. On the resized
+OTA the whole ``signoff run signoff/channel.toml`` gives VS 1.24, 2.37 and 0.10 mV from VCM at tt,
+ss_cold and ff_hot with the wells in, 55.5 mV at worst over the samples, and a largest input body
+forward bias of 31.3, 59.5 and 50.1 mV.
+
 The whole ``signoff run signoff/channel.toml -j 2`` passes with the three rows of the wells
 testbench (``well_leakage_servo_headroom``, its mismatch row and ``input_body_forward_bias``) and
 gives the same figures, and ``signoff run signoff/ota.toml -j 2`` still passes.

@@ -100,8 +100,10 @@ which meets every row, `doc/design_notes.rst` the failures met and `doc/design_r
 findings.
 
 The wells testbench adds the input wells' junction leakage, with the drawn OTA's well areas read
-from its layout (`mbf/wells.py`), and holds VS within 60 mV of VCM (0.43, 1.53 and 0.95 mV at tt,
-ss_cold and ff_hot, 54.1 mV over the samples) and every input body's forward bias under 100 mV.
+from its layout (`mbf/wells.py`), and holds VS within 60 mV of VCM and every input body's forward
+bias under 100 mV. In the channel run above (extracted OTA) VS sits 1.24, 2.37 and 0.10 mV from VCM
+at tt, ss_cold and ff_hot (55.5 mV at worst over the samples), and the largest forward bias is
+59.5 mV, at ss_cold.
 
 ## Tools
 
