@@ -22,7 +22,7 @@ CHANNEL_GAIN_DB = (39.0, 41.0)
 RAIL_MARGIN_V = 0.05
 VDD_TOLERANCE = 0.01
 INPUT_NODES = ("xdut.inpn", "xdut.innn", "xdut.inpp", "xdut.innp")
-JUNCTION_2NUT_V = 0.077
+JUNCTION_N = 1.3  # emission coefficient of the input junctions
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 SATURATION_UT = 4
 # Current sources and gain devices of the headroom bench, found by their drain, gate and source
@@ -162,8 +162,13 @@ def cin(folder, vdd):
     return [("cin_share_pct", 100 * largest / reference), ("cnode_pf", largest * 1e12)]
 
 
-def junction_currents(found, nodes=INPUT_NODES, within=OTA):
+def junction_currents(found, nodes=INPUT_NODES, within=OTA, temp=None):
     """Net current plus 2nUT times conductance of the source and drain junctions on each node."""
+    # The model bench calls this without a temperature, so it falls back to the run's own.
+    temp = _from_environment(temp, "SIGNOFF_TEMP")
+    if temp is None:
+        raise PostError("no temperature for the junction currents: SIGNOFF_TEMP is not set and --temp is not given")
+    two_n_ut = 2 * JUNCTION_N * BOLTZMANN_OVER_Q * (temp + 273.15)
     currents = []
     for node in nodes:
         selected = devices.select(found, body=node, within=within)
@@ -171,16 +176,16 @@ def junction_currents(found, nodes=INPUT_NODES, within=OTA):
             raise PostError(f"no device of {within} has its body on {node}")
         net = sum(abs(devices.total([device], kind)) for device in selected for kind in ("ibs", "ibd"))
         conductance = devices.total(selected, "gbs") + devices.total(selected, "gbd")
-        currents.append(net + JUNCTION_2NUT_V * conductance)
+        currents.append(net + two_n_ut * conductance)
     return currents
 
 
-def noise(folder, vdd):
+def noise(folder, vdd, temp=None):
     data = read(folder / "noise.dat", ["inoise"])
     frequency = data.expect_scale("frequency")
     found = devices.load(folder / "listing.txt", folder / "show.txt")
-    currents = junction_currents(found)
     cin = _single(read(folder / "shot.dat", ["cin"]), "cin")
+    currents = junction_currents(found, temp=temp)
 
     f_lo, f_hi = NOISE_BAND_HZ
     ota = measure.integrate_noise(frequency, data.real("inoise"), f_lo, f_hi)
@@ -347,7 +352,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts to check the decks against (default: $SIGNOFF_VDD)")
-    parser.add_argument("--temp", type=float, help="temperature in C for the headroom bench (default: $SIGNOFF_TEMP)")
+    parser.add_argument("--temp", type=float, help="temperature in C for the headroom and noise benches (default: $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
 
     def fail(message):
@@ -369,7 +374,7 @@ def main(argv=None):
     if vdd is not None and not (math.isfinite(vdd) and vdd > 0):
         return fail(f"supply {vdd} V is not a positive number")
 
-    extra = {"temp": temp} if args.bench == "headroom" else {}
+    extra = {"temp": temp} if args.bench in ("headroom", "noise") else {}
 
     try:
         figures = BENCHES[args.bench](folder, vdd, **extra)

@@ -45,6 +45,8 @@ EXPECTED = {
     "neural": {"residual_pct": (0.0, 0.1), "gain_fit_db": (40.0, 0.01), "delay_us": (37.0, 1.0)},
 }
 
+ENVIRONMENT = {"noise": {"SIGNOFF_TEMP": "27"}}
+
 
 @pytest.fixture(scope="session")
 def cases(tmp_path_factory):
@@ -82,7 +84,7 @@ def assert_refused(result, message):
 
 @pytest.mark.parametrize("bench", sorted(EXPECTED))
 def test_bench_figures(bench, cases):
-    values = figures(run_post(bench, cases / bench))
+    values = figures(run_post(bench, cases / bench, **ENVIRONMENT.get(bench, {})))
     assert set(values) == set(EXPECTED[bench])
     for name, (expected, tolerance) in EXPECTED[bench].items():
         assert values[name] == pytest.approx(expected, abs=tolerance), name
@@ -108,6 +110,21 @@ def test_one_missing_file_is_refused(bench, absent, tmp_path, cases):
         if path.name != absent:
             shutil.copy(path, tmp_path)
     assert_refused(run_post(bench, tmp_path), f"{absent}: file not found")
+
+
+def test_noise_junctions_follow_the_temperature(cases):
+    # 0.7 pA of conductance terms at 27 C scale with the absolute temperature, 1.3 pA of net current does not
+    cold = figures(run_post("noise", cases / "noise", SIGNOFF_TEMP="0"))
+    hot = figures(run_post("noise", cases / "noise", SIGNOFF_TEMP="70"))
+    shot = EXPECTED["noise"]["vin_shot_uvrms"][0]
+    for result, kelvin in ((cold, 273.15), (hot, 343.15)):
+        current = 1.3e-12 + 0.7e-12 * kelvin / 300.15
+        assert result["vin_shot_uvrms"] == pytest.approx(shot * math.sqrt(current / 2e-12), abs=1e-3)
+    assert cold["vin_shot_uvrms"] < shot < hot["vin_shot_uvrms"]
+
+
+def test_noise_without_temperature_is_refused(cases):
+    assert_refused(run_post("noise", cases / "noise"), "no temperature")
 
 
 @pytest.mark.parametrize("case, message", [

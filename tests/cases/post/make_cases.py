@@ -11,6 +11,7 @@ from tests.device_tables import write_device_tables, write_supply_tables  # noqa
 
 VCM = 0.25
 VDD = 0.5
+TWO_N_UT_27C = 2 * 1.3 * 8.617333262e-5 * 300.15  # V, input junctions at 27 C
 
 
 def write(path, scale_name, scale, vectors):
@@ -152,8 +153,8 @@ def main(root):
     write_device_tables(root / "noise", [
         # 0.2, 0.5, 0.8 and 0.5 pA on the four nodes
         junction("xdut.xota.xmna1", "xdut.inpn", -0.15e-12, 0.05e-12, 0, 0),
-        junction("xdut.xota.x7", "xdut.innn", 0.1e-12, -0.1e-12, 0.3e-12 / 0.077, 0),
-        junction("xdut.xota.x12", "xdut.inpp", 0.4e-12, 0, 0, 0.4e-12 / 0.077),
+        junction("xdut.xota.x7", "xdut.innn", 0.1e-12, -0.1e-12, 0.3e-12 / TWO_N_UT_27C, 0),
+        junction("xdut.xota.x12", "xdut.inpp", 0.4e-12, 0, 0, 0.4e-12 / TWO_N_UT_27C),
         junction("xdut.xota.x13", "xdut.innp", 0.5e-12, 0, 0, 0),
         junction("xdut.xservo.xmr1", "xdut.innp", 1e-9, 1e-9, 1e-6, 1e-6),      # outside the OTA
     ])
