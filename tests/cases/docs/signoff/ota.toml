@@ -1,0 +1,4 @@
+[library]
+cells = ["mbf_ota"]
+layout = "build/layout/{cell}.gds"
+schematic = "circuit/{cell}.spice"
