@@ -4,10 +4,28 @@ CROSSING_BENCHES = gain aol ac loop power headroom
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs,fs_hot
 PLOT_RUN ?= build/signoff/channel/spec
 PYTHON_EXE ?= $(PYTHON)
+PYTHON_PACKAGES = numpy pytest gdstk matplotlib
+PIP_INSTALL = $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check
+TEST_TOOLS = ngspice patch
+SIM_TOOLS = ngspice magic netgen klayout signoff
 
-.PHONY: tables size netlists sim test signoff layout extracted crossings model area plots
+.PHONY: packages test-tools sim-tools tables size netlists sim test signoff layout extracted crossings model area plots docs
 
-tables:
+# SET-UP
+# A Debian system Python refuses plain pip installs, so the install is retried with its override.
+packages:
+	@$(PYTHON) -c "import numpy, pytest, gdstk, matplotlib" 2>/dev/null || \
+	$(PIP_INSTALL) $(PYTHON_PACKAGES) || $(PIP_INSTALL) --break-system-packages $(PYTHON_PACKAGES)
+
+test-tools:
+	@sh .ci/tools $(TEST_TOOLS)
+
+sim-tools:
+	@sh .ci/tools $(SIM_TOOLS)
+
+# BUILDS AND RUNS
+
+tables: packages
 	$(PYTHON) -m mbf.tables --out build/tables
 
 size: tables
@@ -16,14 +34,18 @@ size: tables
 netlists:
 	$(PYTHON) circuit/mbf_feedback.py
 
-sim: extracted
+sim: sim-tools extracted
 	for bench in $(BENCHES); do signoff sim signoff/channel.toml $$bench --corner tt || exit 1; done
 
-test: tables
+test: test-tools tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: extracted
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+# Each run records its commit beside its report, for make docs and make plots.
+signoff: sim-tools extracted
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || exit 1; \
+	    git describe --always --dirty > build/signoff/$$(basename $$config .toml)/commit; \
+	done
 
 crossings: extracted
 	$(PYTHON) -m mbf.crossings build/layout/mbf_ota_merged.spice build/crossings/mbf_ota_merged.spice
@@ -50,3 +72,6 @@ area:
 plots: layout
 	$(PYTHON) -m mbf.plots $(PLOT_RUN)
 	$(PYTHON_EXE) layout/picture.py --width 320
+
+docs:
+	$(PYTHON) -m mbf.docs --runs build/signoff
