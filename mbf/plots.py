@@ -40,16 +40,20 @@ class PlotError(Exception):
 # RUN LABELS
 
 def _configuration(run):
+    """'configuration channel, SIGNOFF PASS, commit c3c90cf' from the report and commit beside the spec folder."""
     report = run.parent / "report.json"
     try:
-        name = json.loads(report.read_text()).get("name")
+        data = json.loads(report.read_text())
+        name, verdict = data.get("name"), data.get("verdict")
     except FileNotFoundError:
         raise PlotError(f"{report}: file not found, so {run} is not the spec folder of a signoff run") from None
     except (OSError, json.JSONDecodeError, AttributeError) as error:
         raise PlotError(f"{report}: cannot read ({error})") from None
-    if not name:
-        raise PlotError(f"{report}: no configuration name")
-    return name
+    if not name or not verdict:
+        raise PlotError(f"{report}: no configuration name or verdict")
+    commit = run.parent / "commit"
+    recorded = commit.read_text().strip() if commit.is_file() else ""
+    return f"{name}, SIGNOFF {verdict}, commit {recorded or 'not recorded'}"
 
 
 def _conditions(folder):
@@ -80,7 +84,7 @@ def _netlist(folder):
 
 
 def run_label(run, folder, source="Transistors"):
-    return (f"{source}, configuration {_configuration(run)}, signoff run in {run}, {_conditions(folder)}.\n"
+    return (f"{source}, signoff run of configuration {_configuration(run)}, {_conditions(folder)}.\n"
             f"Netlist: {_netlist(folder)}.")
 
 
@@ -138,7 +142,7 @@ def gain(run, path):
     axes.set_title("Closed-loop gain of the channel", fontsize=TITLE_SIZE)
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7, loc="lower center")
-    _save(figure, path, f"Transistors, configuration {_configuration(run)}, signoff run in {run}.\n"
+    _save(figure, path, f"Transistors, signoff run of configuration {_configuration(run)}.\n"
                         f"Netlist: {labels[0]}.\nShaded from 39 to 41 dB, dashed at 5 Hz and 10 kHz.")
     return curves
 
@@ -246,7 +250,7 @@ def model(run, path):
     bottom.set_xlabel("time (s)")
     for axes in (top, bottom):
         axes.grid(True, lw=0.3)
-    _save(figure, path, f"Python model, configuration {_configuration(run)}, signoff run in {run}, tt.\n"
+    _save(figure, path, f"Python model, signoff run of configuration {_configuration(run)}, tt.\n"
                         f"Parameters from block benches. Netlist: {netlist}.\n"
                         "The model is linear, so OUT is not held within the supply as the transistors hold it.")
     return time, vin, vout

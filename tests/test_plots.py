@@ -41,7 +41,8 @@ def cmrr_sample(folder, cmrr_db):
 def make_run(root, samples=SAMPLES_DB, model=True, cells=EXTRACTED):
     run = root / "spec"
     run.mkdir(parents=True)
-    (root / "report.json").write_text(json.dumps({"name": "channel", "figures": {}}))
+    (root / "report.json").write_text(json.dumps({"name": "channel", "verdict": "PASS", "figures": {}}))
+    (root / "commit").write_text("0123abc\n")
 
     # 100 of gain between 1 Hz and 20 kHz, a tenth of it at ss_cold
     f = np.logspace(-3, 6, 181)
@@ -168,10 +169,24 @@ def test_labels_name_the_netlist(tmp_path):
     folder = extracted / "noise" / "tt"
 
     label = plots.run_label(extracted, folder)
-    assert label.startswith("Transistors, configuration channel")
+    assert label.startswith("Transistors, signoff run of configuration channel, SIGNOFF PASS, commit 0123abc")
+    assert str(extracted) not in label
     assert "tt, 0.5 V, 27 C" in label
     assert "mbf_ota extracted from its layout" in label
     assert "every cell from its schematic" in plots.run_label(schematic, schematic / "noise" / "tt")
+
+
+def test_label_of_a_run_without_commit_says_so(tmp_path):
+    run = make_run(tmp_path / "run")
+    (tmp_path / "run" / "commit").unlink()
+    assert "channel, SIGNOFF PASS, commit not recorded" in plots.run_label(run, run / "noise" / "tt")
+
+
+def test_report_without_verdict_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (tmp_path / "run" / "report.json").write_text(json.dumps({"name": "channel"}))
+    with pytest.raises(PlotError, match="no configuration name or verdict"):
+        plots.noise(run, tmp_path / "noise.png")
 
 
 def test_record_as_wrdata_or_table(tmp_path):
