@@ -2,7 +2,7 @@ Crossings
 =========
 
 The crossings are the corners that the specification's ranges allow beyond the three sign-off
-corners. We run each block's shortest testbench once at each of them, outside CI, with
+corners. Each block's shortest testbench runs once at each of them, outside CI, with
 
 ::
 
@@ -13,9 +13,18 @@ gain, aol, ac, loop, power and headroom testbenches at the five crossings, and t
 testbench at tt with the inverting side's input junction areas scaled by 1.02
 (``python3 -m mbf.crossings`` writes that copy of the merged extraction, and ``-D merged=`` points
 the run at it). ``crossings/crossings.toml`` includes ``signoff/channel.toml`` and adds the
-corners, so it is not one of the configurations that CI runs. Every figure below is from that run,
-with the OTA extracted from its layout and the other blocks from their schematics. The run's own
-table labels every row "on the schematic", although its netlist holds the extracted OTA.
+corners, so it is not one of the configurations that CI runs. signoff labels every row "on the
+schematic", because four of the five blocks have no layout.
+
+Run
+---
+
+Every figure of this note comes from one ``make crossings`` on the tree of commit 2c75b78, whose
+circuits and layout are those of b95e739 (the OTA resized for fs at 70 C), with the OTA extracted
+from its layout and the other blocks from their schematics. Its run folders were not kept. From
+2c75b78 to c3c90cf the circuits and the layout changed only in comments of ``mbf_bias``, and the
+crossing testbenches and their posts gained only the power testbench's split by block. The
+crossings were not run on c3c90cf.
 
 Corners
 -------
