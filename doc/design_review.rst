@@ -44,7 +44,7 @@ Findings
      - high
      - R1 keeps the junctions near zero bias. The noise post script adds 2qI for each input node
        from the operating point and prints it apart (``vin_shot_uvrms``).
-     - ``noise.vin_uvrms``, ``test_shot_noise_hand_value``
+     - ``noise.vin_uvrms``, ``test_shot_noise_by_hand`` in ``tests/test_measure.py``
    * - R3
      - A pfet_01v8 pseudo-resistor moves 30 to 250 times between ss_cold and ff_hot, so it cannot set
        the lower edge.
@@ -58,7 +58,8 @@ Findings
      - high
      - VB4 comes from an open-loop replica in ``mbf_bias`` (diode copy of MN5 at node R, diode copy of
        MNA4 with its body on R).
-     - ``power.iout_ua`` at every corner, ``ac.fhigh_hz`` at ss_cold, ``loop.pm_deg`` at ff_hot
+     - ``output_stage_current_mn5`` and ``_mn6`` at every corner, ``ac.fhigh_hz`` at ss_cold,
+       ``loop.pm_deg`` at ff_hot
    * - R5
      - A single-device Cf against a 75 um Cin moves Cin/Cf by 0.21 dB at the MIM edge corners.
      - medium
@@ -96,15 +97,17 @@ Findings
        tail was tried and latched at ff_hot, which confirms the case. The start-up bench meets
        40.1 dB at tt without a shunt. The pseudo-resistor's spread is still open (lower edge 0.27 Hz
        at tt, 56 Hz at ff_hot), and no start-up shunt is built.
-     - ``ac.flow_hz``, ``loop.servo_pm_deg``, ``startup.gain_db``, pending rows
+     - ``ac.flow_hz``, ``loop.servo_pm_deg``, ``startup.gain_db``, ``lower_band_edge_temperature``,
+       ``lower_band_edge_hot_stretch``
    * - S2
      - The steering pair covers far less than 50 mV of body offset, and the mismatch run judged only
        CMRR, so a railed sample could pass.
      - high
      - The cmrr post script refuses a sample whose OUT is within 50 mV of a rail or whose
        differential gain is outside 39 to 41 dB. The servo's headroom is a project row (VS within
-       60 mV of VCM). The steering pair still covers only about 7 mV of body offset, but over the
-       30 samples VS moves at most 34 mV at tt, so the range is not yet the limit.
+       60 mV of VCM). The steering pair still covers only about 7 mV of body offset. In the whole
+       run of the first cut VS moved at most 34 mV over the 30 samples at tt. The row
+       ``servo_headroom_mismatch`` now holds that figure, and U3 takes it up.
      - ``cmrr_mismatch``, ``servo_headroom``, ``servo_headroom_mismatch``, ``test_post.py`` rail and
        low-gain cases
    * - S3
@@ -137,43 +140,43 @@ Second cut
        gain fell to 55.06 dB.
      - high
      - A common-mode loop (XMC1 to XMC8) holds the mean of XA and XB at R by trim sinks, fed by a
-       PMOS bleed. MN5 carries 318, 324 and 270 nA at tt, ss_cold and ff_hot, and the loop has
-       106, 111 and 67 degrees of margin.
+       PMOS bleed. The rows ``output_stage_current_mn5`` and ``common_mode_phase_margin`` hold the
+       MN5 current and the loop's margin at every corner (results table of the datasheet).
      - ``common_mode_phase_margin``, ``output_stage_current_mn5`` and ``_mn6``, ``ota_open_loop_gain``
    * - T2
      - CMRR under mismatch came from the VBP mirror starving the output stage through T1. Ten of 30
        samples were under 40 dB, the lowest 30.5 dB.
      - high
-     - Fixed by T1. The lowest of the 30 samples is 64.7 dB (sample 26), and the output-stage
-       currents of every sample stay within 258 to 368 nA.
+     - Fixed by T1. The rows ``cmrr_mismatch`` and ``output_stage_current_mn5_mismatch`` hold the
+       lowest CMRR and the output-stage currents over the 30 samples (results table of the
+       datasheet).
      - ``cmrr_mismatch``, ``cmrr_mismatch_stretch``, ``output_stage_current_mn5_mismatch`` and
        ``_mn6_mismatch``
    * - T3
      - The input nodes held 6.6 pF, so beta was about 1/220 and the gain row needed 58.8 dB of
        open-loop gain at every corner. At tt with 0 C or 70 C the gain was already 39.6 dB.
      - high
-     - The input nodes now hold about 4.4 pF on the extracted OTA, against 25 pF of Cin (three Cf
-       units and 390 Cin units), and the OTA gives 60.7, 57.6 and 60.1 dB. The 62 dB target is
-       missed. The gain is 40.33, 39.85 and 40.38 dB at the three corners and 40.31 and 40.25 dB
-       at tt with 0 C and 70 C.
+     - Cf is three units and Cin 390 units (25 pF), against about 4.4 pF on each input node of the
+       extracted OTA (``cin`` bench in ``doc/layout.rst``). The 62 dB target is missed, and the rows
+       named here hold the open-loop and midband gains at every corner and temperature.
      - ``midband_gain``, ``midband_gain_temperature``, ``ota_open_loop_gain``
    * - T4
      - The lvt PMOS threshold is about 0.59 V at ss and 0 C, so the PMOS bias did not fit in
        0.45 V and the channel was dead at ss_cold.
      - high
      - The VBP diode and every PMOS source on VBP have their bodies on VBP, and the input pairs run
-       at low density. The smallest drain-source voltage of the current sources is 7.9 mV above
-       4 UT at ss_cold, and every crossing keeps its headroom (``doc/crossings.rst``).
+       at low density. ``bias_headroom`` holds the smallest drain-source voltage of the current
+       sources above 4 UT at every corner, and every crossing keeps its headroom
+       (``doc/crossings.rst``).
      - ``bias_headroom``, ``output_mirror_headroom``, every row at ss_cold
    * - T5
      - The servo pseudo-resistor fell 17 times from 27 C to 70 C, so the lower edge was 7.5 Hz at
        tt and 70 C and 56 Hz at ff_hot.
      - high
      - The servo resistor is two chains of lvt NMOS whose gates follow replicas at a fixed current
-       density from the VBS branch, so the conductance goes as current over UT. With Cf and Cin tripled
-       and the input diffusions drawn at their minimum, the lower edge is 0.074, 0.031 and
-       0.79 Hz at tt, ss_cold and ff_hot, and 0.39 Hz at tt and 70 C, so the 1 Hz stretch row at
-       70 C is met.
+       density from the VBS branch, so the conductance goes as current over UT. Cf and Cin were
+       tripled and the input diffusions are drawn at their minimum, and the rows named here hold
+       the lower edge at every corner and at 70 C, the 1 Hz stretch row included.
      - ``lower_band_edge``, ``lower_band_edge_temperature``, ``servo_phase_margin``, ``startup``,
        ``lower_band_edge_hot_stretch``
    * - T6
@@ -187,7 +190,8 @@ Second cut
        servo had been tuned against an ideal 2.5 nA source.
      - high
      - XMB4 is one 10 um finger of XMB2 at 16.7 nA into XMB5, which is 6.67 times the servo's
-       4 um unit. XMB5 carries 16.5, 14.4 and 19.4 nA at tt, ss_cold and ff_hot.
+       4 um unit. On the second cut's schematic the power bench's device table gave 16.5, 14.4 and
+       19.4 nA in XMB5 at tt, ss_cold and ff_hot (design notes, Servo bias from a narrow mirror).
      - ``lower_band_edge``, ``power`` device table
    * - C2
      - The loop gain is only 3 to 6, so the closed-loop gain follows the open-loop gain. In the
@@ -195,28 +199,31 @@ Second cut
        seeds, and 39.5 dB at ff, 70 C and 0.45 V.
      - medium
      - Cf and Cin were tripled for the lower edge, which raises beta to about 1/150 and the loop
-       gain with it. On the extracted OTA the gain is 39.85 to 40.38 dB over the corners and 39.97
-       to 40.38 dB over the crossings. ff, 0 C and 0.55 V was not run.
+       gain with it. ``midband_gain`` holds the gain at every corner on the extracted OTA, and the
+       crossing run gives 39.74 to 40.38 dB (``doc/crossings.rst``). ff, 0 C and 0.55 V was not
+       run.
      - ``midband_gain``, ``make crossings`` (gain at each crossing)
    * - C3
      - At power-up VS starts at 0 V, not at VCM, so at ss_cold OUT sits at VSS for about 5 ms and
        is still 31 mV off at 0.5 s in the reviewer's deck.
      - medium
-     - The start-up row reads the gain from 0.4 to 0.5 s. With the 20 nA servo amplifier it gives
-       39.90 dB at ss_cold.
+     - The start-up row reads the gain from 0.4 to 0.5 s, with the 20 nA servo amplifier, at every
+       corner.
      - ``startup``
    * - C4
      - The well junction of XMSB loads VS with 1.25 nA at ff_hot, and the reviewer's channel deck
        gave +20.7 mV of output offset there.
      - low
-     - Confirmed on the integrated design, where the offset was 47.3 mV at ff_hot. The servo
-       amplifier now has a 20 nA tail, and the offset is 5.9 mV at ff_hot.
+     - Confirmed on the integrated design, where the whole run of the second cut's schematic gave
+       47.3 mV at ff_hot. The servo amplifier now has a 20 nA tail, and ``output_offset`` holds the
+       offset at every corner.
      - ``output_offset``
    * - C5
      - MP7 kept only 2.5 UT of source-drain voltage at ff_hot with its gate on VBP.
      - low
      - Already fixed when the review ran: MP7 and MP8 take their gate from a replica with its body
-       on VCM, and MP7 keeps 82 mV above 4 UT at ff_hot.
+       on VCM. On the second cut's schematic MP7 kept 81 mV above 4 UT at ff_hot (design notes,
+       Output mirror), and ``output_mirror_headroom`` now holds that figure at every corner.
      - ``output_mirror_headroom``
    * - C6
      - The plan's text disagreed with itself: XMB2 runs at 3.3 nA per square, not 1.7, and the
@@ -226,3 +233,75 @@ Second cut
        gives one density for the G and H replicas.
      - none
 
+
+Signed-off channel
+------------------
+
+The channel that passed both sign-off configurations, with the OTA drawn and extracted and the
+other blocks schematic, was reviewed against one whole run's report, by operating points of every
+device at the three corners, by the mismatch samples at every corner and by transients of a 20 mV
+electrode step (U1 to U6). No figure of this table is given before a run makes it, so each finding
+names the row or test that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - After an electrode step OUT sits on a rail for seconds at tt and minutes at ss_cold. The
+       servo winds VS to its rail, and the input nodes return only through their pseudo-resistors,
+       so one artefact blinds the channel far longer than the model's recovery.
+     - high
+     - A fast-settle input (FS) returns the input nodes to their references and holds the servo at
+       VCM while it is asserted, through switches whose leakage with FS low moves neither the lower
+       edge nor the noise. The natural recovery without FS has its own row.
+     - ``recovery_natural`` and ``recovery_fast_settle`` of the recovery bench, at every corner
+   * - U2
+     - Diode-connected devices and the servo's tail leave their region at the corners, so the
+       PMOS-pair mirror and the replica mirrors run far from their drawn ratios, and the headroom
+       figure does not look at them.
+     - high
+     - Every MOS that is not an input device is in the headroom figure at every corner: current
+       sources by their drain-source voltage, diodes by their gate-source voltage, each against
+       4 UT, with the worst device named.
+     - ``bias_headroom``, ``output_mirror_headroom`` and ``pmos_mirror_ratio``, at every corner
+   * - U3
+     - Mismatch uses most of the servo's range, so the 60 mV row passes on 30 samples while a
+       share of channels in a large array would fail it.
+     - high
+     - Less offset at the steering node, so that the samples use at most half of the range.
+     - ``servo_headroom_half_mismatch`` over the 30 samples
+   * - U4
+     - The README and the datasheet called every channel row "extracted", although the gain, the
+       lower edge and the bias come from schematics, and two 'tool:' rows of the pending list
+       blamed signoff for the project's own choices.
+     - high
+     - Both 'tool:' rows are dropped. The results tables are typed out from the run's report by
+       ``make docs``, with the netlist derived from the report ("OTA extracted, other blocks
+       schematic" until every block is drawn). The noresistor diode cards are the project's choice,
+       with its reason in the design notes.
+     - ``make docs`` (``mbf/docs.py``), ``tests/test_docs.py``
+   * - U5
+     - Stale figures in the fault note and this table, the junction constant 2nUT of the noise
+       estimate taken at one temperature, no record of the crossing run, plot footnotes naming a
+       folder that every run empties, a claim of clean DRC under the layout fault, and "we" in the
+       documents.
+     - medium
+     - The fault figures come from the named run, and the earlier findings name their run or their
+       row. 2nUT follows the bench temperature. ``doc/crossings.rst`` names its command and commit,
+       the plots name the run's configuration, verdict and commit, and the layout fault's entry
+       says that it runs LVS alone. The documents speak without "we".
+     - ``test_noise_junctions_follow_the_temperature`` in ``tests/test_post.py``,
+       ``tests/test_plots.py``, ``doc/faults.rst``, ``doc/crossings.rst``, this table
+   * - U6
+     - The channel's noise and power efficiency and its area lag the field. The drawn OTA is
+       several times its own rule estimate, and the input wells force a large Cin.
+     - medium
+     - The next step, which draws the whole channel: one well per body net, filled rows, MIM over
+       devices where the kit allows, and less well on the input nodes with Cin recentred.
+     - the drawn area of every block and of the channel, once the next step has drawn them
