@@ -65,8 +65,8 @@ returns on a met2 track below the body.
 XMSR shares its n-well net with XMSA but not the pair's common centroid. Its fingers are 8 um
 (W=48, nf=6) against 9.6 um for XMSA and XMSB, so it stands in its own row just above the pair.
 
-The cell is 196.7 um by 731.3 um (``mbf_ota.area_um2`` = 143810 from ``signoff run
-signoff/ota.toml -j 2``).
+The cell that ``make layout`` draws at commit c3c90cf is 196.7 um by 731.3 um. Its area
+(``mbf_ota.area_um2``) is in the area table of ``doc/datasheet.rst``, typed out from the OTA's run.
 
 Finger counts
 -------------
@@ -97,8 +97,9 @@ XMP7, XMP8                   30  10 um     2 um
 
 Source and drain strips are 0.29 um wide, the licon and 0.06 um to each gate, which is the least
 that the contact rules allow. Shared strips then give each input device about half the junction
-area of ``mbf.tables.junctions``: Magic reports AS + AD of 101.5 to 107.3 um2 for an NMOS input
-device (197.2 um2 in the schematic) and 165.3 um2 for a PMOS input device (324.8 um2).
+area of ``mbf.tables.junctions``. In ``make extracted`` at commit c3c90cf, Magic reports AS + AD of
+101.5 to 107.3 um2 for an NMOS input device (197.2 um2 in the schematic) and 165.3 um2 for a PMOS
+input device (324.8 um2).
 
 Merged fingers
 --------------
@@ -132,7 +133,8 @@ step stops if any device differs, if the deep n-well area disagrees with the GDS
 - the wells on VDD and VSS themselves get none.
 
 The diodes do not enter the merged netlist, because signoff holds that netlist to the schematic.
-The wells testbench places them (see ``doc/notes-wells.rst``).
+The wells testbench places them (design notes, Well leakage). The areas below are those that
+``make extracted`` writes at commit c3c90cf.
 
 ==========  =======  ========  ==============
 Net         Well     Area      Perimeter
@@ -141,24 +143,27 @@ INNN, INPN  p-well   2517 um2  481.5 um
 INNP, INPP  n-well   2102 um2  366.0 um
 R           p-well   237 um2   114.8 um
 VBP         n-well   9029 um2  1669.6 um
-VCM         n-well   978 um2   256.1 um
+VCM         n-well   1040 um2  265.2 um
 VS          n-well   503 um2   129.2 um
 xa, xb      p-well   1026 um2  344.9 um
 y           n-well   2061 um2  359.8 um
-p           n-well   228 um2   60.8 um
+p           n-well   216 um2   72.8 um
 ==========  =======  ========  ==============
 
 Sign-off
 --------
 
-``signoff run signoff/ota.toml`` passes DRC (KLayout and Magic), LVS (40 devices and 15 ports) and
-extraction. The OTA row on the merged extracted OTA gives 60.68 dB at tt, 57.66 dB at ss_cold and
-60.05 dB at ff_hot. Magic's netlist finger by finger gives no value at tt and ss_cold.
+``signoff run signoff/ota.toml`` at commit c3c90cf passes DRC (KLayout and Magic), LVS (40 devices
+and 15 ports) and extraction (SIGNOFF PASS). Its one row, the open-loop gain on the merged
+extracted OTA, is in the OTA results table of ``doc/datasheet.rst``. Magic's netlist finger by
+finger gives no value at tt and ss_cold.
 
-The cin bench of the channel on the extracted OTA gives a largest input node of 4.38 pF at tt,
-4.31 pF at ss_cold and 4.12 pF at ff_hot (17.6 % of Cin at tt). The extraction keeps the well
-capacitance as plain capacitors on area, with no junction leakage: INPN 340 fF and INNN 326 fF to
-VDD (deep n-well), INPP 263 fF and INNP 266 fF to VSS (n-well), XA 225 fF and XB 251 fF to VDD,
+In the channel, the cin bench on the extracted OTA gives the largest input node against Cin
+(``input_capacitance_share`` in the results table). At commit c3c90cf that node holds 4.38 pF at
+tt, 4.31 pF at ss_cold and 4.12 pF at ff_hot (``cin.cnode_pf`` in ``signoff run
+signoff/channel.toml``). The extraction keeps the well capacitance as plain capacitors on area,
+with no junction leakage. In ``make extracted`` at commit c3c90cf: INPN 340 fF and INNN 326 fF to
+VDD (deep n-well), INPP 263 fF and INNP 265 fF to VSS (n-well), XA 225 fF and XB 251 fF to VDD,
 Y 260 fF and VBP 1141 fF to VSS. OUT couples 0.35 fF to INNN, 0.30 fF to INPN, 0.18 fF to INNP and
 0.15 fF to INPP. The two NMOS input nodes couple 0.40 fF to each other and the two PMOS input nodes
-1.02 fF. The channel's figures on the extracted OTA are in the README.
+1.02 fF. The channel's figures on the extracted OTA are in the README's results table.
