@@ -53,30 +53,33 @@ carries the 20 nA of its replica XMB9.
   lvt PMOS is faster at fs than at ff, and at fs and 70 C a sparser diode falls under 1 UT, so the
   mirror leaves its ratio and the loop settles with XA and XB far below R.
 - CMF drives the gates of two NMOS trims (XMC7, XMC8) that sink from XA and XB.
-- The bleed is sized so that the trims carry about 90 nA at tt and ss_cold and 290 nA at ff_hot.
+- The bleed is sized so that the trims carry about 90 nA at tt and ss_cold and 290 nA at ff_hot
+  (operating points of the second cut's schematic, design notes, PMOS diodes at ff_hot).
   The trims can only sink, so the bleed must exceed the worst shortfall at every corner and sample.
 - CMT carries 10 pF through 0.4 MOhm. The capacitor sets the dominant pole and the resistor a zero
   near 40 kHz, ahead of the XA pole. The trims' gates load CMT, and with 1 MOhm their pole fell
-  inside the loop at fs and 70 C, where the trims sink 0.8 uA and the crossover is near 55 kHz.
+  inside the loop at fs and 70 C (design notes, Crossing at fs and 70 C, attempts 2 and 3).
 
 MN5, MN6 and their replica XMB7 have their gates and bodies tied, which lowers the gate voltage of
-MN5 at ss_cold to about 0.30 V and keeps the PMOS pair's output above 4 UT.
+MN5 at ss_cold to about 0.30 V (design notes, Steering by the load gate) and keeps the PMOS pair's
+output above 4 UT.
 
 MP7 and MP8 keep the body-driven mirror, with their bodies on Y. Their common gate VBY comes from a
 replica of MP7 (XMYR, fed by XMYN) whose body sits on VCM. MP7 is five times XMYR, so Y settles
-below VCM: 0.18 V at tt, 0.14 V at ss_cold and 0.29 V at ff_hot. At fs and 70 C XMYR is under
-1 UT, Y rises to 0.37 V, and MP7 still has 4 UT. MN5 and MN6 stay within 3% of each other at the
-three corners.
+below VCM (0.18 V at tt in the scratch operating points of the design notes, Crossing at fs and
+70 C). At fs and 70 C XMYR is under 1 UT and Y rises, and MP7 still has 4 UT
+(``output_mirror_headroom`` at the crossings, ``doc/crossings.rst``). The rows
+``output_stage_current_mn5`` and ``_mn6`` give MN5 and MN6 at every corner.
 
 Offset steering
 ---------------
 
 The tailed PMOS steering pair cannot fit between VDD and XA at ss_cold. It is replaced by two
 PMOS sources with a common gate VSP, set by a replica (XMSR, fed by XMSN) whose body sits on VCM.
-XMSA has its body on VCM and carries 100 nA. XMSB has its body on VS, so the servo steers through
-its body. VS rests at VCM, where the servo integrator starts at power-up. A body-driven stage
+XMSA has its body on VCM and is sized for 100 nA. XMSB has its body on VS, so the servo steers
+through its body. VS rests at VCM, where the servo integrator starts at power-up. A body-driven stage
 left the servo output 40 to 100 mV away from VCM, and the start-up row failed at tt because the
-integrator slews a few tens of mV per second.
+integrator slews a few tens of mV per second (design notes, Start-up with VS away from VCM).
 
 Budgets
 -------
@@ -113,13 +116,14 @@ diode takes 0.34 V) and the mirrors under the PMOS diodes (XMB3, XMSN, XMYN). Th
 of the output mirror, MP7, has its own row, because its source-drain voltage is its body bias.
 
 On the schematic with estimated loads (``signoff run signoff/channel.toml`` before the OTA was
-drawn) the open-loop gain is 60.9 dB at tt, 57.8 dB at ss_cold and 58.4 dB at ff_hot, and on the
-extracted OTA (the same run with ``make extracted`` done) 60.7, 57.6 and 60.1 dB, short of the
-62 dB target in both. The conductance at XA is mostly the output conductance of the pairs, the
-bleed and the steering source, not the body-diode load. The input nodes hold about 4.4 pF on the
-extracted OTA instead of 6.6 pF. Cf is three units and Cin 390, so the input junctions leak against
-three times the first cut's capacitance and beta is about 1/150. On the extracted OTA the gain lies
-between 39.85 and 40.38 dB over tt, ss_cold, ff_hot and tt at 0 C and 70 C.
+drawn) the open-loop gain was 60.9 dB at tt, 57.8 dB at ss_cold and 58.4 dB at ff_hot, short of the
+62 dB target. On the extracted OTA it is the ``ota_open_loop_gain`` row of the results tables,
+still short of that target. The conductance at XA is mostly the output conductance of the pairs,
+the bleed and the steering source, not the body-diode load. The input nodes hold about 4.4 pF on
+the extracted OTA instead of 6.6 pF (``doc/layout.rst``). Cf is three units and Cin 390, so the
+input junctions leak against three times the first cut's capacitance and beta is about 1/150. The
+rows ``midband_gain`` and ``midband_gain_temperature`` give the gain on the extracted OTA over the
+corners and at 0 C and 70 C.
 
 Loop stability
 --------------
@@ -139,7 +143,7 @@ diode with source and body on OUT, each fed from a fixed share of the 2.5 nA ser
 the replica's gate-source voltage conducts about J (W/L) / UT, so the resistance follows the bias
 current and UT rather than a threshold. The two chains pull OUT back from either side at power-up.
 The amplifier has a 20 nA tail, because the well junction of XMSB loads VS with about 1 nA at
-ff_hot.
+ff_hot (design notes, Steering junction on VS).
 
 Three effects spread the resistance beyond UT: the chain and the replica sit in different model
 bins at ss_cold, the replica's gate-source voltage is near UT when hot, and the chain's junctions
