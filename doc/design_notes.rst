@@ -142,7 +142,7 @@ the corner's model files, and none of those decks is kept.
 Input bodies sit at their rails
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We first hoped to give the PMOS pairs forward body bias through VPB. An operating point showed
+The first plan gave the PMOS pairs forward body bias through VPB. An operating point showed
 INPP and INNP within 25 mV of VDD and INPN and INNN within 25 mV of VSS at all three corners,
 whatever the taps of ``mbf_vcm``. The pseudo-resistors pass far less than the source junctions, so
 each input node settles where its junctions balance. The input pairs therefore get no body bias,
@@ -160,7 +160,7 @@ Common-mode loop phase margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 2 pF and then 4 pF on CMT the loop gave 49 and 50 degrees at tt. Its loop gain showed a
-second pole near 10 kHz, which we take to be XA, since XA carries the gate of MN5 and the drains of
+second pole near 10 kHz, most likely XA, since XA carries the gate of MN5 and the drains of
 the wide pair devices. A smaller sense current lowered the crossover to 7 kHz without gaining
 phase. A 1 MOhm xhigh_po
 resistor in series with 10 pF gives a zero near 16 kHz, and the margin is now 65 to 80 degrees
@@ -180,8 +180,8 @@ in the last whole run converged by true gmin stepping after dynamic gmin steppin
 Steering by the load gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tailed steering pair does not fit between VDD and XA at ss_cold (XA sits at 0.30 V). We first
-drove the gate of MNB4 with VS. MNB4 carries only 30 nA and can only sink, so an offset that needs
+The tailed steering pair does not fit between VDD and XA at ss_cold (XA sits at 0.30 V). The first
+fix drove the gate of MNB4 with VS. MNB4 carries only 30 nA and can only sink, so an offset that needs
 current into XB sends VS to a rail: 3 of 30 mismatch samples left VS more than 60 mV from its
 rest, up to 223 mV.
 
@@ -405,7 +405,7 @@ point confirms the cause. The source junction of XMSB, forward-biased by VDD - V
 onto VS, against a 2.4 nA tail. The pair then carried 0.60 nA on the VCM side and 1.83 nA on the
 N side, so N, and with it OUT, sat 51 mV above VCM.
 
-We raised the tail to 20 nA (eight units) and widened the pair to 728 um so that its density, and
+The tail was raised to 20 nA (eight units) and the pair widened to 728 um so that its density, and
 the 35 mV left to the tail at ss_cold, stay as before. The loads are 7.2 um at twice the old
 density, which gives them more source-drain voltage at ff_hot. Scratch operating points at ff_hot
 gave 14 mV of offset with a 10 nA tail and 9 mV with 20 nA. The rest comes from the loads and the
@@ -450,7 +450,7 @@ the ff_hot edge to 4.15 Hz, and the servo margin fell to 54 degrees (scratch and
 The old amplifier was weaker there. Unbalanced by the steering junction, its pair gave about
 24 nS against the 26 nS with which the junction loads VS, so its DC gain was near 1 and the
 integrator gave about half its gain (estimated from the scratch operating point). The new
-amplifier has a gain near 10 there. We tried the following at ff_hot (scratch):
+amplifier has a gain near 10 there. These changes were tried at ff_hot (scratch):
 
 ============================================  ============  ================
 change                                        residual (%)  -3 dB edge (Hz)
@@ -466,17 +466,17 @@ chain junctions removed (AS, PS near zero)    18.5          3.51
 Scaling the feed hardly moves the servo at ff_hot, because the replica sits near 1 UT there and the
 chain junctions carry part of the current. Only the capacitor acts at every corner, so XCS is now
 80 pF (200 um square). The ss_cold edge falls to 0.039 Hz, yet the startup row rose from
-39.16 dB to 39.84 dB at ss_cold. We expect that the 20 nA amplifier slews VS up from 0 V eight
-times faster, but did not check it. The well on N for the last chain device was left out of this
+39.16 dB to 39.84 dB at ss_cold. The 20 nA amplifier should slew VS up from 0 V eight times
+faster, which was not checked. The well on N for the last chain device was left out of this
 cut.
 
 Junction bleed on G
 ~~~~~~~~~~~~~~~~~~~
 
-To take replica current away only when hot, we tried a p+ to n-well diode from G to VSS, whose
+To take replica current away only when hot, a p+ to n-well diode was tried from G to VSS, whose
 forward current grows steeply with temperature (sky130_fd_pr__diode_pd2nw_05v5, scratch). With
 area and perimeter in metres it carried 15 fA at ff_hot, and with them in microns the operating
-point put G above VDD with 3.2 uA in the diode at tt. We did not pursue it, and the capacitor was
+point put G above VDD with 3.2 uA in the diode at tt. It was not pursued, and the capacitor was
 used instead.
 
 Figures of the second pass
@@ -532,7 +532,7 @@ with scratch copies of the configurations, as each note says.
 
 
 Finger width moved the open-loop gain
-    Our first nf choice put the PMOS inputs at 4.75 um fingers and the output devices at 3 to 4 um.
+    The first nf choice put the PMOS inputs at 4.75 um fingers and the output devices at 3 to 4 um.
     The schematic aol then gave 64.1 dB at tt and 46.8 dB at ff_hot, against 68.0 dB and
     55.06 dB for the first cut. With the widths in the table it gives 67.7 dB and 53.95 dB
     (``signoff sim signoff/channel.toml aol``). The PMOS inputs need 26 fingers for that, an odd
@@ -564,7 +564,7 @@ Extracted OTA has no operating point at tt
     finger, and not to the schematic with nf, so the layout is not the cause. Either netlist
     converges at gmin 1e-12, where the extracted OTA gives 67.97 dB and the finger-by-finger
     schematic 67.93 dB, so the layout costs no gain. ``itl1``, ``gminsteps``, ``.nodeset`` and an
-    ``rshunt`` of 1e16 did not help, and we have not found which node stops the stepping. The
+    ``rshunt`` of 1e16 did not help, and the node that stops the stepping was not found. The
     input bodies float on their junction currents (INPP sits at 0.475 V on the schematic at 1e-15
     and at 0.378 V in the extracted OTA at 1e-12). At ff_hot the extracted OTA converges and
     gives 54.98 dB, against 53.95 dB on the schematic. With Magic's netlist merged back into one
@@ -713,7 +713,7 @@ Cause
 
 The kit's fs corner moves the lvt PMOS further than its ff corner does: vth0 by +0.155 V and u0 by
 +10 %, against +0.09 V and +7 % at ff. The lvt NMOS is slow there (+0.027 V, -5 %). At fs and 70 C
-the lvt PMOS is therefore the fastest of any corner we run, and every PMOS diode biased at the low
+the lvt PMOS is therefore the fastest of any corner that is run, and every PMOS diode biased at the low
 density that ss_cold needs falls under 4 UT (118 mV). In the operating point of the first OTA:
 
 .. list-table::
@@ -759,8 +759,8 @@ A PMOS diode cannot hold 4 UT at both ends. At one density the source-gate volta
 with its body on its gate spans about 270 mV from ss_cold to fs_hot (295 mV to 25 mV at 8 nA on
 W/L = 10, in a scratch deck of the diode alone), while the window is 356 mV at ss_cold (0.45 V less
 4 UT for the device under it) down to 118 mV at fs_hot, only 238 mV. A plain pfet_01v8 spreads
-about 150 mV but needs 0.61 V at ss_cold. We therefore run XMC3 as dense as ss_cold allows, accept
-about 2 UT for it at fs_hot, and size MP7 so that its own source-drain voltage, not its replica's,
+about 150 mV but needs 0.61 V at ss_cold. XMC3 therefore runs as dense as ss_cold allows, with
+about 2 UT for it at fs_hot, and MP7 is sized so that its own source-drain voltage, not its replica's,
 keeps 4 UT there.
 
 Attempt 1
@@ -1005,3 +1005,46 @@ Open points
   estimate nor a diode.
 - The p-wells XA and XB and the n-wells Y and P inside the OTA get diodes in the testbench. The
   deep n-well and the n-well rings on VDD do not, because their current flows between the rails.
+
+Records
+-------
+
+These notes cover how the figures of the documents are kept. No channel figure is given here.
+
+Well diode cards
+~~~~~~~~~~~~~~~~
+
+The wells testbench uses the kit's noresistor ``.model`` cards (``pw2dn_noresistor`` and
+``ps2nw_noresistor``). That is the project's choice, and not a limit of signoff. The combined
+library's ``pw2dn`` is a subcircuit with a series resistance of 900e-12 over the area, and in the
+scratch sweep of attempt 1 (Well leakage) it gave zero current at the anode while the cathode
+carried it, so those cards were set aside. A cell can call the subcircuits as X lines, but signoff
+writes a D line on a ``sky130_fd_pr__`` model inside a cell as a subcircuit call, so the noresistor
+cards stand in the wells testbench's own copy of the netlist. The subcircuits were not tried in a
+cell. The two 'tool:' rows of ``signoff/pending`` on this and on the "schematic" label are dropped:
+signoff labels a row "schematic" whenever one of its cells has no layout, which is true while four
+blocks are schematics.
+
+Junction temperature of the noise estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise post counted each input junction as its net current plus 2nUT times its conductance,
+with 2nUT fixed at 0.077 V (n = 1.3 at 70 C) at every temperature. It now takes UT from the bench
+temperature (``SIGNOFF_TEMP``), so at the tt noise corner the conductance term is 13 % smaller
+than before. The model bench calls the same function without a temperature and gets the run's own
+from the environment. Only the junction shot estimate of the noise figure changes, and no run has
+given it yet.
+
+Generated tables
+~~~~~~~~~~~~~~~~
+
+``make docs`` (``python3 -m mbf.docs``) types out the results tables of ``README.md`` and
+``doc/datasheet.rst`` between marked lines, from ``build/signoff/*/report.json`` and the
+``spec/values.csv`` beside each report. The marked lines name the configuration, the verdict and
+the commit that ``make signoff`` records beside the report ("not recorded" for a run made by hand).
+Every row of the report's spec check appears, stretch rows included, and the script refuses a
+report whose items it cannot parse or whose ``values.csv`` disagrees with an item's count, worst
+value or range. The netlist label comes from the configuration's cells and the report's inputs,
+and is checked against the report's note on cells simulated from schematics. The figures that
+stay hand-written (model bench, power split, crossings, layout) name their run. The tables committed
+now are those of the runs at commit c3c90cf, and the next whole run replaces them.
