@@ -146,7 +146,7 @@ that everything that failed stands in `signoff/pending`.
 | --- | --- |
 | `circuit/` | one hand-written subcircuit per block and the top level `mbf_channel`. `mbf_feedback.spice` is typed out by `mbf_feedback.py` beside it |
 | `benches/` | plain ngspice decks, one per bench, the shared electrode and reference models, and the model's block decks in `benches/model/` |
-| `mbf/` | tables, sizing, stimulus, measurement and post scripts, the device-table reader, the finger merge, the crossing copy, the model and its bench, the area estimate and the plots |
+| `mbf/` | tables, sizing, stimulus, measurement and post scripts, the device-table reader, the finger merge, the crossing copy, the model and its bench, the area estimate, the plots and the generated results tables |
 | `layout/` | the gdstk script of the OTA core and its picture script |
 | `signoff/` | the channel and OTA configurations, the copied locked limits and the pending list |
 | `crossings/` | the crossing configuration, run by `make crossings` and not by CI |

@@ -31,3 +31,10 @@ The other files in `devices/` are written by hand.
 unnamed p-well, one unnamed n-well and a deep n-well on VDD, in the units that Magic writes for
 sky130A. `wells/own.spice` and `wells/reference.spice` are the same three devices with Magic's
 generated net names and with schematic names.
+
+## Results tables
+
+`docs/runs/` holds two small signoff runs written by hand, a `report.json` and a `spec/values.csv`
+each, and `docs/signoff/` the two configurations whose cells they name. The channel run has a
+stretch row, a row with temperatures, a mismatch row that fails, a row with no reader's title and a
+row missing at one corner. `tests/test_docs.py` derives its broken cases from copies of them.
