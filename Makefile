@@ -14,8 +14,9 @@ SIM_TOOLS = ngspice magic netgen klayout signoff
 # SET-UP
 # A Debian system Python refuses plain pip installs, so the install is retried with its override.
 packages:
-	@$(PYTHON) -c "import numpy, pytest, gdstk, matplotlib" 2>/dev/null || \
-	$(PIP_INSTALL) $(PYTHON_PACKAGES) || $(PIP_INSTALL) --break-system-packages $(PYTHON_PACKAGES)
+	@$(PYTHON) -c "import numpy, pytest, gdstk, matplotlib" 2>/dev/null || { \
+	    echo "installing $(PYTHON_PACKAGES) for $(PYTHON)"; \
+	    $(PIP_INSTALL) $(PYTHON_PACKAGES) || $(PIP_INSTALL) --break-system-packages $(PYTHON_PACKAGES); }
 
 test-tools:
 	@sh .ci/tools $(TEST_TOOLS)
