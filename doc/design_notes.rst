@@ -1032,8 +1032,10 @@ The noise post counted each input junction as its net current plus 2nUT times it
 with 2nUT fixed at 0.077 V (n = 1.3 at 70 C) at every temperature. It now takes UT from the bench
 temperature (``SIGNOFF_TEMP``), so at the tt noise corner the conductance term is 13 % smaller
 than before. The model bench calls the same function without a temperature and gets the run's own
-from the environment. Only the junction shot estimate of the noise figure changes, and no run has
-given it yet.
+from the environment. Only the junction shot estimate of the noise figure changes.
+``signoff sim signoff/channel.toml noise model --corner tt -j 2`` on this change (OTA extracted,
+other blocks schematic) gives 15.96 uVrms at tt against 15.97 uVrms in the whole run at commit
+c3c90cf, and the model's noise 15.31 uVrms against 15.32 uVrms.
 
 Generated tables
 ~~~~~~~~~~~~~~~~
