@@ -29,16 +29,17 @@ the fixed steering device.
 PMOS bias
 ---------
 
-The lvt PMOS threshold is about 0.59 V at ss and 0 C, so a plain PMOS diode at 100 nA leaves no
-room for the NMOS mirror under it. The reference diode XMB2 now has its gate, drain and body on
-VBP. Its forward body bias equals its source-gate voltage, which limits itself at the fast corner
-and helps most at the slow one. Every PMOS current source on VBP has its body on VBP as well, so
-the mirror ratios hold. XMB2 runs at 3.3 nA per square.
+The lvt PMOS threshold is about 0.59 V at ss and 0 C by the kit's model cards, so a plain PMOS
+diode at 100 nA leaves no room for the NMOS mirror under it. The reference diode XMB2 now has its
+gate, drain and body on VBP. Its forward body bias equals its source-gate voltage, which limits
+itself at the fast corner and helps most at the slow one. Every PMOS current source on VBP has its
+body on VBP as well, so the mirror ratios hold. XMB2 runs at 3.3 nA per square.
 
 The input pairs cannot take body bias, because their bodies are the inputs and sit within 25 mV
-of their rail. They run at low density instead: the PMOS pair at 270 nA on W/L = 560 and the NMOS
-pair at 700 nA on W/L = 170. The PMOS pair no longer carries more current than the NMOS pair. A
-PMOS bleed source (XMPA4, XMPB4) supplies the difference at XA and XB.
+of their rail (design notes, Input bodies sit at their rails). They run at low density instead:
+the PMOS pair at 270 nA on W/L = 560 and the NMOS pair at 700 nA on W/L = 170. The PMOS pair no
+longer carries more current than the NMOS pair. A PMOS bleed source (XMPA4, XMPB4) supplies the
+difference at XA and XB.
 
 Output-stage current
 --------------------
