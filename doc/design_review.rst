@@ -108,8 +108,8 @@ Findings
        60 mV of VCM). The steering pair still covers only about 7 mV of body offset. In the whole
        run of the first cut VS moved at most 34 mV over the 30 samples at tt. The row
        ``servo_headroom_mismatch`` now holds that figure, and U3 takes it up.
-     - ``cmrr_mismatch``, ``servo_headroom``, ``servo_headroom_mismatch``, ``test_post.py`` rail and
-       low-gain cases
+     - ``cmrr_mismatch``, ``servo_headroom``, ``servo_headroom_mismatch``,
+       ``test_cmrr_of_a_broken_channel_is_refused`` in ``tests/test_post.py``
    * - S3
      - The input bodies are wells, and the MOS models omit the well junctions. A 3000 um2 well adds
        about 2 pF and costs 0.5 dB of loop gain.
