@@ -2,9 +2,9 @@
 
 morebodyfrontend is a capacitively coupled neural recording channel for an implantable sensing chip,
 built on a single 0.5 V supply in SKY130. It amplifies the difference of two electrodes by 40 dB
-from below 5 Hz to above 10 kHz within a 5 uW budget. The core is a dual-path body-driven OTA, in which the
-bodies of both its NMOS and its PMOS input pairs take the input. `doc/datasheet.rst` is the
-datasheet.
+from below 5 Hz to above 10 kHz within a 5 uW budget. The core is a dual-path body-driven OTA, in
+which the bodies of both its NMOS and its PMOS input pairs take the input. `doc/datasheet.rst` is
+the datasheet.
 
 ## Results
 
