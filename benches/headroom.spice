@@ -24,7 +24,7 @@ op
 * DEVICES
 * The post script finds each current source by its nets, because an extracted OTA renumbers them.
 listing e > listing.txt
-show m : vds > show.txt
+show m : vds vgs vbs id gm gds > show.txt
 let vdd = v(vdd)
 let vs_dc = v(xdut.vs)
 let vcm_dc = v(vcm)

@@ -248,3 +248,55 @@ def supply_currents(listing_path, show_paths, nodes, within):
             raise DeviceError(f"{name} is on {', '.join(nodes)} and its kind has no current reader")
         currents[name] = sum(into[index] for index in on_nodes)
     return currents
+
+
+# CLASSIFICATION
+# A rule names a role and the nets on a device's terminals. None matches any net, and SAME as
+# the gate matches the drain's net (a diode).
+
+SAME = "same as drain"
+Rule = namedtuple("Rule", "role check within drain gate source body", defaults=(None, None, None, None))
+
+
+def matches(rule, device):
+    if not device.path.startswith(rule.within):
+        return False
+    for terminal in ("drain", "gate", "source", "body"):
+        wanted = getattr(rule, terminal)
+        net = getattr(device, terminal)
+        if wanted is None:
+            continue
+        if wanted == SAME:
+            if net != device.drain:
+                return False
+        elif callable(wanted):
+            if not wanted(net):
+                return False
+        elif net not in _nets(wanted):
+            return False
+    return True
+
+
+def classify(devices, rules, within):
+    """[(device, rule)] for every device under one of the instance paths `within`. Each device must
+    fit exactly one rule."""
+    classified, unclassified = [], []
+    for device in devices:
+        if not device.path.startswith(tuple(within)):
+            continue
+        fitting = [rule for rule in rules if matches(rule, device)]
+        if len(fitting) > 1:
+            raise DeviceError(f"{device.path} fits {len(fitting)} rules: "
+                              f"{', '.join(rule.role for rule in fitting)}")
+        if not fitting:
+            unclassified.append(device)
+            continue
+        classified.append((device, fitting[0]))
+    if unclassified:
+        listed = "; ".join(f"{device.path} (d {device.drain}, g {device.gate}, s {device.source}, b {device.body})"
+                           for device in unclassified)
+        raise DeviceError(f"{len(unclassified)} devices fit no rule: {listed}")
+    for prefix in within:
+        if not any(device.path.startswith(prefix) for device, _ in classified):
+            raise DeviceError(f"no device under {prefix}")
+    return classified

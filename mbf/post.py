@@ -25,42 +25,74 @@ INPUT_NODES = ("xdut.inpn", "xdut.innn", "xdut.inpp", "xdut.innp")
 JUNCTION_2NUT_V = 0.077
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 SATURATION_UT = 4
-# Current sources and gain devices of the headroom bench, found by their drain, gate and source
-# nets because an extracted OTA renumbers its devices. The mirror diode MP7's source-drain voltage
-# is its body bias and has a row of its own.
 OTA = "xdut.xota."
 BIAS = "xdut.xbias."
-HEADROOM_DEVICES = {
-    "mna3": (OTA, OTA + "gap", "xdut.vbn", "0"),
-    "mnb3": (OTA, OTA + "gbp", "xdut.vbn", "0"),
-    "mpa3": (OTA, OTA + "gan", "xdut.vbp", "vdd"),
-    "mpb3": (OTA, OTA + "gbn", "xdut.vbp", "vdd"),
-    "mpa4": (OTA, OTA + "xa", "xdut.vbp", "vdd"),
-    "mpb4": (OTA, OTA + "xb", "xdut.vbp", "vdd"),
-    "mpa2": (OTA, OTA + "xa", OTA + "gap", "vdd"),
-    "mpb2": (OTA, OTA + "xb", OTA + "gbp", "vdd"),
-    "mna2": (OTA, OTA + "xa", OTA + "gan", "0"),
-    "mnb2": (OTA, OTA + "xb", OTA + "gbn", "0"),
-    "mc1": (OTA, OTA + "p", OTA + "xa", "0"),
-    "mc2": (OTA, OTA + "p", OTA + "xb", "0"),
-    "mc4": (OTA, "xdut.cm", OTA + "p", "vdd"),
-    "mc5": (OTA, "xdut.cm", "xdut.r", "0"),
-    "mc7": (OTA, OTA + "xa", "xdut.cm", "0"),
-    "mc8": (OTA, OTA + "xb", "xdut.cm", "0"),
-    "msa": (OTA, OTA + "xa", OTA + "vsp", "vdd"),
-    "msb": (OTA, OTA + "xb", OTA + "vsp", "vdd"),
-    "msn": (OTA, OTA + "vsp", "xdut.vbn", "0"),
-    "myn": (OTA, OTA + "vby", "xdut.vbn", "0"),
-    "mn5": (OTA, OTA + "y", OTA + "xa", "0"),
-    "mn6": (OTA, "out", OTA + "xb", "0"),
-    "mp8": (OTA, "out", OTA + "vby", "vdd"),
-    "mb3": (BIAS, "xdut.vbp", "xdut.vbn", "0"),
-    "mb4": (BIAS, "xdut.vbs", "xdut.vbp", "vdd"),
-    "mb6": (BIAS, "xdut.r", "xdut.vbp", "vdd"),
-    "mb8": (BIAS, "xdut.vb4", "xdut.vbp", "vdd"),
-}
-MIRROR_DIODE = (OTA, OTA + "y", OTA + "vby", "vdd")
-OUTPUT_STAGE = {"imn5_na": HEADROOM_DEVICES["mn5"], "imn6_na": HEADROOM_DEVICES["mn6"]}
+SERVO = "xdut.xservo."
+VDD, VSS = "vdd", "0"
+
+# HEADROOM RULES
+# Every MOS of the bias, the OTA and the servo must fit exactly one rule, found by its nets because
+# an extracted OTA renumbers its devices. A current source or gain device needs a drain-source
+# voltage of 4 UT, a diode a gate-source voltage of 4 UT. An exempt role is not biased as either.
+Rule = devices.Rule
+SAME = devices.SAME
+
+
+def _switch_gate(net):
+    return net.rsplit(".", 1)[-1] in ("fs", "fsb", "fsn", "fs_b", "fs_n", "nfs")
+
+
+HEADROOM_RULES = [
+    # OTA, transconductors
+    Rule("PMOS pair diode", "vgs", OTA, (OTA + "gap", OTA + "gbp"), SAME, VDD),
+    Rule("PMOS pair output", "vds", OTA, (OTA + "xa", OTA + "xb"), (OTA + "gap", OTA + "gbp"), VDD),
+    Rule("PMOS pair sink", "vds", OTA, (OTA + "gap", OTA + "gbp"), "xdut.vbn", VSS),
+    Rule("NMOS pair diode", "vgs", OTA, (OTA + "gan", OTA + "gbn"), SAME, VSS),
+    Rule("NMOS pair output", "vds", OTA, (OTA + "xa", OTA + "xb"), (OTA + "gan", OTA + "gbn"), VSS),
+    Rule("NMOS pair source", "vds", OTA, (OTA + "gan", OTA + "gbn"), "xdut.vbp", VDD),
+    Rule("bleed", "vds", OTA, (OTA + "xa", OTA + "xb"), "xdut.vbp", VDD),
+    Rule("body-diode load", "vds", OTA, (OTA + "xa", OTA + "xb"), "xdut.vb4", VSS),
+    # OTA, offset steering
+    Rule("steering replica diode", "vgs", OTA, OTA + "vsp", SAME, VDD),
+    Rule("steering replica sink", "vds", OTA, OTA + "vsp", "xdut.vbn", VSS),
+    Rule("steering pair", "vds", OTA, (OTA + "xa", OTA + "xb"), OTA + "vsp", VDD),
+    # OTA, common-mode loop
+    Rule("common-mode sense", "vds", OTA, OTA + "p", (OTA + "xa", OTA + "xb"), VSS),
+    Rule("common-mode reference", "vds", OTA, "xdut.cm", "xdut.r", VSS),
+    Rule("common-mode mirror diode", "vgs", OTA, OTA + "p", SAME, VDD),
+    Rule("common-mode mirror output", "vds", OTA, "xdut.cm", OTA + "p", VDD),
+    Rule("common-mode trim", "vds", OTA, (OTA + "xa", OTA + "xb"), "xdut.cm", VSS),
+    # OTA, output stage
+    Rule("output NMOS", "vds", OTA, (OTA + "y", "out"), (OTA + "xa", OTA + "xb"), VSS),
+    Rule("output replica diode", "vgs", OTA, OTA + "vby", SAME, VDD),
+    Rule("output replica sink", "vds", OTA, OTA + "vby", "xdut.vbn", VSS),
+    Rule("output PMOS", "vds", OTA, (OTA + "y", "out"), OTA + "vby", VDD),
+    # BIAS
+    Rule("reference diode", "vgs", BIAS, ("iref", "xdut.vbp", "xdut.vbs", "xdut.r", "xdut.vb4"), SAME),
+    Rule("VBP source", "vds", BIAS, "xdut.vbp", "xdut.vbn", VSS),
+    Rule("VBP mirror", "vds", BIAS, ("xdut.vbs", "xdut.r", "xdut.vb4"), "xdut.vbp", VDD),
+    # SERVO
+    Rule("servo tail", "vds", SERVO, SERVO + "t", "xdut.vbs", VSS),
+    Rule("servo pair", "vds", SERVO, (SERVO + "d1", "xdut.vs"), ("vcm", SERVO + "n"), SERVO + "t"),
+    Rule("servo load diode", "vgs", SERVO, SERVO + "d1", SAME, VDD),
+    Rule("servo load output", "vds", SERVO, "xdut.vs", SERVO + "d1", VDD),
+    Rule("replica feed diode", "vgs", SERVO, (SERVO + "d2", SERVO + "d3"), SAME, VDD),
+    Rule("replica feed sink", "vds", SERVO, (SERVO + "d2", SERVO + "d3"), "xdut.vbs", VSS),
+    Rule("replica feed", "vds", SERVO, (SERVO + "g", SERVO + "h"), (SERVO + "d3", SERVO + "d2"), VDD),
+    Rule("replica return", "vds", SERVO, ("vcm", "out"), "xdut.vbs", VSS),
+    # The replica copies a square of the pseudo-resistor, whose devices sit at a drain-source
+    # voltage near zero, so its own gate-source voltage is a resistance setting and not a mirror.
+    Rule("pseudo-resistor replica", None, SERVO, (SERVO + "g", SERVO + "h"), SAME, ("vcm", "out")),
+    Rule("pseudo-resistor", None, SERVO, gate=(SERVO + "g", SERVO + "h"),
+         source=tuple(SERVO + net for net in ("r1", "r2", "p1", "p2", "n")), body="out"),
+    Rule("fast-settle switch", None, SERVO, gate=_switch_gate),
+]
+HEADROOM_BLOCKS = (BIAS, OTA, SERVO)
+MIRROR_DIODE = (OTA, OTA + "y", OTA + "vby", VDD)
+# Diode and output of each PMOS input pair
+PMOS_MIRRORS = {"a": ((OTA, OTA + "gap", OTA + "gap", VDD), (OTA, OTA + "xa", OTA + "gap", VDD)),
+                "b": ((OTA, OTA + "gbp", OTA + "gbp", VDD), (OTA, OTA + "xb", OTA + "gbp", VDD))}
+OUTPUT_STAGE = {"imn5_na": (OTA, OTA + "y", OTA + "xa", VSS), "imn6_na": (OTA, "out", OTA + "xb", VSS)}
 # Blocks of the supply split by instance path. The bench's reference feeds IREF from VDD, so the
 # current into IREF is supply current of the bias.
 SUPPLY_NODES = ("vdd", "iref")
@@ -270,22 +302,55 @@ def power(folder, vdd):
     return figures
 
 
+def headroom_margins(found, temp):
+    """[(margin in V, device, rule, voltage in V)] of every checked device, smallest first."""
+    saturation = SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
+    margins = []
+    for device, rule in devices.classify(found, HEADROOM_RULES, HEADROOM_BLOCKS):
+        if rule.check is None:
+            continue
+        voltage = abs(devices.total([device], rule.check))
+        margins.append((voltage - saturation, device, rule, voltage))
+    if not margins:
+        raise PostError("no device is checked for headroom")
+    return sorted(margins, key=lambda margin: margin[0])
+
+
+def mirror_ratio(found, diode, output, what):
+    diode_current = abs(devices.total(found_by_nets(found, diode, what + " diode"), "id"))
+    output_current = abs(devices.total(found_by_nets(found, output, what + " output"), "id"))
+    return float(_ratio(output_current, diode_current, what + " diode current"))
+
+
 def headroom(folder, vdd, temp):
     if temp is None:
         raise PostError("no temperature: SIGNOFF_TEMP is not set and --temp is not given")
     data = read(folder / "headroom.dat", ["vdd", "vs_dc", "vcm_dc"])
     _check_vdd(_single(data, "vdd"), vdd, "headroom.dat")
     found = devices.load(folder / "listing.txt", folder / "show.txt")
-
-    def vds(role, what):
-        return min(abs(devices.total([device], "vds")) for device in found_by_nets(found, role, what))
-
     saturation = SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
-    smallest = min(vds(role, name) for name, role in HEADROOM_DEVICES.items())
-    mirror = vds(MIRROR_DIODE, "mp7")
+
+    margins = headroom_margins(found, temp)
+    worst, device, rule, voltage = margins[0]
+    print(f"worst device {device.path} ({rule.role}), {rule.check} {voltage * 1e3:.1f} mV, "
+          f"margin {worst * 1e3:.1f} mV", file=sys.stderr)
+    figures = [("headroom_mv", worst * 1e3)]
+    for block, prefix in (("bias", BIAS), ("ota", OTA), ("servo", SERVO)):
+        figures.append((f"headroom_{block}_mv",
+                        min(margin for margin, device, _, _ in margins if device.path.startswith(prefix)) * 1e3))
+    for check in ("vds", "vgs"):
+        figures.append((f"{check}_min_mv", min(voltage for _, _, rule, voltage in margins if rule.check == check) * 1e3))
+
+    mirror = min(abs(devices.total([device], "vds")) for device in found_by_nets(found, MIRROR_DIODE, "mp7"))
+    figures.append(("mirror_headroom_mv", (mirror - saturation) * 1e3))
+
+    ratios = {side: mirror_ratio(found, *pair, f"PMOS pair {side}") for side, pair in PMOS_MIRRORS.items()}
+    figures += [(f"pmos_mirror_ratio_{side}", ratio) for side, ratio in ratios.items()]
+    figures.append(("pmos_mirror_ratio", max(ratios.values(), key=lambda ratio: abs(math.log(ratio)))))
+
     steering = _single(data, "vs_dc") - _single(data, "vcm_dc")
-    return [("headroom_mv", (smallest - saturation) * 1e3), ("vds_min_mv", smallest * 1e3),
-            ("mirror_headroom_mv", (mirror - saturation) * 1e3), ("vs_offset_mv", abs(steering) * 1e3)]
+    figures.append(("vs_offset_mv", abs(steering) * 1e3))
+    return figures
 
 
 def aol(folder, vdd):
