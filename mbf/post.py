@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +37,10 @@ VDD, VSS = "vdd", "0"
 # voltage of 4 UT, a diode a gate-source voltage of 4 UT. An exempt role is not biased as either.
 Rule = devices.Rule
 SAME = devices.SAME
+
+
+def _chain_node(net):
+    return re.fullmatch(r"xdut\.xservo\.([rp]\d+|n)", net) is not None
 
 
 def _switch_gate(net):
@@ -83,8 +88,7 @@ HEADROOM_RULES = [
     # The replica copies a square of the pseudo-resistor, whose devices sit at a drain-source
     # voltage near zero, so its own gate-source voltage is a resistance setting and not a mirror.
     Rule("pseudo-resistor replica", None, SERVO, (SERVO + "g", SERVO + "h"), SAME, ("vcm", "out")),
-    Rule("pseudo-resistor", None, SERVO, gate=(SERVO + "g", SERVO + "h"),
-         source=tuple(SERVO + net for net in ("r1", "r2", "p1", "p2", "n")), body="out"),
+    Rule("pseudo-resistor", None, SERVO, gate=(SERVO + "g", SERVO + "h"), source=_chain_node, body="out"),
     Rule("fast-settle switch", None, SERVO, gate=_switch_gate),
 ]
 HEADROOM_BLOCKS = (BIAS, OTA, SERVO)
