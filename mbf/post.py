@@ -336,8 +336,6 @@ def headroom(folder, vdd, temp):
 
     margins = headroom_margins(found, temp)
     worst, device, rule, voltage = margins[0]
-    print(f"worst device {device.path} ({rule.role}), {rule.check} {voltage * 1e3:.1f} mV, "
-          f"margin {worst * 1e3:.1f} mV", file=sys.stderr)
     figures = [("headroom_mv", worst * 1e3)]
     for block, prefix in (("bias", BIAS), ("ota", OTA), ("servo", SERVO)):
         figures.append((f"headroom_{block}_mv",
@@ -354,6 +352,10 @@ def headroom(folder, vdd, temp):
 
     steering = _single(data, "vs_dc") - _single(data, "vcm_dc")
     figures.append(("vs_offset_mv", abs(steering) * 1e3))
+
+    # The figures carry numbers only, so the worst device is named in the post's log
+    print(f"worst device {device.path} ({rule.role}), {rule.check} {voltage * 1e3:.1f} mV, "
+          f"margin {worst * 1e3:.1f} mV", file=sys.stderr)
     return figures
 
 

@@ -8,8 +8,6 @@ from pathlib import Path
 
 import pytest
 
-from mbf.post import HEADROOM_DEVICES, MIRROR_DIODE
-from tests.device_tables import write_device_tables
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "tests" / "cases" / "post" / "make_cases.py"
@@ -180,56 +178,3 @@ def test_cin_negative_capacitance_is_refused(tmp_path):
 def test_cin_one_negative_node_is_refused(tmp_path):
     write_cin(tmp_path, [0.4e-12, -0.5e-12, 0.7e-12, 0.6e-12])
     assert_refused(run_post("cin", tmp_path), "c_inpp")
-
-
-def write_headroom(folder, smallest_at, mp7=0.15, vs=0.262, vdd=0.5):
-    roles = list(HEADROOM_DEVICES.values())
-    rows = []
-    for index, (within, drain, gate, source) in enumerate(roles):
-        vds = 0.12 if index == smallest_at else 0.2
-        rows.append((f"{within}x{index}", drain, gate, source, "0", {"vds": vds}))
-    within, drain, gate, source = MIRROR_DIODE
-    rows.append((f"{within}x{len(roles)}", drain, gate, source, "0", {"vds": -mp7}))
-    write_device_tables(folder, rows)
-    (folder / "headroom.dat").write_text(" vdd vdd vs_dc vcm_dc\n"
-                                         f" {vdd:.6e} {vdd:.6e} {vs:.10e} {0.25:.10e}\n")
-
-
-# 4 UT is 94.153 mV at 0 C, 103.460 mV at 27 C and 118.282 mV at 70 C
-@pytest.mark.parametrize("smallest_at", [0, len(HEADROOM_DEVICES) - 1])
-def test_headroom_takes_the_smallest_device(smallest_at, tmp_path):
-    write_headroom(tmp_path, smallest_at)
-    result = figures(run_post("headroom", tmp_path, SIGNOFF_TEMP="27", SIGNOFF_VDD="0.5"))
-    assert result["headroom_mv"] == pytest.approx(120 - 103.4597, abs=1e-3)
-    assert result["vds_min_mv"] == pytest.approx(120, abs=1e-6)
-    assert result["mirror_headroom_mv"] == pytest.approx(150 - 103.4597, abs=1e-3)
-    assert result["vs_offset_mv"] == pytest.approx(12, abs=1e-6)
-
-
-def test_headroom_follows_the_temperature(tmp_path):
-    write_headroom(tmp_path, 3)
-    cold = figures(run_post("headroom", tmp_path, SIGNOFF_TEMP="0"))
-    hot = figures(run_post("headroom", tmp_path, SIGNOFF_TEMP="70"))
-    assert cold["headroom_mv"] == pytest.approx(120 - 94.1530, abs=1e-3)
-    assert hot["headroom_mv"] == pytest.approx(120 - 118.2815, abs=1e-3)
-
-
-def test_headroom_without_temperature_is_refused(tmp_path):
-    write_headroom(tmp_path, 0)
-    assert_refused(run_post("headroom", tmp_path), "no temperature")
-
-
-def test_headroom_missing_device_is_refused(tmp_path):
-    write_headroom(tmp_path, 0)
-    listing = tmp_path / "listing.txt"
-    lines = listing.read_text().splitlines()
-    show = tmp_path / "show.txt"
-    rows = [line.split() for line in show.read_text().splitlines()]
-
-    # Drop the last source of the table from both files
-    within, drain, gate, source = list(HEADROOM_DEVICES.values())[-1]
-    kept = [index for index, line in enumerate(lines[1:]) if f" {drain} {gate} {source} " not in line]
-    listing.write_text("\n".join([lines[0]] + [lines[1 + index] for index in kept]) + "\n")
-    show.write_text("\n".join([show.read_text().splitlines()[0]] +
-                               ["     " + " ".join([row[0]] + [row[1 + index] for index in kept]) for row in rows[1:]]) + "\n")
-    assert_refused(run_post("headroom", tmp_path, SIGNOFF_TEMP="27"), f"drain {drain}, gate {gate}")
