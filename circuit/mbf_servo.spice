@@ -13,15 +13,15 @@ XMS4 VS D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=7.2 L=4 AS=2.088 AD=2.088 PS=14.
 
 * RESISTOR REPLICA, VCM SIDE
 * Three wide diodes with source and body on VCM carry half a unit, so G sits where one square
-* carries 6.6 pA. XMS6 takes the same current back out of VCM.
+* carries 5 pA. XMS6 takes the same current back out of VCM.
 * The feed has its own diode. As a 1:4 copy of the 7.2 um amplifier load it carried 1.7 times its
 * share (width effect).
 XMS17 D3 D3 VDD D3 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
 XMS18 D3 VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 XMS5 G D3 VDD D3 sky130_fd_pr__pfet_01v8_lvt W=1.8 L=4 AS=0.522 AD=0.522 PS=4.18 PD=4.18
-XMS7 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=252 L=4 AS=73.08 AD=73.08 PS=504.58 PD=504.58      ; deep n-well, 189 squares in all
-XMS8 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=252 L=4 AS=73.08 AD=73.08 PS=504.58 PD=504.58
-XMS9 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=252 L=4 AS=73.08 AD=73.08 PS=504.58 PD=504.58
+XMS7 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=336 L=4 AS=97.44 AD=97.44 PS=672.58 PD=672.58      ; deep n-well, 252 squares in all
+XMS8 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=336 L=4 AS=97.44 AD=97.44 PS=672.58 PD=672.58
+XMS9 G G VCM VCM sky130_fd_pr__nfet_01v8_lvt W=336 L=4 AS=97.44 AD=97.44 PS=672.58 PD=672.58
 XMS6 VCM VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58 PD=4.58
 
 * RESISTOR REPLICA, OUT SIDE
@@ -30,11 +30,11 @@ XMS6 VCM VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=4 AS=0.58 AD=0.58 PS=4.58
 XMS15 D2 D2 VDD D2 sky130_fd_pr__pfet_01v8_lvt W=0.6 L=4 AS=0.174 AD=0.174 PS=1.78 PD=1.78
 XMS16 D2 VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=4 AS=0.203 AD=0.203 PS=1.98 PD=1.98
 XMS10 H D2 VDD D2 sky130_fd_pr__pfet_01v8_lvt W=0.6 L=4 AS=0.174 AD=0.174 PS=1.78 PD=1.78
-XMS12 H H OUT OUT sky130_fd_pr__nfet_01v8_lvt W=252 L=4 AS=73.08 AD=73.08 PS=504.58 PD=504.58     ; deep n-well, 63 squares
+XMS12 H H OUT OUT sky130_fd_pr__nfet_01v8_lvt W=336 L=4 AS=97.44 AD=97.44 PS=672.58 PD=672.58     ; deep n-well, 84 squares
 XMS11 OUT VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.7 L=4 AS=0.203 AD=0.203 PS=1.98 PD=1.98
 
 * INTEGRATOR RESISTOR
-* About 700 GOhm per chain at 27 C. The series devices only reach a length the models cover.
+* About 0.9 TOhm per chain at 27 C. The series devices only reach a length the models cover.
 * The p-well sits on OUT so that no chain junction is biased at DC. On VCM the amplifier offset
 * made that leakage drive OUT to the rail at 70 C.
 * The G chain barely conducts more when OUT rises above N and the H chain when OUT falls, so
@@ -58,8 +58,8 @@ XCS N VS sky130_fd_pr__cap_mim_m3_1 W=224 L=224   ; 100 pF, R times C about 10 s
 XCL VS VSS sky130_fd_pr__cap_mim_m3_1 W=141 L=141  ; 40 pF
 
 * WELL JUNCTIONS
-CJOUT OUT VDD 380f  ; p-well, 1530 um2, 530 um
-CJVCM VCM VDD 720f  ; p-well, 4320 um2, 540 um
+CJOUT OUT VDD 500f  ; p-well, 2010 um2, 690 um
+CJVCM VCM VDD 950f  ; p-well, 5760 um2, 710 um
 CJD1 D1 VSS 40f     ; n-well, 150 um2, 50 um
 CJD2 D2 VSS 10f     ; n-well, 25 um2, 20 um
 CJD3 D3 VSS 20f     ; n-well, 60 um2, 30 um

@@ -99,7 +99,7 @@ INTENT = [
     Intent("mbf_servo", "XMS18", NFET,   4,  None,   None,  None,  None, "XMB5",   0.5 * SERVO_UNIT, False),
     Intent("mbf_servo", "XMS5",  PFET,   4,  None,   None,  None,  None, "XMS17",  1,       True),   # replica feed
     Intent("mbf_servo", "XMS6",  NFET,   4,  None,   None,  None,  None, "XMB5",   0.5 * SERVO_UNIT, False),  # replica return
-    Intent("mbf_servo", "XMS7",  NFET,   4,  0.417,  None,  0,     252,  None,     None,    False),  # 6.6 pA per square
+    Intent("mbf_servo", "XMS7",  NFET,   4,  0.417,  None,  0,     336,  None,     None,    False),  # 5 pA per square
     Intent("mbf_servo", "XMS8",  NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
     Intent("mbf_servo", "XMS9",  NFET,   4,  None,   None,  None,  None, "XMS7",   1,       False),
     Intent("mbf_servo", "XMS15", PFET,   4,  None,   None,  None,  None, "XMS17",  1 / 3,   True),   # own well for XMS10
