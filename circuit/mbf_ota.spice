@@ -44,9 +44,9 @@ XMC6 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.5
 * 30 to 100 mV below R, so the mirror runs at the densest point that ss_cold allows.
 XMC3 P P VDD P sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 AS=2.32 AD=2.32 PS=16.58 PD=16.58  ; gate and body on P, 5.5 nA per square
 XMC4 CMF P VDD P sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 AS=2.32 AD=2.32 PS=16.58 PD=16.58
-XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 90 nA at tt and ss_cold, 290 nA at ff_hot
+XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 125 nA at tt, 105 nA at ss_cold, 480 nA at ff_hot
 XMC8 XB CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58
-XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=70  ; 0.4 MOhm, zero near 40 kHz against XCCM. At 1 MOhm the trim gates' pole cost 25 degrees at fs, 70 C
+XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=70  ; 0.52 MOhm, zero near 30 kHz against XCCM. At 1 MOhm the trim gates' pole cost 25 degrees at fs, 70 C
 * Four units, because a MIM side over 40 um breaks the kit's capm.6 rule
 XCCM1 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5  ; 10 pF in all, dominant pole of the common-mode loop
 XCCM2 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5
