@@ -59,14 +59,14 @@ INTENT = [
     Intent("mbf_ota",   "XMNB3", NFET,   4,  None,   None,   None,     None, "XMB1",   2.7,     False),
     Intent("mbf_ota",   "XMPA3", PFET,   2,  None,   None,   None,     None, "XMB2",   7,       True),
     Intent("mbf_ota",   "XMPB3", PFET,   2,  None,   None,   None,     None, "XMB2",   7,       True),
-    Intent("mbf_ota",   "XMPA4", PFET,   4,  260,    None,   GATE,     261,  None,     None,    True),   # bleed into XA
-    Intent("mbf_ota",   "XMPB4", PFET,   4,  260,    None,   GATE,     261,  None,     None,    True),
+    Intent("mbf_ota",   "XMPA4", PFET,   4,  290,    None,   GATE,     290,  None,     None,    True),   # bleed into XA
+    Intent("mbf_ota",   "XMPB4", PFET,   4,  290,    None,   GATE,     290,  None,     None,    True),
     Intent("mbf_ota",   "XMNA4", NFET,   2,  20,     None,   0.27,     4,    None,     None,    False),  # body-diode load
     Intent("mbf_ota",   "XMNB4", NFET,   2,  20,     None,   0.27,     4,    None,     None,    False),
-    Intent("mbf_ota",   "XMSR",  PFET,   2,  150,    STACK,  VCM_BODY, 192,  None,     None,    True),   # steering replica
-    Intent("mbf_ota",   "XMSN",  NFET,   4,  None,   None,   None,     None, "XMB1",   1.5,     False),
-    Intent("mbf_ota",   "XMSA",  PFET,   2,  None,   None,   None,     None, "XMSR",   2,       True),   # bodies on VCM and VS
-    Intent("mbf_ota",   "XMSB",  PFET,   2,  None,   None,   None,     None, "XMSR",   2,       True),
+    Intent("mbf_ota",   "XMSR",  PFET,   4,  100,    STACK,  VCM_BODY, 256,  None,     None,    True),   # steering replica
+    Intent("mbf_ota",   "XMSN",  NFET,   4,  None,   None,   None,     None, "XMB1",   1,       False),
+    Intent("mbf_ota",   "XMSA",  PFET,   4,  None,   None,   None,     None, "XMSR",   2,       True),   # bodies on VCM and VS
+    Intent("mbf_ota",   "XMSB",  PFET,   4,  None,   None,   None,     None, "XMSR",   2,       True),
     Intent("mbf_ota",   "XMC1",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),  # common-mode sense
     Intent("mbf_ota",   "XMC2",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),
     Intent("mbf_ota",   "XMC5",  NFET,   8,  5.5,    None,   GATE,     2,    None,     None,    False),
