@@ -26,7 +26,7 @@ XMNB4 XB VB4 VSS XB sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=
 
 * OFFSET STEERING
 * The servo drives the body of XMSB. VS rests at VCM, where the servo integrator starts, and the
-* junction between VDD and that body loads VS with about 1 nA at ff_hot.
+* junction between VDD and that body loads VS with about 6 nA at ff_hot.
 XMSR VSP VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=256 L=4 nf=32 AS=74.24 AD=74.24 PS=512.58 PD=512.58  ; replica of the steering pair, 100 nA with its body on VCM
 XMSN VSP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=19 L=4 nf=2 AS=5.51 AD=5.51 PS=38.58 PD=38.58  ; copy of XMB1
 XMSA XA VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=512 L=4 nf=64 AS=148.48 AD=148.48 PS=1024.58 PD=1024.58  ; 200 nA at VS = VCM, the body takes the servo
@@ -44,7 +44,7 @@ XMC6 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.5
 * 30 to 100 mV below R, so the mirror runs at the densest point that ss_cold allows.
 XMC3 P P VDD P sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 AS=2.32 AD=2.32 PS=16.58 PD=16.58  ; gate and body on P, 5.5 nA per square
 XMC4 CMF P VDD P sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 AS=2.32 AD=2.32 PS=16.58 PD=16.58
-XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 125 nA at tt, 105 nA at ss_cold, 480 nA at ff_hot
+XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 50 nA at tt and ss_cold, 330 nA at ff_hot
 XMC8 XB CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58
 XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=70  ; 0.52 MOhm, zero near 30 kHz against XCCM. At 1 MOhm the trim gates' pole cost 25 degrees at fs, 70 C
 * Four units, because a MIM side over 40 um breaks the kit's capm.6 rule

@@ -1,8 +1,8 @@
 .subckt mbf_servo VDD VSS OUT VCM VS VBS
 
 * INTEGRATOR AMPLIFIER
-* The amplifier must sink the forward current of the XMSB source junction, which reaches 1 nA on
-* VS at ff_hot. A 20 nA tail keeps that to a tenth of each side.
+* The amplifier must sink the forward current of the XMSB source junction, which reaches 6 nA on
+* VS at ff_hot, where the 20 nA tail carries 23 nA.
 * The load wells sit on D1. A plain lvt PMOS needs 0.4 V at ss and 0 C, which would leave the pair
 * in triode at 0.45 V. Forward body bias keeps D1 near 0.11 V there.
 XMS0 T VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 AS=9.28 AD=9.28 PS=64.58 PD=64.58            ; 20 nA tail, eight units
