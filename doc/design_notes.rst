@@ -1005,3 +1005,147 @@ Open points
   estimate nor a diode.
 - The p-wells XA and XB and the n-wells Y and P inside the OTA get diodes in the testbench. The
   deep n-well and the n-well rings on VDD do not, because their current flows between the rails.
+
+Device regions and servo range
+------------------------------
+
+The headroom testbench judges every MOS of ``mbf_bias``, ``mbf_ota`` and ``mbf_servo``. Each
+role has a rule in ``mbf/post.py`` that finds its devices by the nets on their terminals, and a
+device that fits no rule, or more than one, fails the post. A current source or gain device must
+have a drain-source voltage of 4 UT and a diode a gate-source voltage of 4 UT, with UT taken at the
+testbench's temperature. Three roles are exempt, because they are biased neither as a source nor
+as a diode:
+
+- the pseudo-resistor chains of the servo;
+- their replica diodes (XMS7 to XMS9, XMS12), whose gate voltage sets the conductance of a square
+  in a chain that runs at a drain-source voltage near zero;
+- the fast-settle switches, found by a gate on FS or its complement.
+
+The post's log names the worst device. The same testbench gives ``pmos_mirror_ratio``, the
+current of XMPA2 over XMPA1 (or of the B side), whichever is farther from 1.
+
+The figures below come from ``signoff sim signoff/channel.toml ... --corner tt,ss_cold,ff_hot
+--samples 0`` and from ``make crossings``, with the OTA extracted and the other blocks as
+schematics. Trial figures marked "schematic trial" come from the same testbenches run with
+``--schematic`` on a trial netlist at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst device
+     - margin over 4 UT (mV)
+     - others under 4 UT
+     - PMOS mirror ratio
+   * - tt
+     - XMS0 (servo tail)
+     - 4.1
+     - none
+     - 1.03
+   * - ss_cold
+     - XMS0 (servo tail)
+     - -56.8
+     - XMS1
+     - 0.87
+   * - ff_hot
+     - XMYR (output replica)
+     - -92.1
+     - XMSR, XMPA1, XMPB1, XMS15, XMS17, XMS2, XMC3, XMB2
+     - 1.77
+   * - ss_cold_lowrc
+     - XMS0
+     - -56.7
+     -
+     - 0.87
+   * - ff_hot_lowv
+     - XMYR
+     - -84.3
+     -
+     - 1.68
+   * - sf
+     - XMS1 (servo pair)
+     - -72.4
+     -
+     - 0.95
+   * - fs
+     - XMYR
+     - -55.1
+     -
+     - 1.32
+   * - fs_hot
+     - XMYR
+     - -107.5
+     -
+     - 3.48
+
+Over the 30 samples at tt the smallest margin is 1.6 mV (XMS0) and the mirror ratio stays
+between 1.016 and 1.066. ``bias_headroom`` and ``pmos_mirror_ratio`` are open.
+
+PMOS diodes
+~~~~~~~~~~~
+
+At one current density the VSG of an lvt PMOS diode moves by about 300 mV from ss_cold to ff_hot:
+XMPA1 has 333 mV at ss_cold and 40 mV at ff_hot, XMSR 344 and 27 mV, XMYR 331 and 26 mV. The sink
+under each diode needs 94 mV at 0.45 V, so the diode may take at most 356 mV at ss_cold, and 4 UT
+asks 118 mV at ff_hot. The window is 238 mV, so no width meets both corners.
+
+- Halving the PMOS pair (W = 280 um) raised the ff_hot ratio only to 1.44, while XMNA3 fell
+  8.8 mV under 4 UT at ss_cold and the open-loop gain at fs_hot fell by 0.4 dB (schematic trial).
+  It was not kept.
+- XMB2 sets VBP with its body on its own gate, so its forward bias is largest at ss_cold. The pair
+  diodes cannot do the same, because their bodies are the inputs.
+- XMYR with its body on VBP instead of VCM, at W = 12, 20 and 30 um, kept 127, 109 and 91 mV at
+  ff_hot. MP7, whose body is its own drain Y, then lost its source-drain voltage (14, 37 and
+  78 mV at ff_hot) and MN5 fell to 165 nA at W = 12 um (schematic trial). XMYR's body must sit
+  where MP7's does. XMSR's body must match those of XMSA and XMSB for the same reason.
+- XMC3 and XMC4 at W = 4 um gave XMC3 120.5 mV at ff_hot and left XMC1 107 mV at ss_cold. XMB2 and
+  every VBP mirror at half width gave XMB2 117.4 mV at ff_hot and XMB3 106 mV at ss_cold
+  (schematic trials). Neither moves the row while the diodes above stay under 4 UT, and both
+  would fall short again at fs_hot, where the lvt PMOS is faster than at ff. Neither was kept.
+
+Servo amplifier
+~~~~~~~~~~~~~~~
+
+The tail node T sits at VCM less the VGS of XMS1, and the drain of XMS2 is VS, which rests at VCM,
+so the drain-source voltage of XMS2 equals that VGS. 4 UT on XMS0 and on XMS2 asks for a VGS of at
+most 131 mV at ss_cold and at least 118 mV at ff_hot. At one density the pair's VGS moves from
+188 mV to 73 mV between these corners, so this amplifier cannot meet both and is unchanged.
+
+Servo replica feeds
+~~~~~~~~~~~~~~~~~~~
+
+XMS5 and XMS10 had 79 and 88 mV at ss_cold, because G and H sit one replica VGS (146 mV) above
+VCM and OUT. The resistor replicas XMS7 to XMS9 and XMS12 are now four times wider at the same
+current, 5 pA per square, so G and H sit 110 and 103 mV above them. XMS5 and XMS10 have 115 and
+125 mV at ss_cold, and the chains are about 0.9 TOhm each at tt. The lower band edge at tt falls
+from 0.073 to 0.058 Hz and at ss_cold from 0.031 to 0.022 Hz. The startup row gives 39.99 dB at
+ss_cold. The diodes XMS15 and XMS17 keep 50 and 70 mV at ff_hot.
+
+Servo range under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before this change the 30 samples gave VS - VCM an RMS of 25.2 mV and a worst of 55.2 mV. A
+linear fit of VS - VCM against gm times the threshold shift of each matched pair leaves 1.6 mV
+RMS and gives about 1.5 mV per nA of imbalance between XA and XB. The largest sources are the
+NMOS pair's sources XMPA3 and XMPB3 (8.0 nA RMS, about 12 mV) and the NMOS inputs XMNA2 and XMNB2
+(7.4 nA, about 12 mV), then XMPA2, XMNA1, XMNA3 and the bleed at 5 to 7 mV each. Halving these at
+their source would take four times their area, so the steering was made stronger.
+
+The steering replica now carries 100 nA and XMSA and XMSB 200 nA, all at L = 4 um, and the bleed is
+cut to 290 um so that XA and XB carry the same sum at tt. Over the 30 samples VS - VCM now has an
+RMS of 10.5 mV and a worst of 22.4 mV (sample 21), so the 60 mV bound lies 5.7 sigma out.
+
+- Three times the steering current on 2 um devices gave 6.6 mV RMS and 15.4 mV at worst, but the
+  open-loop gain at fs_hot fell to 54.99 dB against the 56 dB row. At the fast PMOS corners the
+  steering replica runs near 10 mV, XMSA carries several times its share, and the trims take the
+  excess (1.35 uA at fs_hot), so the conductance at XA rose by 20%.
+- Two and a half times on 4 um devices gave 54.76 dB at fs_hot (schematic trial), where the kept
+  design gives 55.12 dB on the schematic and 56.10 dB extracted.
+
+The servo loop gain follows the steering. At ff_hot the chain's conductance is set by its
+junctions rather than by the replica, so the lower band edge there rose from 0.79 to 1.26 Hz, and
+the 1 Hz stretch row at 70 C is missed at ff_hot and at ff_hot_lowv (1.07 Hz). Chains of nine
+devices instead of three only moved the ff_hot edge from 1.90 to 1.73 Hz and took the upper band
+edge at ff_hot down to 15.9 kHz (schematic servo, three times the steering), so they were not
+kept. The source junction of the wider XMSB loads VS with about 6 nA at ff_hot, and the output
+offset there is 5.4 mV. The OTA grew from 196.7 by 731.3 um to 196.7 by 763.3 um.
