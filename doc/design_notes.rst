@@ -1085,7 +1085,7 @@ PMOS diodes
 ~~~~~~~~~~~
 
 At one current density the VSG of an lvt PMOS diode moves by about 300 mV from ss_cold to ff_hot:
-XMPA1 has 333 mV at ss_cold and 40 mV at ff_hot, XMSR 344 and 27 mV, XMYR 331 and 26 mV. The sink
+XMPA1 has 333 mV at ss_cold and 40 mV at ff_hot, XMSR 333 and 27 mV, XMYR 331 and 26 mV. The sink
 under each diode needs 94 mV at 0.45 V, so the diode may take at most 356 mV at ss_cold, and 4 UT
 asks 118 mV at ff_hot. The window is 238 mV, so no width meets both corners.
 
@@ -1114,12 +1114,12 @@ most 131 mV at ss_cold and at least 118 mV at ff_hot. At one density the pair's 
 Servo replica feeds
 ~~~~~~~~~~~~~~~~~~~
 
-XMS5 and XMS10 had 79 and 88 mV at ss_cold, because G and H sit one replica VGS (146 mV) above
-VCM and OUT. The resistor replicas XMS7 to XMS9 and XMS12 are now four times wider at the same
+XMS5 and XMS10 had 79 and 88 mV at ss_cold, because G and H sit one replica VGS (146 and 141 mV)
+above VCM and OUT. The resistor replicas XMS7 to XMS9 and XMS12 are now four times wider at the same
 current, 5 pA per square, so G and H sit 110 and 103 mV above them. XMS5 and XMS10 have 115 and
-125 mV at ss_cold, and the chains are about 0.9 TOhm each at tt. The lower band edge at tt falls
-from 0.073 to 0.058 Hz and at ss_cold from 0.031 to 0.022 Hz. The startup row gives 39.99 dB at
-ss_cold. The diodes XMS15 and XMS17 keep 50 and 70 mV at ff_hot.
+125 mV at ss_cold, and the chains are about 0.9 TOhm each at tt. With the stronger steering
+below, the lower band edge at tt falls from 0.073 to 0.058 Hz and at ss_cold from 0.031 to
+0.022 Hz, and the startup row gives 39.99 dB at ss_cold. The diodes XMS15 and XMS17 keep 50 and 70 mV at ff_hot.
 
 Servo range under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1138,7 +1138,7 @@ RMS of 10.5 mV and a worst of 22.4 mV (sample 21), so the 60 mV bound lies 5.7 s
 - Three times the steering current on 2 um devices gave 6.6 mV RMS and 15.4 mV at worst, but the
   open-loop gain at fs_hot fell to 54.99 dB against the 56 dB row. At the fast PMOS corners the
   steering replica runs near 10 mV, XMSA carries several times its share, and the trims take the
-  excess (1.35 uA at fs_hot), so the conductance at XA rose by 20%.
+  excess (1.35 uA at fs_hot), which adds to the conductance at XA.
 - Two and a half times on 4 um devices gave 54.76 dB at fs_hot (schematic trial), where the kept
   design gives 55.12 dB on the schematic and 56.10 dB extracted.
 
@@ -1146,6 +1146,5 @@ The servo loop gain follows the steering. At ff_hot the chain's conductance is s
 junctions rather than by the replica, so the lower band edge there rose from 0.79 to 1.26 Hz, and
 the 1 Hz stretch row at 70 C is missed at ff_hot and at ff_hot_lowv (1.07 Hz). Chains of nine
 devices instead of three only moved the ff_hot edge from 1.90 to 1.73 Hz and took the upper band
-edge at ff_hot down to 15.9 kHz (schematic servo, three times the steering), so they were not
-kept. The source junction of the wider XMSB loads VS with about 6 nA at ff_hot, and the output
+edge at ff_hot down to 15.9 kHz (with three times the steering), so they were not kept. The source junction of the wider XMSB loads VS with about 6 nA at ff_hot, and the output
 offset there is 5.4 mV. The OTA grew from 196.7 by 731.3 um to 196.7 by 763.3 um.
