@@ -1,4 +1,4 @@
-headroom: drain-source voltage of every current source and gain device at the operating point
+headroom: drain-source voltage of every source and gate-source voltage of every diode at the operating point
 .include circuit/mbf_channel.spice
 .include benches/electrode.spice
 
@@ -22,7 +22,7 @@ set wr_vecnames
 op
 
 * DEVICES
-* The post script finds each current source by its nets, because an extracted OTA renumbers them.
+* The post script finds each device by its nets, because an extracted OTA renumbers them.
 listing e > listing.txt
 show m : vds vgs vbs id gm gds > show.txt
 let vdd = v(vdd)

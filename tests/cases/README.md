@@ -31,3 +31,9 @@ The other files in `devices/` are written by hand.
 unnamed p-well, one unnamed n-well and a deep n-well on VDD, in the units that Magic writes for
 sky130A. `wells/own.spice` and `wells/reference.spice` are the same three devices with Magic's
 generated net names and with schematic names.
+
+## Headroom
+
+`headroom/planted.spice` is run by ngspice in a temporary folder. It holds one device of each
+block that the headroom post judges, with the common-mode trim's drain held at 2 UT of 27 C, so
+the post must give a margin of -2 UT and name that device.
