@@ -9,7 +9,7 @@ XMNA3 GAP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=51.3 L=4 nf=6 AS=14.877 AD=1
 XMNA1 GAN GAN VSS INPN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58  ; deep n-well, 700 nA for thermal noise, VGS under 0.35 V at ss_cold
 XMNA2 XA GAN VSS INNN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58  ; deep n-well, body INNN
 XMPA3 GAN VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=420 L=2 nf=42 AS=121.8 AD=121.8 PS=840.58 PD=840.58  ; 7 times XMB2, body on VBP like its reference
-XMPA4 XA VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=432 L=4 nf=48 AS=125.28 AD=125.28 PS=864.58 PD=864.58  ; bleed, supplies In + I4 - Ip - Is so that MNA4 is not a difference of large currents
+XMPA4 XA VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=290 L=4 nf=40 AS=84.1 AD=84.1 PS=580.58 PD=580.58  ; bleed, supplies In + I4 - Ip - Is so that MNA4 is not a difference of large currents
 
 * TRANSCONDUCTOR B, INPUTS SWAPPED
 XMPB1 GBP GBP VDD INNP sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 AS=162.4 AD=162.4 PS=1120.58 PD=1120.58
@@ -18,7 +18,7 @@ XMNB3 GBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=51.3 L=4 nf=6 AS=14.877 AD=1
 XMNB1 GBN GBN VSS INNN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58
 XMNB2 XB GBN VSS INPN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58
 XMPB3 GBN VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=420 L=2 nf=42 AS=121.8 AD=121.8 PS=840.58 PD=840.58
-XMPB4 XB VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=432 L=4 nf=48 AS=125.28 AD=125.28 PS=864.58 PD=864.58
+XMPB4 XB VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=290 L=4 nf=40 AS=84.1 AD=84.1 PS=580.58 PD=580.58
 
 * BODY-DIODE LOADS
 XMNA4 XA VB4 VSS XA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58  ; deep n-well, 20 nA set by the XMB9 replica
@@ -26,11 +26,11 @@ XMNB4 XB VB4 VSS XB sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=
 
 * OFFSET STEERING
 * The servo drives the body of XMSB. VS rests at VCM, where the servo integrator starts, and the
-* junction between VDD and that body loads VS with about 1 nA at ff_hot.
-XMSR VSP VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=48 L=2 nf=6 AS=13.92 AD=13.92 PS=96.58 PD=96.58  ; replica of the steering pair, 50 nA with its body on VCM
-XMSN VSP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9.5 L=4 nf=2 AS=2.755 AD=2.755 PS=19.58 PD=19.58  ; half of XMB1
-XMSA XA VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=10 AS=27.84 AD=27.84 PS=192.58 PD=192.58  ; 100 nA at VS = VCM, the body takes the servo
-XMSB XB VSP VDD VS sky130_fd_pr__pfet_01v8_lvt W=96 L=2 nf=10 AS=27.84 AD=27.84 PS=192.58 PD=192.58
+* junction between VDD and that body loads VS with about 6 nA at ff_hot.
+XMSR VSP VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=256 L=4 nf=32 AS=74.24 AD=74.24 PS=512.58 PD=512.58  ; replica of the steering pair, 100 nA with its body on VCM
+XMSN VSP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=19 L=4 nf=2 AS=5.51 AD=5.51 PS=38.58 PD=38.58  ; copy of XMB1
+XMSA XA VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=512 L=4 nf=64 AS=148.48 AD=148.48 PS=1024.58 PD=1024.58  ; 200 nA at VS = VCM, the body takes the servo
+XMSB XB VSP VDD VS sky130_fd_pr__pfet_01v8_lvt W=512 L=4 nf=64 AS=148.48 AD=148.48 PS=1024.58 PD=1024.58
 
 * COMMON-MODE LOOP
 * XMC1 and XMC2 sense XA and XB against XMC5 and XMC6 on R, and the trims pull XA and XB back until
@@ -44,9 +44,9 @@ XMC6 CMF R VSS R sky130_fd_pr__nfet_01v8_lvt W=2 L=8 nf=2 AS=0.58 AD=0.58 PS=4.5
 * 30 to 100 mV below R, so the mirror runs at the densest point that ss_cold allows.
 XMC3 P P VDD P sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 AS=2.32 AD=2.32 PS=16.58 PD=16.58  ; gate and body on P, 5.5 nA per square
 XMC4 CMF P VDD P sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=2 AS=2.32 AD=2.32 PS=16.58 PD=16.58
-XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 90 nA at tt and ss_cold, 290 nA at ff_hot
+XMC7 XA CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58  ; trim sinks, about 50 nA at tt and ss_cold, 330 nA at ff_hot
 XMC8 XB CMT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=4 nf=12 AS=34.8 AD=34.8 PS=240.58 PD=240.58
-XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=70  ; 0.4 MOhm, zero near 40 kHz against XCCM. At 1 MOhm the trim gates' pole cost 25 degrees at fs, 70 C
+XRCM CMT CMZ VSS sky130_fd_pr__res_xhigh_po_0p35 L=70  ; 0.52 MOhm, zero near 30 kHz against XCCM. At 1 MOhm the trim gates' pole cost 25 degrees at fs, 70 C
 * Four units, because a MIM side over 40 um breaks the kit's capm.6 rule
 XCCM1 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5  ; 10 pF in all, dominant pole of the common-mode loop
 XCCM2 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5

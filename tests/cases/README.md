@@ -38,3 +38,9 @@ generated net names and with schematic names.
 each, and `docs/signoff/` the two configurations whose cells they name. The channel run has a
 stretch row, a row with temperatures, a mismatch row that fails, a row with no reader's title and a
 row missing at one corner. `tests/test_docs.py` derives its broken cases from copies of them.
+
+## Headroom
+
+`headroom/planted.spice` is run by ngspice in a temporary folder. It holds one device of each
+block that the headroom post judges, with the common-mode trim's drain held at 2 UT of 27 C, so
+the post must give a margin of -2 UT and name that device.
