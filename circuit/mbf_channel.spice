@@ -1,18 +1,18 @@
-.subckt mbf_channel VDD VSS ELEC ELREF IREF OUT VCM
+.subckt mbf_channel VDD VSS ELEC ELREF IREF FS OUT VCM
 
 * BIAS AND ANALOG GROUND
 XBIAS VDD VSS IREF VBN VBP VB4 VBS R mbf_bias
 XVCM VDD VSS VNB VCM VPB mbf_vcm
 
 * FEEDBACK NETWORKS
-XFNN ELEC INNN OUT VNB mbf_feedback
-XFNP ELEC INNP OUT VPB mbf_feedback
-XFPN ELREF INPN VCM VNB mbf_feedback
-XFPP ELREF INPP VCM VPB mbf_feedback
+XFNN ELEC INNN OUT VNB FS VSS mbf_feedback
+XFNP ELEC INNP OUT VPB FS VSS mbf_feedback
+XFPN ELREF INPN VCM VNB FS VSS mbf_feedback
+XFPP ELREF INPP VCM VPB FS VSS mbf_feedback
 
 * AMPLIFIER AND SERVO
 * CMF and CMT are the two ends of the OTA's common-mode loop, joined here so that a testbench can
 * open the loop between them.
 XOTA VDD VSS INPN INPP INNN INNP OUT VS VCM VBN VBP VB4 R CM CM mbf_ota
-XSERVO VDD VSS OUT VCM VS VBS mbf_servo
+XSERVO VDD VSS OUT VCM VS VBS FS mbf_servo
 .ends mbf_channel

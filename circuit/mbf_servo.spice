@@ -1,4 +1,4 @@
-.subckt mbf_servo VDD VSS OUT VCM VS VBS
+.subckt mbf_servo VDD VSS OUT VCM VS VBS FS
 
 * INTEGRATOR AMPLIFIER
 * The amplifier must sink the forward current of the XMSB source junction, which reaches 1 nA on
@@ -72,4 +72,22 @@ CWD2 D2 VSS 5f
 CWD3 D3 VSS 5f
 CWG G VSS 10f
 CWH H VSS 10f
+
+* HOLD
+* FS pulls both chain gates low, so the integrator keeps its charge while the inputs are reset.
+* Each pull-down is limited to one 2.5 nA unit. Pulled to VSS outright, G forward-biased the drains
+* of XMS7 to XMS9 into VCM, which fell by 26 mV at ff_hot.
+* Two switches in series leak about 1 pA at ff_hot. One switch above the limiter leaked about 0.1 nA
+* there, a quarter of the H feed, and cost the servo loop 25 degrees.
+XMH1 G FS GA VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XMH2 GA FS GB VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XMH3 GB VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+XMH4 H FS HA VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XMH5 HA FS HB VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
+XMH6 HB VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AS=1.16 AD=1.16 PS=8.58 PD=8.58
+CWGA GA VSS 2f
+CWGB GB VSS 2f
+CWHA HA VSS 2f
+CWHB HB VSS 2f
+CWFS FS VSS 5f
 .ends mbf_servo
