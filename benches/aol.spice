@@ -18,16 +18,16 @@ XVCM vdd 0 vnb vcm vpb mbf_vcm
 * INPUT NETWORKS, LOOP OPENED AT CF
 VED emfp 0 0 ac 1
 XEP emfp elec electrode
-XFNN elec innn vcm vnb mbf_feedback
-XFNP elec innp vcm vpb mbf_feedback
-XFPN 0 inpn vcm vnb mbf_feedback
-XFPP 0 inpp vcm vpb mbf_feedback
+XFNN elec innn vcm vnb 0 0 mbf_feedback
+XFNP elec innp vcm vpb 0 0 mbf_feedback
+XFPN 0 inpn vcm vnb 0 0 mbf_feedback
+XFPP 0 inpp vcm vpb 0 0 mbf_feedback
 
 * OUTPUT LOADS
-XLN 0 loadn out vnb mbf_feedback
-XLP 0 loadp out vpb mbf_feedback
+XLN 0 loadn out vnb 0 0 mbf_feedback
+XLP 0 loadp out vpb 0 0 mbf_feedback
 CLOAD out 0 1p
-XSERVO vdd 0 out vcm vsload vbs mbf_servo
+XSERVO vdd 0 out vcm vsload vbs 0 mbf_servo
 
 * BENCH DC LOOP
 * A lossy ideal integrator holds OUT at VCM through VS. Its DC gain is 1000 and the loop

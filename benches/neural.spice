@@ -14,7 +14,7 @@ AEMF %vd([emfp emfn]) record
 .model record filesource (file="neural.pwl" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
 XEP emfp elec electrode
 XEN emfn elref electrode
-XDUT vdd 0 elec elref iref out vcm mbf_channel
+XDUT vdd 0 elec elref iref 0 out vcm mbf_channel
 CLOAD out 0 1p
 
 .control

@@ -13,7 +13,7 @@ VCMS emfn 0 0
 VED emfp emfn 0
 XEP emfp elec electrode
 XEN emfn elref electrode
-XDUT vdd 0 elec elref iref out vcm mbf_channel
+XDUT vdd 0 elec elref iref 0 out vcm mbf_channel
 CLOAD out 0 1p
 
 .control

@@ -7,7 +7,7 @@ VIN in 0 0 ac 0
 VX x 0 0.125
 VY y 0 0.25 ac 0
 VZ z 0 0.125 ac 0
-XNET in x y z mbf_feedback
+XNET in x y z 0 0 mbf_feedback
 
 .control
 set wr_singlescale

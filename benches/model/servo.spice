@@ -21,7 +21,7 @@ CCTL ctl 0 1
 RCTL ctl 0 1t
 BCTL outdc vcm v = 0.05 * tanh(v(ctl) / 0.05)
 VOUT out outdc 0 ac 1
-XSERVO vdd 0 out vcm vs vbs mbf_servo
+XSERVO vdd 0 out vcm vs vbs 0 mbf_servo
 
 * The loop also has states with OUT below ground or VCM pulled off its divider, so the solver
 * starts from mid-supply, with the replica gates 0.1 V above it.
