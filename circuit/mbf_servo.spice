@@ -77,8 +77,8 @@ CWH H VSS 10f
 * FS pulls both chain gates low, so the integrator keeps its charge while the inputs are reset.
 * Each pull-down is limited to one 2.5 nA unit. Pulled to VSS outright, G forward-biased the drains
 * of XMS7 to XMS9 into VCM, which fell by 26 mV at ff_hot.
-* Two switches in series leak about 1 pA at ff_hot. One switch above the limiter leaked about 0.1 nA
-* there, a quarter of the H feed, and cost the servo loop 25 degrees.
+* Two switches in series, because one lvt switch alone is not off at VGS = 0 at ff_hot. The pair
+* leaks about 1 pA there, against about 1 nA into G and 0.4 nA into H.
 XMH1 G FS GA VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
 XMH2 GA FS GB VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
 XMH3 GB VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=4 AS=1.16 AD=1.16 PS=8.58 PD=8.58
