@@ -25,6 +25,12 @@ INPUT_NODES = ("xdut.inpn", "xdut.innn", "xdut.inpp", "xdut.innp")
 JUNCTION_2NUT_V = 0.077
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 SATURATION_UT = 4
+RECOVERY_GAIN_DB = 1.0
+RECOVERY_OUT_V = 0.02
+RECOVERY_BASELINE_S = 20e-3
+RECOVERY_POINTS = 64
+NATURAL_LIMIT_MS = 1000.0
+SETTLE_LIMIT_MS = 10.0
 # Current sources and gain devices of the headroom bench, found by their drain, gate and source
 # nets because an extracted OTA renumbers its devices. The mirror diode MP7's source-drain voltage
 # is its body bias and has a row of its own.
@@ -312,6 +318,97 @@ def neural(folder, vdd):
             ("delay_us", delay * 1e6)]
 
 
+# RECOVERY
+
+def _tone_window(time, out, emf, start):
+    """Tone gain in dB and mean of out over one tone period from start."""
+    period = 1 / TONE_HZ
+    grid = start + period * np.arange(RECOVERY_POINTS + 1) / RECOVERY_POINTS
+    phase = 2 * math.pi * TONE_HZ * grid
+    values = np.interp(grid, time, out)
+    tone = np.interp(grid, time, emf)
+    out_amplitude = abs(np.trapezoid(values * np.exp(-1j * phase), grid)) * 2 / period
+    emf_amplitude = abs(np.trapezoid(tone * np.exp(-1j * phase), grid)) * 2 / period
+    if emf_amplitude == 0:
+        raise PostError(f"no {TONE_HZ:g} Hz tone at the input at {start:g} s")
+    gain_db = 20 * math.log10(out_amplitude / emf_amplitude) if out_amplitude > 0 else -math.inf
+    return gain_db, float(np.trapezoid(values, grid) / period)
+
+
+def _edge(time, signal, rising, what):
+    """First time at which signal crosses half its range in the given direction."""
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high - low <= 0:
+        raise PostError(f"{what} never moves")
+    above = signal > (low + high) / 2
+    changes = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    if len(changes) == 0:
+        raise PostError(f"{what} has no {'rising' if rising else 'falling'} edge")
+    return float(time[changes[0] + 1])
+
+
+def recovery_time(time, out, emf, step, reference, limit):
+    """Time from reference after which every tone period keeps the gain and the mean of out.
+
+    The gain is held within RECOVERY_GAIN_DB of its value in the periods before step, and the
+    mean within RECOVERY_OUT_V of zero. A record that never gets back gives its span after
+    reference, a lower bound, and only where that span already exceeds the limit.
+    """
+    time = np.asarray(time, dtype=float)
+    period = 1 / TONE_HZ
+    if step - RECOVERY_BASELINE_S < time[0] or reference < step:
+        raise PostError("the record holds no settled periods before the step")
+    # The period just before the step is left out, its last point already holds the step
+    count = int(math.floor((step - time[0] - RECOVERY_BASELINE_S) / period)) - 1
+    before = [_tone_window(time, out, emf, step - (index + 2) * period)[0] for index in range(count)]
+    if not before:
+        raise PostError("the record holds no whole tone period before the step")
+    baseline = float(np.mean(before))
+
+    periods = int(math.floor((time[-1] - reference) / period + 1e-9))
+    if periods < 2:
+        raise PostError("the record ends within two tone periods of the reference")
+    back = 0
+    for index in range(periods):
+        gain_db, mean = _tone_window(time, out, emf, reference + index * period)
+        if abs(gain_db - baseline) > RECOVERY_GAIN_DB or abs(mean) > RECOVERY_OUT_V:
+            back = index + 1
+    if back < periods:
+        return back * period * 1e3, baseline
+    span = periods * period * 1e3
+    if span <= limit:
+        raise PostError(f"not back within the record, whose {span:g} ms after the reference "
+                        f"do not exceed the {limit:g} ms limit")
+    return span, baseline
+
+
+def _recovery_case(path):
+    data = read(path, ["vout", "vcm", "vemf", "vstep", "vfs", "vs"])
+    time = data.expect_scale("time")
+    measure.uniform_step(time)
+    return (time, data.real("vout") - data.real("vcm"), data.real("vemf"), data.real("vstep"),
+            data.real("vfs"), data.real("vs") - data.real("vcm"))
+
+
+def recovery(folder, vdd):
+    time, out, emf, step, fs, servo = _recovery_case(folder / "recovery_natural.dat")
+    if vdd is not None and np.max(fs) > 0.1 * vdd:
+        raise PostError("recovery_natural.dat: FS rises in the run without the control")
+    start = _edge(time, step, True, "recovery_natural.dat step")
+    natural, _ = recovery_time(time, out, emf, start, start, NATURAL_LIMIT_MS)
+    natural_servo = float(np.max(np.abs(servo[time >= start])))
+
+    time, out, emf, step, fs, servo = _recovery_case(folder / "recovery_settle.dat")
+    start = _edge(time, step, True, "recovery_settle.dat step")
+    fall = _edge(time, fs, False, "recovery_settle.dat FS")
+    if fall <= start:
+        raise PostError("recovery_settle.dat: FS falls before the step")
+    settle, _ = recovery_time(time, out, emf, start, fall, SETTLE_LIMIT_MS)
+    settle_servo = float(np.max(np.abs(servo[time >= start])))
+    return [("natural_ms", natural), ("settle_ms", settle), ("natural_vs_mv", natural_servo * 1e3),
+            ("settle_vs_mv", settle_servo * 1e3)]
+
+
 BENCHES = {
     "gain": gain,
     "ac": ac,
@@ -324,6 +421,7 @@ BENCHES = {
     "startup": startup,
     "cin": cin,
     "headroom": headroom,
+    "recovery": recovery,
 }
 
 
