@@ -1005,3 +1005,146 @@ Open points
   estimate nor a diode.
 - The p-wells XA and XB and the n-wells Y and P inside the OTA get diodes in the testbench. The
   deep n-well and the n-well rings on VDD do not, because their current flows between the rails.
+
+Recovery and fast settle
+------------------------
+
+The channel has a fast-settle input, FS, a logic level from VSS to VDD. While FS is high, a switch
+in each feedback network returns its input node to its reference (on the VNB side only, see
+below), and the servo holds its state.
+Every figure below is from ``signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot
+--samples 0`` with the OTA extracted and the other blocks as schematics, unless a note says
+otherwise.
+
+======  =========  ==================================================================
+pin     direction  function
+======  =========  ==================================================================
+FS      input      high: INNN and INPN reset to VNB, servo held. Tied to VSS for
+                   normal recording
+======  =========  ==================================================================
+
+The servo holds rather than returning VS to VCM. While the inputs are reset, OUT says nothing about
+the offset that the servo cancels, so integrating it would only wind VS up. The value held is the
+correction from before the artefact, and it is still right once the input nodes are back at their
+junction equilibrium. Returning to VCM would throw away up to 55.5 mV of correction (the worst
+mismatch sample of the wells testbench) and leave the servo seconds of settling after every pulse.
+FS pulls the gates G and H of the servo's two resistor chains low through two lvt switches in series
+and a 2.5 nA limiter, so both chains are off whichever way OUT sits. These devices form their own
+cell, ``mbf_hold``, called from the servo, so that the servo's sized devices stay those that
+``mbf.size`` holds an intent for.
+
+The reset switch is one lvt NMOS (W=2, L=1) from X to Z, drawn alike in all four networks. It
+conducts only on the VNB side (INNN, INPN), because the VPB side leaves it VDD - VPB of gate
+drive, 68 to 83 mV over the corners. The VPB side has no switch, for the reasons in attempt 2 below.
+
+Recovery testbench
+~~~~~~~~~~~~~~~~~~
+
+``benches/recovery.spice`` holds both cases in one deck, as two transient runs of one ngspice
+call. The second run changes the step and the FS pulse with ``alterparam`` and ``reset``. The
+step is in the EMF behind the electrode model, 50 ms into the run, and a 0.1 mV tone at 1 kHz rides
+on it throughout, so the run keeps a 20 us step (10 us in the second run) and takes about a minute
+at each corner. ``mbf.post recovery`` splits the record after the reference time (the step, or FS
+falling) into tone periods and takes the end of the last period whose gain is more than 1 dB from
+its value before the step, or whose mean lies more than 20 mV from VCM. A record that is never
+back gives its span after the reference as a lower bound, and only where that span already
+exceeds the row's limit.
+
+======  ==========  =========  ===================  ==================
+corner  natural_ms  settle_ms  VS, natural (mV)     VS, settle (mV)
+======  ==========  =========  ===================  ==================
+tt      > 1249      > 198      250                  240
+ss_cold > 1249      > 198      225                  113
+ff_hot  > 1249      > 198      112                  274
+======  ==========  =========  ===================  ==================
+
+Neither row is met. With FS low nothing but the pseudo-resistors and the servo brings OUT back,
+and with FS high OUT stays on the rail (at tt OUT read 1 mV above VSS during the pulse), because
+INNP and INPP keep the step. VS is held during the pulse (0.3 to 3.8 mV from VCM at the three corners) and
+winds up afterwards.
+
+Electrode tail
+~~~~~~~~~~~~~~
+
+The electrode model loaded with 49.9 pF (two Cin) was run in plain ngspice after a 200 mV EMF
+step. The pad takes 181.9 mV at once, 182.5 mV at 1 ms when FS falls and 187.8 mV 10 ms later,
+and comes within 0.13 mV of 200 mV (20 mV at OUT with a gain of 130) only 136 ms after the step.
+The tail, Rct(Cdl + 2 Cin) = 27.5 ms, is a 5.8 Hz pole and lies inside the band, so the channel as
+signed off passes it in full: 17.5 mV left at FS falling is 2.3 V at OUT, and 12.2 mV is still
+left 10 ms later. The 10 ms row is out of reach for any channel that keeps its lower edge below
+5 Hz after FS falls. Only a lower edge raised to a few hundred hertz for tens of milliseconds after
+the pulse would hold the tail under 20 mV at OUT, and that was not built. For the 20 mV step the
+same tail is 236 mV at OUT and falls under 20 mV 68 ms after the step (by hand from the same
+figures), so the 1 s row is not blocked by it.
+
+Attempt 1: a transmission gate in every network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An lvt NMOS and an lvt PMOS, both W=1 L=1, with the inverter for the PMOS gate at the top level.
+A scratch operating point of the switch alone gave 9.2 MOhm on at ss_cold on the VNB side and
+23 MOhm on the VPB side, against 9.2 GOhm and 0.23 GOhm off at ff_hot. With the switches off the
+servo phase margin fell from 68.5 to 51.2 degrees at tt and from 69.5 to 49.8 degrees at ff_hot,
+the lower edge at ff_hot rose from 0.79 to 1.79 Hz and the neural residual at ff_hot from 2.15 to
+5.59 %. The power post also refused the inverter, which sat in no block, so the inverter moved
+into the feedback cell.
+
+The hold first pulled G and H straight to VSS. G then forward-biased the drains of XMS7 to XMS9,
+whose p-well sits on VCM, and VCM fell by 26 mV at ff_hot during the pulse. A 2.5 nA limiter on each
+pull-down brought the dip to 1 to 3.3 mV over the corners. The rest comes from XMS6, which still
+takes its current out of VCM while XMS5 feeds the hold instead.
+
+During a 1 ms pulse at ss_cold the VNB-side switch moved INNN from 190 mV only to 123 mV
+(VNB 69 mV). That is 2 nA on average into about 30 pF, so the switch is slew limited in
+saturation rather than RC limited.
+
+Attempt 2: a PMOS switch for the VPB side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each variant was run through the loop bench at ff_hot, where the VPB-side switch sees 80 mV of
+off drive. The servo phase margin was 69.5 degrees without switches:
+
+=============================================  ======================
+VPB-side switch                                servo margin (deg)
+=============================================  ======================
+none (VNB side only)                           69.3
+lvt PMOS W=0.42 L=8                            44.5
+four of them in series                         50.1
+eight of them in series                        54.0
+one, n-well on X                               43.9
+=============================================  ======================
+
+The VNB-side NMOS (W=0.42 L=8, or W=2 L=1) alone moved the margin by under half a degree. The margin
+does not recover in step with the PMOS length. Any conductance comparable to the pseudo-resistor
+pulls INNP and INPP off their junction equilibrium and adds a second integrator to the servo loop,
+as the analysis of an input return predicts. Between ss_cold (on) and ff_hot (off) the lvt PMOS
+changes its conductance only about tenfold at this gate drive, against the thousands that a 1 ms
+reset and an unchanged servo loop need. A gate driven above VDD, or references moved away from the
+rails, would be needed. The VPB side stays open in ``signoff/pending``.
+
+Existing rows after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The change costs the servo loop 4 degrees at tt, where the pseudo-resistor is weakest against the
+switch's off conductance, and the worst CMRR sample 7 dB. Figures from the run named at the top of
+this section, the cmrr samples from ``signoff sim signoff/channel.toml cmrr --corner tt
+--samples 30``:
+
+=============================  ==================  ==================  ==================
+row                            tt                  ss_cold             ff_hot
+=============================  ==================  ==================  ==================
+midband gain (dB)              40.33               39.86               40.37
+upper band edge (kHz)          46.5                38.1                51.0
+lower band edge (Hz)           0.091               0.029               0.78
+CMRR (dB)                      97.4                89.7                91.2
+input noise (uVrms)            15.9
+phase margin, main (deg)       69.5                79.2                72.6
+phase margin, servo (deg)      64.2                84.5                69.3
+supply power (uW)              2.33                1.89                3.09
+open-loop gain (dB)            60.7                57.8                59.9
+neural residual (%)            1.27                1.59                2.61
+gain after power-up (dB)       40.30               39.92               40.39
+=============================  ==================  ==================  ==================
+
+The worst of the 30 CMRR samples is 57.4 dB (64.3 dB before the change).
+After the hold devices moved into ``mbf_hold``, the loop, power, aol, recovery, model and wells
+testbenches were run again at tt and ff_hot (power and headroom at tt), and gave the same figures.
