@@ -18,14 +18,14 @@ XVCM vdd 0 vnb vcm vpb mbf_vcm
 * INPUT NETWORKS, LOOP OPENED AT CF
 VED emfp 0 0 ac 1
 XEP emfp elec electrode
-XFNN elec innn vcm vnb 0 0 mbf_feedback
-XFNP elec innp vcm vpb 0 0 mbf_feedback
-XFPN 0 inpn vcm vnb 0 0 mbf_feedback
-XFPP 0 inpp vcm vpb 0 0 mbf_feedback
+XFNN elec innn vcm vnb 0 vdd 0 mbf_feedback
+XFNP elec innp vcm vpb 0 vdd 0 mbf_feedback
+XFPN 0 inpn vcm vnb 0 vdd 0 mbf_feedback
+XFPP 0 inpp vcm vpb 0 vdd 0 mbf_feedback
 
 * OUTPUT LOADS
-XLN 0 loadn out vnb 0 0 mbf_feedback
-XLP 0 loadp out vpb 0 0 mbf_feedback
+XLN 0 loadn out vnb 0 vdd 0 mbf_feedback
+XLP 0 loadp out vpb 0 vdd 0 mbf_feedback
 CLOAD out 0 1p
 XSERVO vdd 0 out vcm vsload vbs 0 mbf_servo
 

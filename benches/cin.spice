@@ -30,8 +30,8 @@ RNP innp vpb 1t
 
 * OTA WITH ITS OUTPUT LOAD
 CLOAD out 0 1p
-XLN 0 loadn out vnb 0 0 mbf_feedback
-XLP 0 loadp out vpb 0 0 mbf_feedback
+XLN 0 loadn out vnb 0 vdd 0 mbf_feedback
+XLP 0 loadp out vpb 0 vdd 0 mbf_feedback
 GINT vs vcm out vcm 1u
 RINT vs vcm 1g
 CINT vs vcm 1

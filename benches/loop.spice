@@ -19,10 +19,10 @@ CLOAD out 0 1p
 * The blocks are placed as in mbf_channel with a zero-volt source at each break.
 XBIAS vdd 0 iref vbn vbp vb4 vbs r mbf_bias
 XVCM vdd 0 vnb vcm vpb mbf_vcm
-XFNN elec innn out vnb 0 0 mbf_feedback
-XFNP elec innp out vpb 0 0 mbf_feedback
-XFPN elref inpn vcm vnb 0 0 mbf_feedback
-XFPP elref inpp vcm vpb 0 0 mbf_feedback
+XFNN elec innn out vnb 0 vdd 0 mbf_feedback
+XFNP elec innp out vpb 0 vdd 0 mbf_feedback
+XFPN elref inpn vcm vnb 0 vdd 0 mbf_feedback
+XFPP elref inpp vcm vpb 0 vdd 0 mbf_feedback
 XOTA vdd 0 inpn inpp innn innp outa vs vcm vbn vbp vb4 r cmf cmt mbf_ota
 XSERVO vdd 0 out vcm vsa vbs 0 mbf_servo
 

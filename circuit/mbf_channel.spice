@@ -5,10 +5,10 @@ XBIAS VDD VSS IREF VBN VBP VB4 VBS R mbf_bias
 XVCM VDD VSS VNB VCM VPB mbf_vcm
 
 * FEEDBACK NETWORKS
-XFNN ELEC INNN OUT VNB FS VSS mbf_feedback
-XFNP ELEC INNP OUT VPB FS VSS mbf_feedback
-XFPN ELREF INPN VCM VNB FS VSS mbf_feedback
-XFPP ELREF INPP VCM VPB FS VSS mbf_feedback
+XFNN ELEC INNN OUT VNB FS VDD VSS mbf_feedback
+XFNP ELEC INNP OUT VPB FS VDD VSS mbf_feedback
+XFPN ELREF INPN VCM VNB FS VDD VSS mbf_feedback
+XFPP ELREF INPP VCM VPB FS VDD VSS mbf_feedback
 
 * AMPLIFIER AND SERVO
 * CMF and CMT are the two ends of the OTA's common-mode loop, joined here so that a testbench can

@@ -3,11 +3,12 @@ model feedback: input and feedback capacitors and pseudo-resistor of one network
 .option rshunt=1e16
 
 * The node X is held by a source, so each driven plate's current gives its own capacitor.
+VDD vdd 0 {vdd}
 VIN in 0 0 ac 0
 VX x 0 0.125
 VY y 0 0.25 ac 0
 VZ z 0 0.125 ac 0
-XNET in x y z 0 0 mbf_feedback
+XNET in x y z 0 vdd 0 mbf_feedback
 
 .control
 set wr_singlescale

@@ -19,14 +19,14 @@ XVCM vdd 0 vnb vcm vpb mbf_vcm
 * The inputs are driven without the electrodes, whose divider and noise the model adds itself.
 VINN inn 0 0 ac 1
 VINP inp 0 0 ac 0
-XFNN inn innn vcm vnb 0 0 mbf_feedback
-XFNP inn innp vcm vpb 0 0 mbf_feedback
-XFPN inp inpn vcm vnb 0 0 mbf_feedback
-XFPP inp inpp vcm vpb 0 0 mbf_feedback
+XFNN inn innn vcm vnb 0 vdd 0 mbf_feedback
+XFNP inn innp vcm vpb 0 vdd 0 mbf_feedback
+XFPN inp inpn vcm vnb 0 vdd 0 mbf_feedback
+XFPP inp inpp vcm vpb 0 vdd 0 mbf_feedback
 
 * OUTPUT LOADS
-XLN 0 loadn out vnb 0 0 mbf_feedback
-XLP 0 loadp out vpb 0 0 mbf_feedback
+XLN 0 loadn out vnb 0 vdd 0 mbf_feedback
+XLP 0 loadp out vpb 0 vdd 0 mbf_feedback
 CLOAD out 0 1p
 XSERVO vdd 0 out vcm vsload vbs 0 mbf_servo
 
