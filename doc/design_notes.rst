@@ -1010,8 +1010,7 @@ Recovery and fast settle
 ------------------------
 
 The channel has a fast-settle input, FS, a logic level from VSS to VDD. While FS is high, a switch
-in each feedback network returns its input node to its reference (on the VNB side only, see
-below), and the servo holds its state.
+in each feedback network returns its input node to its reference, and the servo holds its state.
 Every figure below is from ``signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot
 --samples 0`` with the OTA extracted and the other blocks as schematics, unless a note says
 otherwise.
@@ -1019,8 +1018,8 @@ otherwise.
 ======  =========  ==================================================================
 pin     direction  function
 ======  =========  ==================================================================
-FS      input      high: INNN and INPN reset to VNB, servo held. Tied to VSS for
-                   normal recording
+FS      input      high: INNN and INPN reset to VNB, INNP and INPP to VPB, servo
+                   held. Tied to VSS for normal recording
 ======  =========  ==================================================================
 
 The servo holds rather than returning VS to VCM. While the inputs are reset, OUT says nothing about
@@ -1033,9 +1032,13 @@ and a 2.5 nA limiter, so both chains are off whichever way OUT sits. These devic
 cell, ``mbf_hold``, called from the servo, so that the servo's sized devices stay those that
 ``mbf.size`` holds an intent for.
 
-The reset switch is one lvt NMOS (W=2, L=1) from X to Z, drawn alike in all four networks. It
-conducts only on the VNB side (INNN, INPN), because the VPB side leaves it VDD - VPB of gate
-drive, 68 to 83 mV over the corners. The VPB side has no switch, for the reasons in attempt 2 below.
+The reset switch is one lvt NMOS (W=2, L=1) from X to Z, drawn alike in all four networks. Its
+gate FH is bootstrapped from a 0.5 pF capacitor in the same cell to about twice VDD while FS is
+high (0.96, 0.87 and 1.02 V at tt, ss_cold and ff_hot, falling to 0.92 V at the end of the 1 ms pulse
+at ff_hot), so it conducts on the VPB side too, where a gate at VDD would leave it 68 to 83 mV of
+drive. While FS is low, FH sits at VSS and the switch is held off by VNB or VPB. Every input node
+reaches its reference within 0.5 ms of FS rising at all three corners (scratch copy of the recovery
+deck with the input nodes saved).
 
 Recovery testbench
 ~~~~~~~~~~~~~~~~~~
@@ -1053,15 +1056,17 @@ exceeds the row's limit.
 ======  ==========  =========  ===================  ==================
 corner  natural_ms  settle_ms  VS, natural (mV)     VS, settle (mV)
 ======  ==========  =========  ===================  ==================
-tt      > 1249      > 198      250                  240
-ss_cold > 1249      > 198      225                  113
-ff_hot  > 1249      > 198      112                  274
+tt      > 1249      > 198      250                  238
+ss_cold > 1249      > 198      225                  110
+ff_hot  > 1249      > 198      111                  75
 ======  ==========  =========  ===================  ==================
 
 Neither row is met. With FS low nothing but the pseudo-resistors and the servo brings OUT back,
-and with FS high OUT stays on the rail (at tt OUT read 1 mV above VSS during the pulse), because
-INNP and INPP keep the step. VS is held during the pulse (0.3 to 3.8 mV from VCM at the three corners) and
-winds up afterwards.
+and the servo winds VS to the rail within 0.3 s. With FS high every input node is back at its
+reference within 0.5 ms, VS stays within 8.6 mV of VCM, and OUT leaves the rail. 0.1 ms
+before FS falls OUT sits -9.5, +66 and +4.3 mV from VCM at tt, ss_cold and ff_hot, still
+moving at ss_cold, because the OTA then runs open loop on its own offset. Within 4 ms of FS
+falling the electrode tail drives OUT back to the rail, and the servo winds up again.
 
 Electrode tail
 ~~~~~~~~~~~~~~
@@ -1118,14 +1123,30 @@ does not recover in step with the PMOS length. Any conductance comparable to the
 pulls INNP and INPP off their junction equilibrium and adds a second integrator to the servo loop,
 as the analysis of an input return predicts. Between ss_cold (on) and ff_hot (off) the lvt PMOS
 changes its conductance only about tenfold at this gate drive, against the thousands that a 1 ms
-reset and an unchanged servo loop need. A gate driven above VDD, or references moved away from the
-rails, would be needed. The VPB side stays open in ``signoff/pending``.
+reset and an unchanged servo loop need. The switch therefore needs a gate beyond the rails.
+
+Attempt 3: a bootstrapped NMOS gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VNB-side NMOS on all four nodes, with its gate lifted above VDD by a capacitor in each network.
+In the first cut the PMOS that recharges T had its gate on FS, so it turned on as soon as T rose
+above VDD and FH reached only 0.59 V at tt. With its gate on FH, FH reached 0.96 V at tt and
+0.88 V at ss_cold, but at ff_hot the short lvt devices that hold T and FH leaked the boost away
+within microseconds and FH stayed at VDD. Stacked pairs of L=4 devices hold it to 0.92 V over the
+pulse. With FS low, FH sits at VSS and the NMOS sees VNB or VPB of reverse gate drive, so its
+leakage is far below the pseudo-resistor's on the VPB side as on the VNB side.
+
+The NMOS of W=2 and L=1 costs the servo loop 4.3 degrees at tt, where the pseudo-resistor is
+weakest against the switch's off conductance on the VNB side (the loop bench without the switch
+gives the 68.5 degrees of before). W=0.42 and L=2 cost 1.3 degrees at tt, but left INNP 38 mV from
+VPB at the end of the 1 ms pulse at ss_cold, where the switch is slew limited at about 4 nA into
+about 30 pF. The
+full reset was kept, because 64 degrees still leaves the servo row 14 degrees of margin.
 
 Existing rows after the change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The change costs the servo loop 4 degrees at tt, where the pseudo-resistor is weakest against the
-switch's off conductance, and the worst CMRR sample 7 dB. Figures from the run named at the top of
+The change costs the worst CMRR sample 4.8 dB as well. Figures from the run named at the top of
 this section, the cmrr samples from ``signoff sim signoff/channel.toml cmrr --corner tt
 --samples 30``:
 
@@ -1133,18 +1154,19 @@ this section, the cmrr samples from ``signoff sim signoff/channel.toml cmrr --co
 row                            tt                  ss_cold             ff_hot
 =============================  ==================  ==================  ==================
 midband gain (dB)              40.33               39.86               40.37
-upper band edge (kHz)          46.5                38.1                51.0
-lower band edge (Hz)           0.091               0.029               0.78
-CMRR (dB)                      97.4                89.7                91.2
+upper band edge (kHz)          46.4                38.1                51.1
+lower band edge (Hz)           0.091               0.028               0.78
+CMRR (dB)                      100.2               88.5                91.1
 input noise (uVrms)            15.9
 phase margin, main (deg)       69.5                79.2                72.6
-phase margin, servo (deg)      64.2                84.5                69.3
-supply power (uW)              2.33                1.89                3.09
+phase margin, servo (deg)      64.1                84.5                69.4
+supply power (uW)              2.33                1.89                3.12
 open-loop gain (dB)            60.7                57.8                59.9
-neural residual (%)            1.27                1.59                2.61
+neural residual (%)            1.27                1.60                2.65
 gain after power-up (dB)       40.30               39.92               40.39
 =============================  ==================  ==================  ==================
 
-The worst of the 30 CMRR samples is 57.4 dB (64.3 dB before the change).
-After the hold devices moved into ``mbf_hold``, the loop, power, aol, recovery, model and wells
-testbenches were run again at tt and ff_hot (power and headroom at tt), and gave the same figures.
+The worst of the 30 CMRR samples is 59.5 dB (64.3 dB before the change).
+The model, wells, headroom and cin testbenches at tt give 1.29 % for the model's upper edge,
+1.11 mV of servo offset with the wells, 35.0 mV of largest body forward bias and an unchanged
+17.6 % input capacitance share.
