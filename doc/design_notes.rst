@@ -1170,3 +1170,8 @@ The worst of the 30 CMRR samples is 59.5 dB (64.3 dB before the change).
 The model, wells, headroom and cin testbenches at tt give 1.29 % for the model's upper edge,
 1.11 mV of servo offset with the wells, 35.0 mV of largest body forward bias and an unchanged
 17.6 % input capacitance share.
+
+The whole ``signoff run signoff/channel.toml`` on the final design ends in SIGNOFF OPEN with the two
+recovery rows as its only open items, and both planted faults are caught. Its mismatch rows give
+48.97 mV of servo offset (47.21 mV with the wells) and 281 nA of least MN5 current, and the largest
+input body forward bias is 67.0 mV, at ss_cold.
