@@ -1,4 +1,4 @@
-.subckt mbf_servo VDD VSS OUT VCM VS VBS
+.subckt mbf_servo VDD VSS OUT VCM VS VBS FS
 
 * INTEGRATOR AMPLIFIER
 * The amplifier must sink the forward current of the XMSB source junction, which reaches 6 nA on
@@ -72,4 +72,11 @@ CWD2 D2 VSS 5f
 CWD3 D3 VSS 5f
 CWG G VSS 10f
 CWH H VSS 10f
+
+* HOLD
+* FS pulls the gates of both chains low, so the integrator keeps its charge while the inputs are
+* reset. The instance name is short because ngspice cuts the device names that the power and
+* headroom posts read.
+XH G H FS VBS VSS mbf_hold
+CWFS FS VSS 5f
 .ends mbf_servo

@@ -1193,3 +1193,173 @@ the 1 Hz stretch row at 70 C is missed at ff_hot and at ff_hot_lowv (1.07 Hz). C
 devices instead of three only moved the ff_hot edge from 1.90 to 1.73 Hz and took the upper band
 edge at ff_hot down to 15.9 kHz (with three times the steering), so they were not kept. The source junction of the wider XMSB loads VS with about 6 nA at ff_hot, and the output
 offset there is 5.4 mV. The OTA grew from 196.7 by 731.3 um to 196.7 by 763.3 um.
+
+Recovery and fast settle
+------------------------
+
+The channel has a fast-settle input, FS, a logic level from VSS to VDD. While FS is high, a switch
+in each feedback network returns its input node to its reference, and the servo holds its state.
+Every figure below is from ``signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot
+--samples 0`` with the OTA extracted and the other blocks as schematics, unless a note says
+otherwise.
+
+======  =========  ==================================================================
+pin     direction  function
+======  =========  ==================================================================
+FS      input      high: INNN and INPN reset to VNB, INNP and INPP to VPB, servo
+                   held. Tied to VSS for normal recording
+======  =========  ==================================================================
+
+The servo holds rather than returning VS to VCM. While the inputs are reset, OUT says nothing about
+the offset that the servo cancels, so integrating it would only wind VS up. The value held is the
+correction from before the artefact, and it is still right once the input nodes are back at their
+junction equilibrium. Returning to VCM would throw away up to 55.5 mV of correction (the worst
+mismatch sample of the wells testbench) and leave the servo seconds of settling after every pulse.
+FS pulls the gates G and H of the servo's two resistor chains low through two lvt switches in series
+and a 2.5 nA limiter, so both chains are off whichever way OUT sits. These devices form their own
+cell, ``mbf_hold``, called from the servo, so that the servo's sized devices stay those that
+``mbf.size`` holds an intent for.
+
+The reset switch is one lvt NMOS (W=2, L=1) from X to Z, drawn alike in all four networks. Its
+gate FH is bootstrapped from a 0.5 pF capacitor in the same cell to about twice VDD while FS is
+high (0.96, 0.87 and 1.02 V at tt, ss_cold and ff_hot, falling to 0.92 V at the end of the 1 ms pulse
+at ff_hot), so it conducts on the VPB side too, where a gate at VDD would leave it 68 to 83 mV of
+drive. While FS is low, FH sits at VSS and the switch is held off by VNB or VPB. Every input node
+reaches its reference within 0.5 ms of FS rising at all three corners (scratch copy of the recovery
+deck with the input nodes saved).
+
+Recovery testbench
+~~~~~~~~~~~~~~~~~~
+
+``benches/recovery.spice`` holds both cases in one deck, as two transient runs of one ngspice
+call. The second run changes the step and the FS pulse with ``alterparam`` and ``reset``. The
+step is in the EMF behind the electrode model, 50 ms into the run, and a 0.1 mV tone at 1 kHz rides
+on it throughout, so the run keeps a 20 us step (10 us in the second run) and takes about a minute
+at each corner. ``mbf.post recovery`` splits the record after the reference time (the step, or FS
+falling) into tone periods and takes the end of the last period whose gain is more than 1 dB from
+its value before the step, or whose mean lies more than 20 mV from VCM. A record that is never
+back gives its span after the reference as a lower bound, and only where that span already
+exceeds the row's limit.
+
+======  ==========  =========  ===================  ==================
+corner  natural_ms  settle_ms  VS, natural (mV)     VS, settle (mV)
+======  ==========  =========  ===================  ==================
+tt      > 1249      > 198      250                  238
+ss_cold > 1249      > 198      225                  110
+ff_hot  > 1249      > 198      111                  75
+======  ==========  =========  ===================  ==================
+
+Neither row is met. With FS low nothing but the pseudo-resistors and the servo brings OUT back,
+and the servo winds VS to the rail within 0.3 s. With FS high every input node is back at its
+reference within 0.5 ms, VS stays within 8.6 mV of VCM, and OUT leaves the rail. 0.1 ms
+before FS falls OUT sits -9.5, +66 and +4.3 mV from VCM at tt, ss_cold and ff_hot, still
+moving at ss_cold, because the OTA then runs open loop on its own offset. Within 4 ms of FS
+falling the electrode tail drives OUT back to the rail, and the servo winds up again.
+
+Electrode tail
+~~~~~~~~~~~~~~
+
+The electrode model loaded with 49.9 pF (two Cin) was run in plain ngspice after a 200 mV EMF
+step. The pad takes 181.9 mV at once, 182.5 mV at 1 ms when FS falls and 187.8 mV 10 ms later,
+and comes within 0.13 mV of 200 mV (20 mV at OUT with a gain of 130) only 136 ms after the step.
+The tail, Rct(Cdl + 2 Cin) = 27.5 ms, is a 5.8 Hz pole and lies inside the band, so the channel as
+signed off passes it in full: 17.5 mV left at FS falling is 2.3 V at OUT, and 12.2 mV is still
+left 10 ms later. The 10 ms row is out of reach for any channel that keeps its lower edge below
+5 Hz after FS falls. Only a lower edge raised to a few hundred hertz for tens of milliseconds after
+the pulse would hold the tail under 20 mV at OUT, and that was not built. For the 20 mV step the
+same tail is 236 mV at OUT and falls under 20 mV 68 ms after the step (by hand from the same
+figures), so the 1 s row is not blocked by it.
+
+Attempt 1: a transmission gate in every network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An lvt NMOS and an lvt PMOS, both W=1 L=1, with the inverter for the PMOS gate at the top level.
+A scratch operating point of the switch alone gave 9.2 MOhm on at ss_cold on the VNB side and
+23 MOhm on the VPB side, against 9.2 GOhm and 0.23 GOhm off at ff_hot. With the switches off the
+servo phase margin fell from 68.5 to 51.2 degrees at tt and from 69.5 to 49.8 degrees at ff_hot,
+the lower edge at ff_hot rose from 0.79 to 1.79 Hz and the neural residual at ff_hot from 2.15 to
+5.59 %. The power post also refused the inverter, which sat in no block, so the inverter moved
+into the feedback cell.
+
+The hold first pulled G and H straight to VSS. G then forward-biased the drains of XMS7 to XMS9,
+whose p-well sits on VCM, and VCM fell by 26 mV at ff_hot during the pulse. A 2.5 nA limiter on each
+pull-down brought the dip to 1 to 3.3 mV over the corners. The rest comes from XMS6, which still
+takes its current out of VCM while XMS5 feeds the hold instead.
+
+During a 1 ms pulse at ss_cold the VNB-side switch moved INNN from 190 mV only to 123 mV
+(VNB 69 mV). That is 2 nA on average into about 30 pF, so the switch is slew limited in
+saturation rather than RC limited.
+
+Attempt 2: a PMOS switch for the VPB side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each variant was run through the loop bench at ff_hot, where the VPB-side switch sees 80 mV of
+off drive. The servo phase margin was 69.5 degrees without switches:
+
+=============================================  ======================
+VPB-side switch                                servo margin (deg)
+=============================================  ======================
+none (VNB side only)                           69.3
+lvt PMOS W=0.42 L=8                            44.5
+four of them in series                         50.1
+eight of them in series                        54.0
+one, n-well on X                               43.9
+=============================================  ======================
+
+The VNB-side NMOS (W=0.42 L=8, or W=2 L=1) alone moved the margin by under half a degree. The margin
+does not recover in step with the PMOS length. Any conductance comparable to the pseudo-resistor
+pulls INNP and INPP off their junction equilibrium and adds a second integrator to the servo loop,
+as the analysis of an input return predicts. Between ss_cold (on) and ff_hot (off) the lvt PMOS
+changes its conductance only about tenfold at this gate drive, against the thousands that a 1 ms
+reset and an unchanged servo loop need. The switch therefore needs a gate beyond the rails.
+
+Attempt 3: a bootstrapped NMOS gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VNB-side NMOS on all four nodes, with its gate lifted above VDD by a capacitor in each network.
+In the first cut the PMOS that recharges T had its gate on FS, so it turned on as soon as T rose
+above VDD and FH reached only 0.59 V at tt. With its gate on FH, FH reached 0.96 V at tt and
+0.88 V at ss_cold, but at ff_hot the short lvt devices that hold T and FH leaked the boost away
+within microseconds and FH stayed at VDD. Stacked pairs of L=4 devices hold it to 0.92 V over the
+pulse. With FS low, FH sits at VSS and the NMOS sees VNB or VPB of reverse gate drive, so its
+leakage is far below the pseudo-resistor's on the VPB side as on the VNB side.
+
+The NMOS of W=2 and L=1 costs the servo loop 4.3 degrees at tt, where the pseudo-resistor is
+weakest against the switch's off conductance on the VNB side (the loop bench without the switch
+gives the 68.5 degrees of before). W=0.42 and L=2 cost 1.3 degrees at tt, but left INNP 38 mV from
+VPB at the end of the 1 ms pulse at ss_cold, where the switch is slew limited at about 4 nA into
+about 30 pF. The
+full reset was kept, because 64 degrees still leaves the servo row 14 degrees of margin.
+
+Existing rows after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The change costs the worst CMRR sample 4.8 dB as well. Figures from the run named at the top of
+this section, the cmrr samples from ``signoff sim signoff/channel.toml cmrr --corner tt
+--samples 30``:
+
+=============================  ==================  ==================  ==================
+row                            tt                  ss_cold             ff_hot
+=============================  ==================  ==================  ==================
+midband gain (dB)              40.33               39.86               40.37
+upper band edge (kHz)          46.4                38.1                51.1
+lower band edge (Hz)           0.091               0.028               0.78
+CMRR (dB)                      100.2               88.5                91.1
+input noise (uVrms)            15.9
+phase margin, main (deg)       69.5                79.2                72.6
+phase margin, servo (deg)      64.1                84.5                69.4
+supply power (uW)              2.33                1.89                3.12
+open-loop gain (dB)            60.7                57.8                59.9
+neural residual (%)            1.27                1.60                2.65
+gain after power-up (dB)       40.30               39.92               40.39
+=============================  ==================  ==================  ==================
+
+The worst of the 30 CMRR samples is 59.5 dB (64.3 dB before the change).
+The model, wells, headroom and cin testbenches at tt give 1.29 % for the model's upper edge,
+1.11 mV of servo offset with the wells, 35.0 mV of largest body forward bias and an unchanged
+17.6 % input capacitance share.
+
+The whole ``signoff run signoff/channel.toml`` on the final design ends in SIGNOFF OPEN with the two
+recovery rows as its only open items, and both planted faults are caught. Its mismatch rows give
+48.97 mV of servo offset (47.21 mV with the wells) and 281 nA of least MN5 current, and the largest
+input body forward bias is 67.0 mV, at ss_cold.
