@@ -35,6 +35,7 @@ SETTLE_LIMIT_MS = 10.0
 OTA = "xdut.xota."
 BIAS = "xdut.xbias."
 SERVO = "xdut.xservo."
+HOLD = SERVO + "xh."
 VDD, VSS = "vdd", "0"
 
 # HEADROOM RULES
@@ -96,6 +97,10 @@ HEADROOM_RULES = [
     Rule("pseudo-resistor replica", None, SERVO, (SERVO + "g", SERVO + "h"), SAME, ("vcm", "out")),
     Rule("pseudo-resistor", None, SERVO, gate=(SERVO + "g", SERVO + "h"), source=_chain_node, body="out"),
     Rule("fast-settle switch", None, SERVO, gate=_switch_gate),
+    # The hold cell's switches take FS, which the benches tie to VSS, and its limiters carry
+    # current only while FS is high, so neither is biased while the channel records.
+    Rule("hold switch", None, HOLD, gate=VSS),
+    Rule("hold limiter", None, HOLD, gate="xdut.vbs"),
 ]
 HEADROOM_BLOCKS = (BIAS, OTA, SERVO)
 MIRROR_DIODE = (OTA, OTA + "y", OTA + "vby", VDD)
