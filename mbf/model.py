@@ -24,6 +24,37 @@ class ModelError(Exception):
 
 
 @dataclass
+class Recovery:
+    gswitch: float          # S, each input node to its reference while FS is high
+    out_low: float          # V, OUT against VCM at its low rail
+    out_high: float         # V, OUT against VCM at its high rail
+    vs_low: float           # V, VS against VCM at its low rail
+    vs_high: float          # V, VS against VCM at its high rail
+    detector: bool          # a detector on OUT fires the fast-settle
+    detect_low: float       # V, OUT against VCM below which the detector fires
+    detect_high: float      # V, OUT against VCM above which the detector fires
+    pulse_s: float          # s, the detector's pulse
+    hold: bool              # the servo holds its state while FS is high
+    reset_out: bool         # OUT is held at VCM while FS is high
+
+    def check(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if field.type is bool:
+                if not isinstance(value, bool):
+                    raise ModelError(f"recovery parameter {field.name} must be true or false ({value!r})")
+            elif not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise ModelError(f"recovery parameter {field.name} is not a finite number ({value!r})")
+        if self.gswitch <= 0 or self.pulse_s <= 0:
+            raise ModelError("recovery parameters gswitch and pulse_s must be positive")
+        if not self.out_low < self.detect_low < 0 < self.detect_high < self.out_high:
+            raise ModelError("recovery levels must lie out_low < detect_low < 0 < detect_high < out_high")
+        if not self.vs_low < 0 < self.vs_high:
+            raise ModelError("recovery levels must lie vs_low < 0 < vs_high")
+        return self
+
+
+@dataclass
 class Parameters:
     cin: float              # F, input capacitor of one network
     cf: float               # F, feedback capacitor of one network
@@ -45,10 +76,16 @@ class Parameters:
     junction_a: float       # A, input junction currents of the four OTA input nodes, net plus 2nUT g
     noise_hz: list          # Hz, grid of the OTA noise density
     noise_v: list           # V/rtHz, OTA noise referred to its differential input
+    recovery: Recovery      # switches, rails and detector, for the time-domain channel
 
     def check(self):
         for field in fields(self):
             value = getattr(self, field.name)
+            if field.name == "recovery":
+                if not isinstance(value, Recovery):
+                    raise ModelError("parameter recovery must hold the recovery parameters")
+                value.check()
+                continue
             if field.type is list:
                 try:
                     values = np.asarray(value, dtype=float)
@@ -89,7 +126,15 @@ def load(path):
     unknown = sorted(set(given) - names)
     if missing or unknown:
         raise ModelError(f"{path}: missing {missing or 'nothing'}, unknown {unknown or 'nothing'}")
-    return Parameters(**given).check()
+    recovery = given["recovery"]
+    if not isinstance(recovery, dict):
+        raise ModelError(f"{path}: recovery must be an object of parameters")
+    names = {field.name for field in fields(Recovery)}
+    missing = sorted(names - set(recovery))
+    unknown = sorted(set(recovery) - names)
+    if missing or unknown:
+        raise ModelError(f"{path}: recovery misses {missing or 'nothing'}, has unknown {unknown or 'nothing'}")
+    return Parameters(**dict(given, recovery=Recovery(**recovery))).check()
 
 
 def save(parameters, path):
@@ -210,11 +255,8 @@ def figures(p):
 RECORD_S = 60.0
 RATE_HZ = 20e3
 STEP_AT_S = 20.0
-STEP_V = 20e-3
-STEP_RISE_S = 1e-3
+FS_AT_S = 40.0
 DRIFT_V_PER_S = 20e-6
-RECOVERY_V = 1e-3
-RECOVERY_RATE_HZ = 20.0
 RECOVERY_SPAN_S = 20000.0
 SPIKE_BAND_HZ = (300.0, 5e3)
 RESIDUAL_WINDOW_S = 2.0
@@ -224,74 +266,9 @@ RECORD_SEED = 7
 KEEP_EVERY = 40
 
 
-def respond(p, x, rate):
-    """y = IFFT(H FFT(x)) over one period of at least twice the record"""
-    count = len(x)
-    size = 1 << int(math.ceil(math.log2(2 * count)))
-
-    # The pad returns smoothly to the first sample and rests there for half its length, so the
-    # periodic input has no jump and the channel has settled again before the record starts.
-    pad = size - count
-    ramp = pad // 2
-    share = 0.5 - 0.5 * np.cos(np.pi * np.arange(1, ramp + 1) / ramp)
-    padded = np.concatenate((x, x[-1] + (x[0] - x[-1]) * share, np.full(pad - ramp, x[0])))
-
-    f = np.fft.rfftfreq(size, 1 / rate)
-    h = np.zeros(len(f), dtype=complex)
-    # The servo blocks DC, so H(0) is zero
-    h[1:] = closed_loop(f[1:], p)
-    return np.fft.irfft(np.fft.rfft(padded) * h, size)[:count]
-
-
-def step_input(t):
-    """e(t) = Vstep u(t - tstep), with a raised-cosine edge of STEP_RISE_S"""
-    share = np.clip((np.asarray(t) - STEP_AT_S) / STEP_RISE_S, 0.0, 1.0)
-    return STEP_V * (0.5 - 0.5 * np.cos(np.pi * share))
-
-
 def drift_input(t):
     """e(t) = rate t, a slow electrode drift"""
     return DRIFT_V_PER_S * t
-
-
-def recovery_s(p):
-    """Time from the step until abs(OUT - VCM) stays within 1 mV, from the step alone at a low rate"""
-    t = np.arange(int(round(RECOVERY_SPAN_S * RECOVERY_RATE_HZ))) / RECOVERY_RATE_HZ
-    out_step = respond(p, step_input(t), RECOVERY_RATE_HZ)
-    outside = np.nonzero(np.abs(out_step) > RECOVERY_V)[0]
-    if len(outside) == 0:
-        raise ModelError("the offset step never moves OUT by 1 mV")
-    last = int(outside[-1])
-    if last == len(t) - 1:
-        raise ModelError(f"OUT is still {abs(out_step[-1]) * 1e3:.2f} mV from VCM {RECOVERY_SPAN_S:g} s into the record")
-    return float(t[last + 1] - STEP_AT_S)
-
-
-def long_record(p, seed=RECORD_SEED):
-    """Neural record, drift and offset step through H; returns the record and its figures.
-
-    The channel is linear here, so the recovery from the step is taken from the step alone, over
-    a span long enough for the cold corner.
-    """
-    from mbf.stimulus import neural_record
-
-    t = np.arange(int(round(RECORD_S * RATE_HZ))) / RATE_HZ
-    step = step_input(t)
-    emf = neural_record(seed, RECORD_S)(t) + drift_input(t) + step
-    out = respond(p, emf, RATE_HZ)
-    out_step = respond(p, step, RATE_HZ)
-
-    window = t >= RECORD_S - RESIDUAL_WINDOW_S
-    gain, delay = measure.fit_gain_delay(t[window], emf[window], out[window], RESIDUAL_MAX_DELAY_S,
-                                         RESIDUAL_TRIM_S, SPIKE_BAND_HZ)
-    residual = measure.residual_pct(t[window], emf[window], out[window], gain, delay, RESIDUAL_TRIM_S,
-                                    SPIKE_BAND_HZ)
-    figures = {
-        "recovery_s": recovery_s(p),
-        "step_peak_mv": float(np.max(np.abs(out_step)) * 1e3),
-        "spike_residual_pct": residual,
-    }
-    return t, emf, out, figures
 
 
 def write_record(path, t, emf, out):
@@ -300,6 +277,192 @@ def write_record(path, t, emf, out):
         handle.write("time_s vin_v vout_v\n")
         for row in zip(t[::KEEP_EVERY], emf[::KEEP_EVERY], out[::KEEP_EVERY]):
             handle.write("%.6e %.6e %.6e\n" % row)
+
+
+# RECOVERY
+# The transfer functions above hold while the channel is linear. An electrode step rails OUT, so
+# recovery is taken from a time-domain form of the same network: the electrodes, the pads, the
+# four input nodes, OUT and the servo, with the OTA held quasi-static (its bandwidth lies far above
+# anything that recovery involves). While OUT is at a rail the loop is open and the input nodes
+# follow their own charge. Backward Euler keeps the stiff electrode series branch stable.
+
+A_F, P_F, X_F0, X_F1, A_R, P_R, X_R0, X_R1, OUT, VS = range(10)
+LINEAR, LOW, HIGH = 0, 1, 2
+BACK_V = 20e-3
+ARTEFACT_V = 20e-3
+SETTLE_ARTEFACT_V = 200e-3
+FS_PULSE_S = 1e-3
+ARTEFACT_EDGE_S = 10e-6
+RECOVERY_GRID = ((20e-3, 10e-6), (1.0, 100e-6), (100.0, 10e-3), (RECOVERY_SPAN_S, 1.0))
+
+
+def network(p, fs, out_mode, vs_mode):
+    """E ds/dt = M s + b, with b = e(t) B; s = aF pF xF0 xF1 aR pR xR0 xR1 OUT VS, nodes against their
+    references, OUT and VS against VCM.
+
+    aF:   Cdl (daF - dpF) = (eF - aF)/Rs - (aF - pF)/Rct
+    pF:   (eF - aF)/Rs = Cin (2 dpF - dxF0 - dxF1)
+    xFk:  Cin (dpF - dxFk) + Cf (dOUT - dxFk) = Cnode,k dxFk + (gnode,k + gpr + FS gswitch) xFk
+    xRk:  Cin (dpR - dxRk) = (Cf + Cnode,k) dxRk + (gnode,k + gpr + FS gswitch) xRk
+    OUT:  0 = A0 (mean xR - mean xF) + Avs VS - OUT, or OUT = its rail, or OUT = 0 while FS resets it
+    VS:   dVS = -OUT / tau, or dVS = 0 at a rail or while FS holds the servo
+
+    b has a third column for a constant input, which holds OUT at its rail.
+    """
+    r = p.recovery
+    size = VS + 1
+    e, m, b = np.zeros((size, size)), np.zeros((size, size)), np.zeros((size, 3))
+    sides = ((A_F, P_F, (X_F0, X_F1), p.cnode, p.gnode, 0), (A_R, P_R, (X_R0, X_R1), p.cnode_reference,
+                                                                p.gnode_reference, 1))
+    for a, pad, nodes, cnode, gnode, column in sides:
+        e[a, a], e[a, pad] = p.cdl, -p.cdl
+        m[a, a], m[a, pad], b[a, column] = -1 / p.rs - 1 / p.rct, 1 / p.rct, 1 / p.rs
+        e[pad, pad], m[pad, a], b[pad, column] = 2 * p.cin, -1 / p.rs, 1 / p.rs
+        for node, capacitance, conductance in zip(nodes, cnode, gnode):
+            e[pad, node] = -p.cin
+            e[node, pad], e[node, node] = -p.cin, p.cin + p.cf + capacitance
+            m[node, node] = -(conductance + p.gpr + (r.gswitch if fs else 0.0))
+            if column == 0:
+                e[node, OUT] = -p.cf
+    m[OUT, OUT] = -1.0
+    if fs and r.reset_out:
+        b[OUT, 2] = 0.0
+    elif out_mode == LINEAR:
+        m[OUT, [X_R0, X_R1]], m[OUT, [X_F0, X_F1]] = p.a0 / 2, -p.a0 / 2
+        m[OUT, VS] = p.steering
+    else:
+        b[OUT, 2] = r.out_low if out_mode == LOW else r.out_high
+    e[VS, VS] = 1.0
+    if vs_mode == LINEAR and not (fs and r.hold):
+        m[VS, OUT] = -1 / p.tau
+    return e, m, b
+
+
+def transient(p, t, emf, fs_pin):
+    """OUT, VS and FS at the times t, for electrode EMFs emf (2 x len(t), ELEC then ELREF) and the
+    FS pin; FS is the pin ORed with the detector's pulse."""
+    r = p.recovery
+    t = np.asarray(t, dtype=float)
+    emf = np.asarray(emf, dtype=float)
+    count = len(t)
+    s = np.zeros(VS + 1)
+    out_mode, vs_mode, pulse_end = LINEAR, LINEAR, -math.inf
+    outs, vss = np.zeros(count), np.zeros(count)
+    fss, linear = np.zeros(count, dtype=bool), np.ones(count, dtype=bool)
+    solved = {}
+    vs_rails = {LOW: r.vs_low, HIGH: r.vs_high}
+
+    def step(state, dt, fs, modes, e_now):
+        key = (fs, modes, dt)
+        if key not in solved:
+            e, m, b = network(p, fs, *modes)
+            solved[key] = (np.linalg.inv(e - dt * m), e, b)
+        inverse, e, b = solved[key]
+        return inverse @ (e @ state + dt * (b @ e_now))
+
+    for index in range(count):
+        if index:
+            dt = t[index] - t[index - 1]
+            if r.detector and t[index - 1] >= pulse_end and not (r.detect_low < s[OUT] < r.detect_high):
+                pulse_end = t[index - 1] + r.pulse_s
+            fs = bool(fs_pin[index]) or t[index - 1] < pulse_end
+            drive = np.append(emf[:, index], 1.0)
+            new = step(s, dt, fs, (out_mode, vs_mode), drive)
+            # A node that leaves its range is held at the rail and the step is taken again.
+            for _ in range(2):
+                changed = False
+                if out_mode == LINEAR and not (fs and r.reset_out) and not r.out_low <= new[OUT] <= r.out_high:
+                    out_mode, changed = (LOW if new[OUT] < r.out_low else HIGH), True
+                if vs_mode == LINEAR and not r.vs_low <= new[VS] <= r.vs_high:
+                    vs_mode, changed = (LOW if new[VS] < r.vs_low else HIGH), True
+                    s[VS] = vs_rails[vs_mode]
+                if not changed:
+                    break
+                new = step(s, dt, fs, (out_mode, vs_mode), drive)
+            s = new
+            # A railed OUT comes back once the OTA drives it inside again, VS once OUT turns it.
+            wanted = p.a0 * (s[X_R0] + s[X_R1] - s[X_F0] - s[X_F1]) / 2 + p.steering * s[VS]
+            if out_mode != LINEAR and (fs and r.reset_out or r.out_low < wanted < r.out_high):
+                out_mode = LINEAR
+            if vs_mode == LOW and s[OUT] < 0 or vs_mode == HIGH and s[OUT] > 0:
+                vs_mode = LINEAR
+            fss[index] = fs
+        outs[index], vss[index], linear[index] = s[OUT], s[VS], out_mode == LINEAR
+    return outs, vss, fss, linear
+
+
+def recovery_grid(span_s=RECOVERY_SPAN_S):
+    """Times from 0, fine while the artefact and the pulses act, coarser later"""
+    times, start = [0.0], 0.0
+    for end, dt in RECOVERY_GRID:
+        end = min(end, span_s)
+        if end > start:
+            times.append(start + dt * np.arange(1, int(round((end - start) / dt)) + 1))
+            start = end
+    return np.concatenate([np.atleast_1d(part) for part in times])
+
+
+def back_after(t, out, fs, linear, since):
+    """Time from `since` after which OUT stays within BACK_V of VCM, linear and with FS low.
+
+    While OUT is linear and FS is low the channel is its small-signal self, so a tone's gain is back
+    to its value before the step whenever OUT is."""
+    back = (np.abs(out) <= BACK_V) & linear & ~fs
+    if not back[-1]:
+        raise ModelError(f"OUT is not back {t[-1] - since:g} s after the artefact "
+                         f"({out[-1] * 1e3:.1f} mV from VCM)")
+    outside = np.nonzero(~back)[0]
+    first = t[outside[-1] + 1] if len(outside) else t[0]
+    return float(max(first - since, 0.0))
+
+
+def artefact(t, volts, at=0.0):
+    """e(t) = V u(t - at), with a linear edge of ARTEFACT_EDGE_S"""
+    return volts * np.clip((np.asarray(t) - at) / ARTEFACT_EDGE_S, 0.0, 1.0)
+
+
+def natural_recovery_s(p):
+    """A 20 mV step between the electrodes with FS low"""
+    t = recovery_grid()
+    emf = np.vstack((artefact(t, ARTEFACT_V), np.zeros(len(t))))
+    out, _, fs, linear = transient(p, t, emf, np.zeros(len(t), dtype=bool))
+    return back_after(t, out, fs, linear, 0.0)
+
+
+def fast_settle_s(p):
+    """A 200 mV step between the electrodes with a 1 ms FS pulse from the step, timed from FS falling"""
+    t = recovery_grid()
+    emf = np.vstack((artefact(t, SETTLE_ARTEFACT_V), np.zeros(len(t))))
+    out, _, fs, linear = transient(p, t, emf, t < FS_PULSE_S)
+    return back_after(t, out, fs, linear, FS_PULSE_S)
+
+
+def long_record(p, seed=RECORD_SEED):
+    """Neural record and drift with an artefact at STEP_AT_S and another with an FS pulse at
+    FS_AT_S, through the time-domain channel; returns the record and its figures.
+
+    Recovery is timed on the artefacts alone, so the neural signal cannot hide or fake it.
+    """
+    from mbf.stimulus import neural_record
+
+    t = np.arange(int(round(RECORD_S * RATE_HZ))) / RATE_HZ
+    emf = (neural_record(seed, RECORD_S)(t) + drift_input(t) + artefact(t, ARTEFACT_V, STEP_AT_S)
+           + artefact(t, SETTLE_ARTEFACT_V, FS_AT_S))
+    fs_pin = (t >= FS_AT_S) & (t < FS_AT_S + FS_PULSE_S)
+    out, _, fs, _ = transient(p, t, np.vstack((emf, np.zeros(len(t)))), fs_pin)
+
+    window = t >= RECORD_S - RESIDUAL_WINDOW_S
+    gain, delay = measure.fit_gain_delay(t[window], emf[window], out[window], RESIDUAL_MAX_DELAY_S,
+                                         RESIDUAL_TRIM_S, SPIKE_BAND_HZ)
+    residual = measure.residual_pct(t[window], emf[window], out[window], gain, delay, RESIDUAL_TRIM_S,
+                                    SPIKE_BAND_HZ)
+    figures = {
+        "natural_ms": natural_recovery_s(p) * 1e3,
+        "settle_ms": fast_settle_s(p) * 1e3,
+        "fs_record_s": float(np.sum(fs) / RATE_HZ),
+        "spike_residual_pct": residual,
+    }
+    return t, emf, out, figures
 
 
 # ENTRY

@@ -22,10 +22,22 @@ def ideal(**changes):
         cnode_reference=[4e-12, 4e-12], gnode_reference=[1e-30, 1e-30],
         a0=1000.0, f1=5e3, f2=1e12, acm=0.01, steering=50.0, tau=10.0,
         rs=1e-6, cdl=1.0, rct=1e-6, temp=27.0, junction_a=1e-30,
-        noise_hz=[1.0, 1e6], noise_v=[1e-30, 1e-30],
+        noise_hz=[1.0, 1e6], noise_v=[1e-30, 1e-30], recovery=switches(),
     )
     given.update(changes)
     return Parameters(**given).check()
+
+
+def switches(**changes):
+    """Strong switches, rails at +-0.2 V, a 5 ms detector pulse beyond +-0.15 V, servo held, OUT reset."""
+    given = dict(gswitch=1e-6, out_low=-0.2, out_high=0.2, vs_low=-0.2, vs_high=0.2, detector=True,
+                 detect_low=-0.15, detect_high=0.15, pulse_s=5e-3, hold=True, reset_out=True)
+    given.update(changes)
+    return model.Recovery(**given).check()
+
+
+def real_electrode(**changes):
+    return ideal(rs=10e3, cdl=500e-12, rct=50e6, **changes)
 
 
 def factors(p):
@@ -93,19 +105,89 @@ def test_cmrr_is_differential_over_common_gain():
     assert 20 * math.log10(float(model.cmrr(model.MAINS_HZ, lower))) == pytest.approx(80.0, abs=0.05)
 
 
-def test_recovery_of_a_first_order_high_pass():
-    p = ideal()
-    alpha, beta = factors(p)
-    gain = alpha * p.a0 / (1 + beta * p.a0)
-    edge = model.figures(p)["flow_hz"]
-    expected = math.log(gain * model.STEP_V / model.RECOVERY_V) / (2 * math.pi * edge)
-    assert model.recovery_s(p) == pytest.approx(expected, rel=0.02)
-
-
 def test_long_record_passes_spikes():
     _, _, _, figures = model.long_record(ideal())
     assert figures["spike_residual_pct"] < 1
-    assert figures["step_peak_mv"] > 1e3
+    assert figures["fs_record_s"] >= model.FS_PULSE_S
+
+
+# RECOVERY
+
+def test_transient_gain_is_the_closed_loop_gain():
+    p = ideal(recovery=switches(detector=False))
+    t = np.arange(20000) * 2e-6
+    emf = np.vstack((0.5e-3 * np.sin(2 * math.pi * 1e3 * t), np.zeros(len(t))))
+    out, _, _, linear = model.transient(p, t, emf, np.zeros(len(t), dtype=bool))
+    alpha, beta = factors(p)
+    expected = alpha * p.a0 / (1 + beta * p.a0) * 0.5e-3
+    assert linear.all()
+    assert np.max(np.abs(out[len(t) // 2:])) == pytest.approx(expected, rel=0.01)
+    assert out[np.argmax(emf[0])] < 0
+
+
+def test_detector_pulse_brings_a_bare_electrode_back():
+    p = ideal()
+    assert model.natural_recovery_s(p) == pytest.approx(p.recovery.pulse_s, abs=3e-5)
+
+
+def test_no_detector_and_no_return_never_comes_back():
+    p = ideal(recovery=switches(detector=False))
+    with pytest.raises(ModelError, match="not back"):
+        model.natural_recovery_s(p)
+
+
+def test_fs_empties_the_input_nodes_with_the_switch_time_constant():
+    p = ideal(recovery=switches(detector=False, gswitch=1e-9))
+    t = model.recovery_grid(0.1)
+    emf = np.vstack((model.artefact(t, 5e-3), np.zeros(len(t))))
+    fs = (t > 1e-3) & (t < 50e-3)
+    out, _, _, linear = model.transient(p, t, emf, fs)
+    assert not linear[np.searchsorted(t, 0.5e-3)]
+    tau = (p.cin + p.cf + p.cnode[0]) / (p.recovery.gswitch + p.gnode[0] + p.gpr)
+    assert tau == pytest.approx(29.2e-3, rel=0.01)
+    after = np.searchsorted(t, 50e-3 + 1e-3)
+    # The nodes hold exp(-49 ms / tau) of the step's charge when FS falls, and OUT shows it.
+    alpha, beta = factors(p)
+    expected = -alpha * p.a0 / (1 + beta * p.a0) * 5e-3 * math.exp(-49e-3 / tau)
+    assert out[after] == pytest.approx(expected, rel=0.03)
+
+
+def test_electrode_tail_after_fs_falls():
+    p = real_electrode(tau=1e9, recovery=switches(detector=False))
+    t = model.recovery_grid(0.2)
+    emf = np.vstack((model.artefact(t, 1e-3), np.zeros(len(t))))
+    fs = t < model.FS_PULSE_S
+    out, _, _, linear = model.transient(p, t, emf, fs)
+    pad = 2 * p.cin
+    tau_e = p.rct * (p.cdl + pad)
+    alpha, beta = factors(p)
+    gain = alpha * p.a0 / (1 + beta * p.a0)
+    tail = 1e-3 * pad / (p.cdl + pad) * math.exp(-model.FS_PULSE_S / tau_e)
+    at = np.searchsorted(t, model.FS_PULSE_S + tau_e)
+    assert linear[at]
+    assert out[at] == pytest.approx(-gain * tail * (1 - math.exp(-1)), rel=0.05)
+
+
+def test_settling_waits_for_the_electrode_tail():
+    p = real_electrode(recovery=switches(pulse_s=200e-3))
+    settle = model.fast_settle_s(p)
+    assert 0.15 < settle < 0.3
+
+
+def test_held_servo_keeps_its_state_while_fs_is_high():
+    for hold, moves in ((True, False), (False, True)):
+        p = ideal(tau=0.1, recovery=switches(detector=False, gswitch=1e-9, hold=hold, reset_out=False))
+        t = model.recovery_grid(0.05)
+        emf = np.vstack((model.artefact(t, 20e-3), np.zeros(len(t))))
+        _, vs, _, _ = model.transient(p, t, emf, np.ones(len(t), dtype=bool))
+        assert (abs(vs[-1]) > 1e-3) == moves
+
+
+@pytest.mark.parametrize("name, value", [("gswitch", 0.0), ("detect_low", -0.3), ("detect_high", 0.25),
+                                         ("pulse_s", -1e-3), ("hold", 1), ("vs_low", 0.1)])
+def test_bad_recovery_values_fail(name, value):
+    with pytest.raises(ModelError):
+        switches(**{name: value})
 
 
 # PARAMETER FILE
@@ -141,6 +223,13 @@ def test_missing_and_unknown_parameters_fail(tmp_path):
         model.load(write(tmp_path / "p.json", values))
 
 
+def test_missing_recovery_parameter_fails(tmp_path):
+    values = asdict(ideal())
+    del values["recovery"]["pulse_s"]
+    with pytest.raises(ModelError, match="recovery misses \\['pulse_s'\\]"):
+        model.load(write(tmp_path / "p.json", values))
+
+
 @pytest.mark.parametrize("name, value", [("cin", "25p"), ("tau", -1.0), ("a0", float("nan")),
                                          ("gnode", [1e-12]), ("noise_v", [1e-9, "x"]), ("f2", 1.0)])
 def test_bad_parameter_values_fail(tmp_path, name, value):
@@ -165,8 +254,8 @@ def test_command_prints_the_figures(tmp_path):
                              "--record", str(tmp_path / "record.dat")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line]
-    assert names == ["gain_db", "fhigh_hz", "flow_hz", "cmrr_db", "noise_uvrms", "recovery_s", "step_peak_mv",
-                     "spike_residual_pct"]
+    assert names == ["gain_db", "fhigh_hz", "flow_hz", "cmrr_db", "noise_uvrms", "natural_ms", "settle_ms",
+                     "fs_record_s", "spike_residual_pct"]
     header = (tmp_path / "record.dat").read_text().splitlines()[0]
     assert header.split() == ["time_s", "vin_v", "vout_v"]
 
