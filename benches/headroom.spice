@@ -1,4 +1,4 @@
-headroom: drain-source voltage of every current source and gain device at the operating point
+headroom: drain-source voltage of every source and gate-source voltage of every diode at the operating point
 .include circuit/mbf_channel.spice
 .include benches/electrode.spice
 
@@ -13,7 +13,7 @@ VCMS emfn 0 0
 VED emfp emfn 0
 XEP emfp elec electrode
 XEN emfn elref electrode
-XDUT vdd 0 elec elref iref out vcm mbf_channel
+XDUT vdd 0 elec elref iref 0 out vcm mbf_channel
 CLOAD out 0 1p
 
 .control
@@ -22,9 +22,9 @@ set wr_vecnames
 op
 
 * DEVICES
-* The post script finds each current source by its nets, because an extracted OTA renumbers them.
+* The post script finds each device by its nets, because an extracted OTA renumbers them.
 listing e > listing.txt
-show m : vds > show.txt
+show m : vds vgs vbs id gm gds > show.txt
 let vdd = v(vdd)
 let vs_dc = v(xdut.vs)
 let vcm_dc = v(vcm)

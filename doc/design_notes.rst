@@ -142,7 +142,7 @@ the corner's model files, and none of those decks is kept.
 Input bodies sit at their rails
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We first hoped to give the PMOS pairs forward body bias through VPB. An operating point showed
+The first plan gave the PMOS pairs forward body bias through VPB. An operating point showed
 INPP and INNP within 25 mV of VDD and INPN and INNN within 25 mV of VSS at all three corners,
 whatever the taps of ``mbf_vcm``. The pseudo-resistors pass far less than the source junctions, so
 each input node settles where its junctions balance. The input pairs therefore get no body bias,
@@ -160,7 +160,7 @@ Common-mode loop phase margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 2 pF and then 4 pF on CMT the loop gave 49 and 50 degrees at tt. Its loop gain showed a
-second pole near 10 kHz, which we take to be XA, since XA carries the gate of MN5 and the drains of
+second pole near 10 kHz, most likely XA, since XA carries the gate of MN5 and the drains of
 the wide pair devices. A smaller sense current lowered the crossover to 7 kHz without gaining
 phase. A 1 MOhm xhigh_po
 resistor in series with 10 pF gives a zero near 16 kHz, and the margin is now 65 to 80 degrees
@@ -180,8 +180,8 @@ in the last whole run converged by true gmin stepping after dynamic gmin steppin
 Steering by the load gate
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tailed steering pair does not fit between VDD and XA at ss_cold (XA sits at 0.30 V). We first
-drove the gate of MNB4 with VS. MNB4 carries only 30 nA and can only sink, so an offset that needs
+The tailed steering pair does not fit between VDD and XA at ss_cold (XA sits at 0.30 V). The first
+fix drove the gate of MNB4 with VS. MNB4 carries only 30 nA and can only sink, so an offset that needs
 current into XB sends VS to a rail: 3 of 30 mismatch samples left VS more than 60 mV from its
 rest, up to 223 mV.
 
@@ -405,7 +405,7 @@ point confirms the cause. The source junction of XMSB, forward-biased by VDD - V
 onto VS, against a 2.4 nA tail. The pair then carried 0.60 nA on the VCM side and 1.83 nA on the
 N side, so N, and with it OUT, sat 51 mV above VCM.
 
-We raised the tail to 20 nA (eight units) and widened the pair to 728 um so that its density, and
+The tail was raised to 20 nA (eight units) and the pair widened to 728 um so that its density, and
 the 35 mV left to the tail at ss_cold, stay as before. The loads are 7.2 um at twice the old
 density, which gives them more source-drain voltage at ff_hot. Scratch operating points at ff_hot
 gave 14 mV of offset with a 10 nA tail and 9 mV with 20 nA. The rest comes from the loads and the
@@ -450,7 +450,7 @@ the ff_hot edge to 4.15 Hz, and the servo margin fell to 54 degrees (scratch and
 The old amplifier was weaker there. Unbalanced by the steering junction, its pair gave about
 24 nS against the 26 nS with which the junction loads VS, so its DC gain was near 1 and the
 integrator gave about half its gain (estimated from the scratch operating point). The new
-amplifier has a gain near 10 there. We tried the following at ff_hot (scratch):
+amplifier has a gain near 10 there. These changes were tried at ff_hot (scratch):
 
 ============================================  ============  ================
 change                                        residual (%)  -3 dB edge (Hz)
@@ -466,17 +466,17 @@ chain junctions removed (AS, PS near zero)    18.5          3.51
 Scaling the feed hardly moves the servo at ff_hot, because the replica sits near 1 UT there and the
 chain junctions carry part of the current. Only the capacitor acts at every corner, so XCS is now
 80 pF (200 um square). The ss_cold edge falls to 0.039 Hz, yet the startup row rose from
-39.16 dB to 39.84 dB at ss_cold. We expect that the 20 nA amplifier slews VS up from 0 V eight
-times faster, but did not check it. The well on N for the last chain device was left out of this
+39.16 dB to 39.84 dB at ss_cold. The 20 nA amplifier should slew VS up from 0 V eight times
+faster, which was not checked. The well on N for the last chain device was left out of this
 cut.
 
 Junction bleed on G
 ~~~~~~~~~~~~~~~~~~~
 
-To take replica current away only when hot, we tried a p+ to n-well diode from G to VSS, whose
+To take replica current away only when hot, a p+ to n-well diode was tried from G to VSS, whose
 forward current grows steeply with temperature (sky130_fd_pr__diode_pd2nw_05v5, scratch). With
 area and perimeter in metres it carried 15 fA at ff_hot, and with them in microns the operating
-point put G above VDD with 3.2 uA in the diode at tt. We did not pursue it, and the capacitor was
+point put G above VDD with 3.2 uA in the diode at tt. It was not pursued, and the capacitor was
 used instead.
 
 Figures of the second pass
@@ -532,7 +532,7 @@ with scratch copies of the configurations, as each note says.
 
 
 Finger width moved the open-loop gain
-    Our first nf choice put the PMOS inputs at 4.75 um fingers and the output devices at 3 to 4 um.
+    The first nf choice put the PMOS inputs at 4.75 um fingers and the output devices at 3 to 4 um.
     The schematic aol then gave 64.1 dB at tt and 46.8 dB at ff_hot, against 68.0 dB and
     55.06 dB for the first cut. With the widths in the table it gives 67.7 dB and 53.95 dB
     (``signoff sim signoff/channel.toml aol``). The PMOS inputs need 26 fingers for that, an odd
@@ -564,7 +564,7 @@ Extracted OTA has no operating point at tt
     finger, and not to the schematic with nf, so the layout is not the cause. Either netlist
     converges at gmin 1e-12, where the extracted OTA gives 67.97 dB and the finger-by-finger
     schematic 67.93 dB, so the layout costs no gain. ``itl1``, ``gminsteps``, ``.nodeset`` and an
-    ``rshunt`` of 1e16 did not help, and we have not found which node stops the stepping. The
+    ``rshunt`` of 1e16 did not help, and the node that stops the stepping was not found. The
     input bodies float on their junction currents (INPP sits at 0.475 V on the schematic at 1e-15
     and at 0.378 V in the extracted OTA at 1e-12). At ff_hot the extracted OTA converges and
     gives 54.98 dB, against 53.95 dB on the schematic. With Magic's netlist merged back into one
@@ -713,7 +713,7 @@ Cause
 
 The kit's fs corner moves the lvt PMOS further than its ff corner does: vth0 by +0.155 V and u0 by
 +10 %, against +0.09 V and +7 % at ff. The lvt NMOS is slow there (+0.027 V, -5 %). At fs and 70 C
-the lvt PMOS is therefore the fastest of any corner we run, and every PMOS diode biased at the low
+the lvt PMOS is therefore the fastest of any corner that is run, and every PMOS diode biased at the low
 density that ss_cold needs falls under 4 UT (118 mV). In the operating point of the first OTA:
 
 .. list-table::
@@ -759,8 +759,8 @@ A PMOS diode cannot hold 4 UT at both ends. At one density the source-gate volta
 with its body on its gate spans about 270 mV from ss_cold to fs_hot (295 mV to 25 mV at 8 nA on
 W/L = 10, in a scratch deck of the diode alone), while the window is 356 mV at ss_cold (0.45 V less
 4 UT for the device under it) down to 118 mV at fs_hot, only 238 mV. A plain pfet_01v8 spreads
-about 150 mV but needs 0.61 V at ss_cold. We therefore run XMC3 as dense as ss_cold allows, accept
-about 2 UT for it at fs_hot, and size MP7 so that its own source-drain voltage, not its replica's,
+about 150 mV but needs 0.61 V at ss_cold. XMC3 therefore runs as dense as ss_cold allows, with
+about 2 UT for it at fs_hot, and MP7 is sized so that its own source-drain voltage, not its replica's,
 keeps 4 UT there.
 
 Attempt 1
@@ -1005,3 +1005,361 @@ Open points
   estimate nor a diode.
 - The p-wells XA and XB and the n-wells Y and P inside the OTA get diodes in the testbench. The
   deep n-well and the n-well rings on VDD do not, because their current flows between the rails.
+
+Records
+-------
+
+These notes cover how the figures of the documents are kept. No channel figure is given here.
+
+Well diode cards
+~~~~~~~~~~~~~~~~
+
+The wells testbench uses the kit's noresistor ``.model`` cards (``pw2dn_noresistor`` and
+``ps2nw_noresistor``). That is the project's choice, and not a limit of signoff. The combined
+library's ``pw2dn`` is a subcircuit with a series resistance of 900e-12 over the area, and in the
+scratch sweep of attempt 1 (Well leakage) it gave zero current at the anode while the cathode
+carried it, so those cards were set aside. A cell can call the subcircuits as X lines, but signoff
+writes a D line on a ``sky130_fd_pr__`` model inside a cell as a subcircuit call, so the noresistor
+cards stand in the wells testbench's own copy of the netlist. The subcircuits were not tried in a
+cell. The two 'tool:' rows of ``signoff/pending`` on this and on the "schematic" label are dropped:
+signoff labels a row "schematic" whenever one of its cells has no layout, which is true while four
+blocks are schematics.
+
+Junction temperature of the noise estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise post counted each input junction as its net current plus 2nUT times its conductance,
+with 2nUT fixed at 0.077 V (n = 1.3 at 70 C) at every temperature. It now takes UT from the bench
+temperature (``SIGNOFF_TEMP``), so at the tt noise corner the conductance term is 13 % smaller
+than before. The model bench calls the same function without a temperature and gets the run's own
+from the environment. Only the junction shot estimate of the noise figure changes.
+``signoff sim signoff/channel.toml noise model --corner tt -j 2`` on this change (OTA extracted,
+other blocks schematic) gives 15.96 uVrms at tt against 15.97 uVrms in the whole run at commit
+c3c90cf, and the model's noise 15.31 uVrms against 15.32 uVrms.
+
+Generated tables
+~~~~~~~~~~~~~~~~
+
+``make docs`` (``python3 -m mbf.docs``) types out the results tables of ``README.md`` and
+``doc/datasheet.rst`` between marked lines, from ``build/signoff/*/report.json`` and the
+``spec/values.csv`` beside each report. The marked lines name the configuration, the verdict and
+the commit that ``make signoff`` records beside the report ("not recorded" for a run made by hand).
+Every row of the report's spec check appears, stretch rows included, and the script refuses a
+report whose items it cannot parse or whose ``values.csv`` disagrees with an item's count, worst
+value or range. The netlist label comes from the configuration's cells and the report's inputs,
+and is checked against the report's note on cells simulated from schematics. The figures that
+stay hand-written (model bench, power split, crossings, layout) name their run. The tables committed
+now are those of the runs at commit c3c90cf, and the next whole run replaces them.
+
+Device regions and servo range
+------------------------------
+
+The headroom testbench judges every MOS of ``mbf_bias``, ``mbf_ota`` and ``mbf_servo``. Each
+role has a rule in ``mbf/post.py`` that finds its devices by the nets on their terminals, and a
+device that fits no rule, or more than one, fails the post. A current source or gain device must
+have a drain-source voltage of 4 UT and a diode a gate-source voltage of 4 UT, with UT taken at the
+testbench's temperature. Three roles are exempt, because they are biased neither as a source nor
+as a diode:
+
+- the pseudo-resistor chains of the servo;
+- their replica diodes (XMS7 to XMS9, XMS12), whose gate voltage sets the conductance of a square
+  in a chain that runs at a drain-source voltage near zero;
+- the fast-settle switches, found by a gate on FS or its complement.
+
+The post's log names the worst device. The same testbench gives ``pmos_mirror_ratio``, the
+current of XMPA2 over XMPA1 (or of the B side), whichever is farther from 1.
+
+The figures below come from ``signoff sim signoff/channel.toml ... --corner tt,ss_cold,ff_hot
+--samples 0`` and from ``make crossings``, with the OTA extracted and the other blocks as
+schematics. Trial figures marked "schematic trial" come from the same testbenches run with
+``--schematic`` on a trial netlist at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst device
+     - margin over 4 UT (mV)
+     - others under 4 UT
+     - PMOS mirror ratio
+   * - tt
+     - XMS0 (servo tail)
+     - 4.1
+     - none
+     - 1.03
+   * - ss_cold
+     - XMS0 (servo tail)
+     - -56.8
+     - XMS1
+     - 0.87
+   * - ff_hot
+     - XMYR (output replica)
+     - -92.1
+     - XMSR, XMPA1, XMPB1, XMS15, XMS17, XMS2, XMC3, XMB2
+     - 1.77
+   * - ss_cold_lowrc
+     - XMS0
+     - -56.7
+     -
+     - 0.87
+   * - ff_hot_lowv
+     - XMYR
+     - -84.3
+     -
+     - 1.68
+   * - sf
+     - XMS1 (servo pair)
+     - -72.4
+     -
+     - 0.95
+   * - fs
+     - XMYR
+     - -55.1
+     -
+     - 1.32
+   * - fs_hot
+     - XMYR
+     - -107.5
+     -
+     - 3.48
+
+Over the 30 samples at tt the smallest margin is 1.6 mV (XMS0) and the mirror ratio stays
+between 1.016 and 1.066. ``bias_headroom`` and ``pmos_mirror_ratio`` are open.
+
+PMOS diodes
+~~~~~~~~~~~
+
+At one current density the VSG of an lvt PMOS diode moves by about 300 mV from ss_cold to ff_hot:
+XMPA1 has 333 mV at ss_cold and 40 mV at ff_hot, XMSR 333 and 27 mV, XMYR 331 and 26 mV. The sink
+under each diode needs 94 mV at 0.45 V, so the diode may take at most 356 mV at ss_cold, and 4 UT
+asks 118 mV at ff_hot. The window is 238 mV, so no width meets both corners.
+
+- Halving the PMOS pair (W = 280 um) raised the ff_hot ratio only to 1.44, while XMNA3 fell
+  8.8 mV under 4 UT at ss_cold and the open-loop gain at fs_hot fell by 0.4 dB (schematic trial).
+  It was not kept.
+- XMB2 sets VBP with its body on its own gate, so its forward bias is largest at ss_cold. The pair
+  diodes cannot do the same, because their bodies are the inputs.
+- XMYR with its body on VBP instead of VCM, at W = 12, 20 and 30 um, kept 127, 109 and 91 mV at
+  ff_hot. MP7, whose body is its own drain Y, then lost its source-drain voltage (14, 37 and
+  78 mV at ff_hot) and MN5 fell to 165 nA at W = 12 um (schematic trial). XMYR's body must sit
+  where MP7's does. XMSR's body must match those of XMSA and XMSB for the same reason.
+- XMC3 and XMC4 at W = 4 um gave XMC3 120.5 mV at ff_hot and left XMC1 107 mV at ss_cold. XMB2 and
+  every VBP mirror at half width gave XMB2 117.4 mV at ff_hot and XMB3 106 mV at ss_cold
+  (schematic trials). Neither moves the row while the diodes above stay under 4 UT, and both
+  would fall short again at fs_hot, where the lvt PMOS is faster than at ff. Neither was kept.
+
+Servo amplifier
+~~~~~~~~~~~~~~~
+
+The tail node T sits at VCM less the VGS of XMS1, and the drain of XMS2 is VS, which rests at VCM,
+so the drain-source voltage of XMS2 equals that VGS. 4 UT on XMS0 and on XMS2 asks for a VGS of at
+most 131 mV at ss_cold and at least 118 mV at ff_hot. At one density the pair's VGS moves from
+188 mV to 73 mV between these corners, so this amplifier cannot meet both and is unchanged.
+
+Servo replica feeds
+~~~~~~~~~~~~~~~~~~~
+
+XMS5 and XMS10 had 79 and 88 mV at ss_cold, because G and H sit one replica VGS (146 and 141 mV)
+above VCM and OUT. The resistor replicas XMS7 to XMS9 and XMS12 are now four times wider at the same
+current, 5 pA per square, so G and H sit 110 and 103 mV above them. XMS5 and XMS10 have 115 and
+125 mV at ss_cold, and the chains are about 0.9 TOhm each at tt. With the stronger steering
+below, the lower band edge at tt falls from 0.073 to 0.058 Hz and at ss_cold from 0.031 to
+0.022 Hz, and the startup row gives 39.99 dB at ss_cold. The diodes XMS15 and XMS17 keep 50 and 70 mV at ff_hot.
+
+Servo range under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before this change the 30 samples gave VS - VCM an RMS of 25.2 mV and a worst of 55.2 mV. A
+linear fit of VS - VCM against gm times the threshold shift of each matched pair leaves 1.6 mV
+RMS and gives about 1.5 mV per nA of imbalance between XA and XB. The largest sources are the
+NMOS pair's sources XMPA3 and XMPB3 (8.0 nA RMS, about 12 mV) and the NMOS inputs XMNA2 and XMNB2
+(7.4 nA, about 12 mV), then XMPA2, XMNA1, XMNA3 and the bleed at 5 to 7 mV each. Halving these at
+their source would take four times their area, so the steering was made stronger.
+
+The steering replica now carries 100 nA and XMSA and XMSB 200 nA, all at L = 4 um, and the bleed is
+cut to 290 um so that XA and XB carry the same sum at tt. Over the 30 samples VS - VCM now has an
+RMS of 10.5 mV and a worst of 22.4 mV (sample 21), so the 60 mV bound lies 5.7 sigma out.
+
+- Three times the steering current on 2 um devices gave 6.6 mV RMS and 15.4 mV at worst, but the
+  open-loop gain at fs_hot fell to 54.99 dB against the 56 dB row. At the fast PMOS corners the
+  steering replica runs near 10 mV, XMSA carries several times its share, and the trims take the
+  excess (1.35 uA at fs_hot), which adds to the conductance at XA.
+- Two and a half times on 4 um devices gave 54.76 dB at fs_hot (schematic trial), where the kept
+  design gives 55.12 dB on the schematic and 56.10 dB extracted.
+
+The servo loop gain follows the steering. At ff_hot the chain's conductance is set by its
+junctions rather than by the replica, so the lower band edge there rose from 0.79 to 1.26 Hz, and
+the 1 Hz stretch row at 70 C is missed at ff_hot and at ff_hot_lowv (1.07 Hz). Chains of nine
+devices instead of three only moved the ff_hot edge from 1.90 to 1.73 Hz and took the upper band
+edge at ff_hot down to 15.9 kHz (with three times the steering), so they were not kept. The source junction of the wider XMSB loads VS with about 6 nA at ff_hot, and the output
+offset there is 5.4 mV. The OTA grew from 196.7 by 731.3 um to 196.7 by 763.3 um.
+
+Recovery and fast settle
+------------------------
+
+The channel has a fast-settle input, FS, a logic level from VSS to VDD. While FS is high, a switch
+in each feedback network returns its input node to its reference, and the servo holds its state.
+Every figure below is from ``signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot
+--samples 0`` with the OTA extracted and the other blocks as schematics, unless a note says
+otherwise.
+
+======  =========  ==================================================================
+pin     direction  function
+======  =========  ==================================================================
+FS      input      high: INNN and INPN reset to VNB, INNP and INPP to VPB, servo
+                   held. Tied to VSS for normal recording
+======  =========  ==================================================================
+
+The servo holds rather than returning VS to VCM. While the inputs are reset, OUT says nothing about
+the offset that the servo cancels, so integrating it would only wind VS up. The value held is the
+correction from before the artefact, and it is still right once the input nodes are back at their
+junction equilibrium. Returning to VCM would throw away up to 55.5 mV of correction (the worst
+mismatch sample of the wells testbench) and leave the servo seconds of settling after every pulse.
+FS pulls the gates G and H of the servo's two resistor chains low through two lvt switches in series
+and a 2.5 nA limiter, so both chains are off whichever way OUT sits. These devices form their own
+cell, ``mbf_hold``, called from the servo, so that the servo's sized devices stay those that
+``mbf.size`` holds an intent for.
+
+The reset switch is one lvt NMOS (W=2, L=1) from X to Z, drawn alike in all four networks. Its
+gate FH is bootstrapped from a 0.5 pF capacitor in the same cell to about twice VDD while FS is
+high (0.96, 0.87 and 1.02 V at tt, ss_cold and ff_hot, falling to 0.92 V at the end of the 1 ms pulse
+at ff_hot), so it conducts on the VPB side too, where a gate at VDD would leave it 68 to 83 mV of
+drive. While FS is low, FH sits at VSS and the switch is held off by VNB or VPB. Every input node
+reaches its reference within 0.5 ms of FS rising at all three corners (scratch copy of the recovery
+deck with the input nodes saved).
+
+Recovery testbench
+~~~~~~~~~~~~~~~~~~
+
+``benches/recovery.spice`` holds both cases in one deck, as two transient runs of one ngspice
+call. The second run changes the step and the FS pulse with ``alterparam`` and ``reset``. The
+step is in the EMF behind the electrode model, 50 ms into the run, and a 0.1 mV tone at 1 kHz rides
+on it throughout, so the run keeps a 20 us step (10 us in the second run) and takes about a minute
+at each corner. ``mbf.post recovery`` splits the record after the reference time (the step, or FS
+falling) into tone periods and takes the end of the last period whose gain is more than 1 dB from
+its value before the step, or whose mean lies more than 20 mV from VCM. A record that is never
+back gives its span after the reference as a lower bound, and only where that span already
+exceeds the row's limit.
+
+======  ==========  =========  ===================  ==================
+corner  natural_ms  settle_ms  VS, natural (mV)     VS, settle (mV)
+======  ==========  =========  ===================  ==================
+tt      > 1249      > 198      250                  238
+ss_cold > 1249      > 198      225                  110
+ff_hot  > 1249      > 198      111                  75
+======  ==========  =========  ===================  ==================
+
+Neither row is met. With FS low nothing but the pseudo-resistors and the servo brings OUT back,
+and the servo winds VS to the rail within 0.3 s. With FS high every input node is back at its
+reference within 0.5 ms, VS stays within 8.6 mV of VCM, and OUT leaves the rail. 0.1 ms
+before FS falls OUT sits -9.5, +66 and +4.3 mV from VCM at tt, ss_cold and ff_hot, still
+moving at ss_cold, because the OTA then runs open loop on its own offset. Within 4 ms of FS
+falling the electrode tail drives OUT back to the rail, and the servo winds up again.
+
+Electrode tail
+~~~~~~~~~~~~~~
+
+The electrode model loaded with 49.9 pF (two Cin) was run in plain ngspice after a 200 mV EMF
+step. The pad takes 181.9 mV at once, 182.5 mV at 1 ms when FS falls and 187.8 mV 10 ms later,
+and comes within 0.13 mV of 200 mV (20 mV at OUT with a gain of 130) only 136 ms after the step.
+The tail, Rct(Cdl + 2 Cin) = 27.5 ms, is a 5.8 Hz pole and lies inside the band, so the channel as
+signed off passes it in full: 17.5 mV left at FS falling is 2.3 V at OUT, and 12.2 mV is still
+left 10 ms later. The 10 ms row is out of reach for any channel that keeps its lower edge below
+5 Hz after FS falls. Only a lower edge raised to a few hundred hertz for tens of milliseconds after
+the pulse would hold the tail under 20 mV at OUT, and that was not built. For the 20 mV step the
+same tail is 236 mV at OUT and falls under 20 mV 68 ms after the step (by hand from the same
+figures), so the 1 s row is not blocked by it.
+
+Attempt 1: a transmission gate in every network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An lvt NMOS and an lvt PMOS, both W=1 L=1, with the inverter for the PMOS gate at the top level.
+A scratch operating point of the switch alone gave 9.2 MOhm on at ss_cold on the VNB side and
+23 MOhm on the VPB side, against 9.2 GOhm and 0.23 GOhm off at ff_hot. With the switches off the
+servo phase margin fell from 68.5 to 51.2 degrees at tt and from 69.5 to 49.8 degrees at ff_hot,
+the lower edge at ff_hot rose from 0.79 to 1.79 Hz and the neural residual at ff_hot from 2.15 to
+5.59 %. The power post also refused the inverter, which sat in no block, so the inverter moved
+into the feedback cell.
+
+The hold first pulled G and H straight to VSS. G then forward-biased the drains of XMS7 to XMS9,
+whose p-well sits on VCM, and VCM fell by 26 mV at ff_hot during the pulse. A 2.5 nA limiter on each
+pull-down brought the dip to 1 to 3.3 mV over the corners. The rest comes from XMS6, which still
+takes its current out of VCM while XMS5 feeds the hold instead.
+
+During a 1 ms pulse at ss_cold the VNB-side switch moved INNN from 190 mV only to 123 mV
+(VNB 69 mV). That is 2 nA on average into about 30 pF, so the switch is slew limited in
+saturation rather than RC limited.
+
+Attempt 2: a PMOS switch for the VPB side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each variant was run through the loop bench at ff_hot, where the VPB-side switch sees 80 mV of
+off drive. The servo phase margin was 69.5 degrees without switches:
+
+=============================================  ======================
+VPB-side switch                                servo margin (deg)
+=============================================  ======================
+none (VNB side only)                           69.3
+lvt PMOS W=0.42 L=8                            44.5
+four of them in series                         50.1
+eight of them in series                        54.0
+one, n-well on X                               43.9
+=============================================  ======================
+
+The VNB-side NMOS (W=0.42 L=8, or W=2 L=1) alone moved the margin by under half a degree. The margin
+does not recover in step with the PMOS length. Any conductance comparable to the pseudo-resistor
+pulls INNP and INPP off their junction equilibrium and adds a second integrator to the servo loop,
+as the analysis of an input return predicts. Between ss_cold (on) and ff_hot (off) the lvt PMOS
+changes its conductance only about tenfold at this gate drive, against the thousands that a 1 ms
+reset and an unchanged servo loop need. The switch therefore needs a gate beyond the rails.
+
+Attempt 3: a bootstrapped NMOS gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VNB-side NMOS on all four nodes, with its gate lifted above VDD by a capacitor in each network.
+In the first cut the PMOS that recharges T had its gate on FS, so it turned on as soon as T rose
+above VDD and FH reached only 0.59 V at tt. With its gate on FH, FH reached 0.96 V at tt and
+0.88 V at ss_cold, but at ff_hot the short lvt devices that hold T and FH leaked the boost away
+within microseconds and FH stayed at VDD. Stacked pairs of L=4 devices hold it to 0.92 V over the
+pulse. With FS low, FH sits at VSS and the NMOS sees VNB or VPB of reverse gate drive, so its
+leakage is far below the pseudo-resistor's on the VPB side as on the VNB side.
+
+The NMOS of W=2 and L=1 costs the servo loop 4.3 degrees at tt, where the pseudo-resistor is
+weakest against the switch's off conductance on the VNB side (the loop bench without the switch
+gives the 68.5 degrees of before). W=0.42 and L=2 cost 1.3 degrees at tt, but left INNP 38 mV from
+VPB at the end of the 1 ms pulse at ss_cold, where the switch is slew limited at about 4 nA into
+about 30 pF. The
+full reset was kept, because 64 degrees still leaves the servo row 14 degrees of margin.
+
+Existing rows after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The change costs the worst CMRR sample 4.8 dB as well. Figures from the run named at the top of
+this section, the cmrr samples from ``signoff sim signoff/channel.toml cmrr --corner tt
+--samples 30``:
+
+=============================  ==================  ==================  ==================
+row                            tt                  ss_cold             ff_hot
+=============================  ==================  ==================  ==================
+midband gain (dB)              40.33               39.86               40.37
+upper band edge (kHz)          46.4                38.1                51.1
+lower band edge (Hz)           0.091               0.028               0.78
+CMRR (dB)                      100.2               88.5                91.1
+input noise (uVrms)            15.9
+phase margin, main (deg)       69.5                79.2                72.6
+phase margin, servo (deg)      64.1                84.5                69.4
+supply power (uW)              2.33                1.89                3.12
+open-loop gain (dB)            60.7                57.8                59.9
+neural residual (%)            1.27                1.60                2.65
+gain after power-up (dB)       40.30               39.92               40.39
+=============================  ==================  ==================  ==================
+
+The worst of the 30 CMRR samples is 59.5 dB (64.3 dB before the change).
+The model, wells, headroom and cin testbenches at tt give 1.29 % for the model's upper edge,
+1.11 mV of servo offset with the wells, 35.0 mV of largest body forward bias and an unchanged
+17.6 % input capacitance share.
+
+The whole ``signoff run signoff/channel.toml`` on the final design ends in SIGNOFF OPEN with the two
+recovery rows as its only open items, and both planted faults are caught. Its mismatch rows give
+48.97 mV of servo offset (47.21 mV with the wells) and 281 nA of least MN5 current, and the largest
+input body forward bias is 67.0 mV, at ss_cold.

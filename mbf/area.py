@@ -108,6 +108,9 @@ def read_subcircuit(path, name):
             raise AreaError(f"{where}: no model")
         model, nodes = plain[-1], plain[:-1]
         kind = _model_kind(model)
+        if kind is None and model.startswith("mbf_") and not params:
+            devices += _instance(Path(path).with_name(f"{model}.spice"), model, words[0], nodes, where)
+            continue
         if kind is None:
             raise AreaError(f"{where}: model {model} has no area rule here")
         if "m" in params or "mult" in params:
@@ -130,6 +133,17 @@ def read_subcircuit(path, name):
     if not devices:
         raise AreaError(f"{path}: subcircuit {name} holds no kit device")
     return ports, devices
+
+
+def _instance(path, name, instance, nodes, where):
+    """Devices of a project cell called from another, on the caller's nets."""
+    ports, devices = read_subcircuit(path, name)
+    if len(ports) != len(nodes):
+        raise AreaError(f"{where}: {len(nodes)} nodes for the {len(ports)} ports of {name}")
+    outside = dict(zip(ports, nodes))
+    return [device._replace(name=f"{instance}.{device.name}",
+                            nodes=tuple(outside.get(node, f"{instance}.{node}") for node in device.nodes))
+            for device in devices]
 
 
 def instance_counts(path, names):

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,45 +23,86 @@ CHANNEL_GAIN_DB = (39.0, 41.0)
 RAIL_MARGIN_V = 0.05
 VDD_TOLERANCE = 0.01
 INPUT_NODES = ("xdut.inpn", "xdut.innn", "xdut.inpp", "xdut.innp")
-JUNCTION_2NUT_V = 0.077
+JUNCTION_N = 1.3  # emission coefficient of the input junctions
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 SATURATION_UT = 4
-# Current sources and gain devices of the headroom bench, found by their drain, gate and source
-# nets because an extracted OTA renumbers its devices. The mirror diode MP7's source-drain voltage
-# is its body bias and has a row of its own.
+RECOVERY_GAIN_DB = 1.0
+RECOVERY_OUT_V = 0.02
+RECOVERY_BASELINE_S = 20e-3
+RECOVERY_POINTS = 64
+NATURAL_LIMIT_MS = 1000.0
+SETTLE_LIMIT_MS = 10.0
 OTA = "xdut.xota."
 BIAS = "xdut.xbias."
-HEADROOM_DEVICES = {
-    "mna3": (OTA, OTA + "gap", "xdut.vbn", "0"),
-    "mnb3": (OTA, OTA + "gbp", "xdut.vbn", "0"),
-    "mpa3": (OTA, OTA + "gan", "xdut.vbp", "vdd"),
-    "mpb3": (OTA, OTA + "gbn", "xdut.vbp", "vdd"),
-    "mpa4": (OTA, OTA + "xa", "xdut.vbp", "vdd"),
-    "mpb4": (OTA, OTA + "xb", "xdut.vbp", "vdd"),
-    "mpa2": (OTA, OTA + "xa", OTA + "gap", "vdd"),
-    "mpb2": (OTA, OTA + "xb", OTA + "gbp", "vdd"),
-    "mna2": (OTA, OTA + "xa", OTA + "gan", "0"),
-    "mnb2": (OTA, OTA + "xb", OTA + "gbn", "0"),
-    "mc1": (OTA, OTA + "p", OTA + "xa", "0"),
-    "mc2": (OTA, OTA + "p", OTA + "xb", "0"),
-    "mc4": (OTA, "xdut.cm", OTA + "p", "vdd"),
-    "mc5": (OTA, "xdut.cm", "xdut.r", "0"),
-    "mc7": (OTA, OTA + "xa", "xdut.cm", "0"),
-    "mc8": (OTA, OTA + "xb", "xdut.cm", "0"),
-    "msa": (OTA, OTA + "xa", OTA + "vsp", "vdd"),
-    "msb": (OTA, OTA + "xb", OTA + "vsp", "vdd"),
-    "msn": (OTA, OTA + "vsp", "xdut.vbn", "0"),
-    "myn": (OTA, OTA + "vby", "xdut.vbn", "0"),
-    "mn5": (OTA, OTA + "y", OTA + "xa", "0"),
-    "mn6": (OTA, "out", OTA + "xb", "0"),
-    "mp8": (OTA, "out", OTA + "vby", "vdd"),
-    "mb3": (BIAS, "xdut.vbp", "xdut.vbn", "0"),
-    "mb4": (BIAS, "xdut.vbs", "xdut.vbp", "vdd"),
-    "mb6": (BIAS, "xdut.r", "xdut.vbp", "vdd"),
-    "mb8": (BIAS, "xdut.vb4", "xdut.vbp", "vdd"),
-}
-MIRROR_DIODE = (OTA, OTA + "y", OTA + "vby", "vdd")
-OUTPUT_STAGE = {"imn5_na": HEADROOM_DEVICES["mn5"], "imn6_na": HEADROOM_DEVICES["mn6"]}
+SERVO = "xdut.xservo."
+VDD, VSS = "vdd", "0"
+
+# HEADROOM RULES
+# Every MOS of the bias, the OTA and the servo must fit exactly one rule, found by its nets because
+# an extracted OTA renumbers its devices. A current source or gain device needs a drain-source
+# voltage of 4 UT, a diode a gate-source voltage of 4 UT. An exempt role is not biased as either.
+Rule = devices.Rule
+SAME = devices.SAME
+
+
+def _chain_node(net):
+    return re.fullmatch(r"xdut\.xservo\.([rp]\d+|n)", net) is not None
+
+
+def _switch_gate(net):
+    return net.rsplit(".", 1)[-1] in ("fs", "fsb", "fsn", "fs_b", "fs_n", "nfs")
+
+
+HEADROOM_RULES = [
+    # OTA, transconductors
+    Rule("PMOS pair diode", "vgs", OTA, (OTA + "gap", OTA + "gbp"), SAME, VDD),
+    Rule("PMOS pair output", "vds", OTA, (OTA + "xa", OTA + "xb"), (OTA + "gap", OTA + "gbp"), VDD),
+    Rule("PMOS pair sink", "vds", OTA, (OTA + "gap", OTA + "gbp"), "xdut.vbn", VSS),
+    Rule("NMOS pair diode", "vgs", OTA, (OTA + "gan", OTA + "gbn"), SAME, VSS),
+    Rule("NMOS pair output", "vds", OTA, (OTA + "xa", OTA + "xb"), (OTA + "gan", OTA + "gbn"), VSS),
+    Rule("NMOS pair source", "vds", OTA, (OTA + "gan", OTA + "gbn"), "xdut.vbp", VDD),
+    Rule("bleed", "vds", OTA, (OTA + "xa", OTA + "xb"), "xdut.vbp", VDD),
+    Rule("body-diode load", "vds", OTA, (OTA + "xa", OTA + "xb"), "xdut.vb4", VSS),
+    # OTA, offset steering
+    Rule("steering replica diode", "vgs", OTA, OTA + "vsp", SAME, VDD),
+    Rule("steering replica sink", "vds", OTA, OTA + "vsp", "xdut.vbn", VSS),
+    Rule("steering pair", "vds", OTA, (OTA + "xa", OTA + "xb"), OTA + "vsp", VDD),
+    # OTA, common-mode loop
+    Rule("common-mode sense", "vds", OTA, OTA + "p", (OTA + "xa", OTA + "xb"), VSS),
+    Rule("common-mode reference", "vds", OTA, "xdut.cm", "xdut.r", VSS),
+    Rule("common-mode mirror diode", "vgs", OTA, OTA + "p", SAME, VDD),
+    Rule("common-mode mirror output", "vds", OTA, "xdut.cm", OTA + "p", VDD),
+    Rule("common-mode trim", "vds", OTA, (OTA + "xa", OTA + "xb"), "xdut.cm", VSS),
+    # OTA, output stage
+    Rule("output NMOS", "vds", OTA, (OTA + "y", "out"), (OTA + "xa", OTA + "xb"), VSS),
+    Rule("output replica diode", "vgs", OTA, OTA + "vby", SAME, VDD),
+    Rule("output replica sink", "vds", OTA, OTA + "vby", "xdut.vbn", VSS),
+    Rule("output PMOS", "vds", OTA, (OTA + "y", "out"), OTA + "vby", VDD),
+    # BIAS
+    Rule("reference diode", "vgs", BIAS, ("iref", "xdut.vbp", "xdut.vbs", "xdut.r", "xdut.vb4"), SAME),
+    Rule("VBP source", "vds", BIAS, "xdut.vbp", "xdut.vbn", VSS),
+    Rule("VBP mirror", "vds", BIAS, ("xdut.vbs", "xdut.r", "xdut.vb4"), "xdut.vbp", VDD),
+    # SERVO
+    Rule("servo tail", "vds", SERVO, SERVO + "t", "xdut.vbs", VSS),
+    Rule("servo pair", "vds", SERVO, (SERVO + "d1", "xdut.vs"), ("vcm", SERVO + "n"), SERVO + "t"),
+    Rule("servo load diode", "vgs", SERVO, SERVO + "d1", SAME, VDD),
+    Rule("servo load output", "vds", SERVO, "xdut.vs", SERVO + "d1", VDD),
+    Rule("replica feed diode", "vgs", SERVO, (SERVO + "d2", SERVO + "d3"), SAME, VDD),
+    Rule("replica feed sink", "vds", SERVO, (SERVO + "d2", SERVO + "d3"), "xdut.vbs", VSS),
+    Rule("replica feed", "vds", SERVO, (SERVO + "g", SERVO + "h"), (SERVO + "d3", SERVO + "d2"), VDD),
+    Rule("replica return", "vds", SERVO, ("vcm", "out"), "xdut.vbs", VSS),
+    # The replica copies a square of the pseudo-resistor, whose devices sit at a drain-source
+    # voltage near zero, so its own gate-source voltage is a resistance setting and not a mirror.
+    Rule("pseudo-resistor replica", None, SERVO, (SERVO + "g", SERVO + "h"), SAME, ("vcm", "out")),
+    Rule("pseudo-resistor", None, SERVO, gate=(SERVO + "g", SERVO + "h"), source=_chain_node, body="out"),
+    Rule("fast-settle switch", None, SERVO, gate=_switch_gate),
+]
+HEADROOM_BLOCKS = (BIAS, OTA, SERVO)
+MIRROR_DIODE = (OTA, OTA + "y", OTA + "vby", VDD)
+# Diode and output of each PMOS input pair
+PMOS_MIRRORS = {"a": ((OTA, OTA + "gap", OTA + "gap", VDD), (OTA, OTA + "xa", OTA + "gap", VDD)),
+                "b": ((OTA, OTA + "gbp", OTA + "gbp", VDD), (OTA, OTA + "xb", OTA + "gbp", VDD))}
+OUTPUT_STAGE = {"imn5_na": (OTA, OTA + "y", OTA + "xa", VSS), "imn6_na": (OTA, "out", OTA + "xb", VSS)}
 # Blocks of the supply split by instance path. The bench's reference feeds IREF from VDD, so the
 # current into IREF is supply current of the bias.
 SUPPLY_NODES = ("vdd", "iref")
@@ -162,8 +204,13 @@ def cin(folder, vdd):
     return [("cin_share_pct", 100 * largest / reference), ("cnode_pf", largest * 1e12)]
 
 
-def junction_currents(found, nodes=INPUT_NODES, within=OTA):
+def junction_currents(found, nodes=INPUT_NODES, within=OTA, temp=None):
     """Net current plus 2nUT times conductance of the source and drain junctions on each node."""
+    # The model bench calls this without a temperature, so it falls back to the run's own.
+    temp = _from_environment(temp, "SIGNOFF_TEMP")
+    if temp is None:
+        raise PostError("no temperature for the junction currents: SIGNOFF_TEMP is not set and --temp is not given")
+    two_n_ut = 2 * JUNCTION_N * BOLTZMANN_OVER_Q * (temp + 273.15)
     currents = []
     for node in nodes:
         selected = devices.select(found, body=node, within=within)
@@ -171,16 +218,16 @@ def junction_currents(found, nodes=INPUT_NODES, within=OTA):
             raise PostError(f"no device of {within} has its body on {node}")
         net = sum(abs(devices.total([device], kind)) for device in selected for kind in ("ibs", "ibd"))
         conductance = devices.total(selected, "gbs") + devices.total(selected, "gbd")
-        currents.append(net + JUNCTION_2NUT_V * conductance)
+        currents.append(net + two_n_ut * conductance)
     return currents
 
 
-def noise(folder, vdd):
+def noise(folder, vdd, temp=None):
     data = read(folder / "noise.dat", ["inoise"])
     frequency = data.expect_scale("frequency")
     found = devices.load(folder / "listing.txt", folder / "show.txt")
-    currents = junction_currents(found)
     cin = _single(read(folder / "shot.dat", ["cin"]), "cin")
+    currents = junction_currents(found, temp=temp)
 
     f_lo, f_hi = NOISE_BAND_HZ
     ota = measure.integrate_noise(frequency, data.real("inoise"), f_lo, f_hi)
@@ -270,22 +317,57 @@ def power(folder, vdd):
     return figures
 
 
+def headroom_margins(found, temp):
+    """[(margin in V, device, rule, voltage in V)] of every checked device, smallest first."""
+    saturation = SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
+    margins = []
+    for device, rule in devices.classify(found, HEADROOM_RULES, HEADROOM_BLOCKS):
+        if rule.check is None:
+            continue
+        voltage = abs(devices.total([device], rule.check))
+        margins.append((voltage - saturation, device, rule, voltage))
+    if not margins:
+        raise PostError("no device is checked for headroom")
+    return sorted(margins, key=lambda margin: margin[0])
+
+
+def mirror_ratio(found, diode, output, what):
+    diode_current = abs(devices.total(found_by_nets(found, diode, what + " diode"), "id"))
+    output_current = abs(devices.total(found_by_nets(found, output, what + " output"), "id"))
+    return float(_ratio(output_current, diode_current, what + " diode current"))
+
+
 def headroom(folder, vdd, temp):
     if temp is None:
         raise PostError("no temperature: SIGNOFF_TEMP is not set and --temp is not given")
     data = read(folder / "headroom.dat", ["vdd", "vs_dc", "vcm_dc"])
     _check_vdd(_single(data, "vdd"), vdd, "headroom.dat")
     found = devices.load(folder / "listing.txt", folder / "show.txt")
-
-    def vds(role, what):
-        return min(abs(devices.total([device], "vds")) for device in found_by_nets(found, role, what))
-
     saturation = SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
-    smallest = min(vds(role, name) for name, role in HEADROOM_DEVICES.items())
-    mirror = vds(MIRROR_DIODE, "mp7")
+
+    margins = headroom_margins(found, temp)
+    worst, device, rule, voltage = margins[0]
+    figures = [("headroom_mv", worst * 1e3)]
+    for block, prefix in (("bias", BIAS), ("ota", OTA), ("servo", SERVO)):
+        figures.append((f"headroom_{block}_mv",
+                        min(margin for margin, device, _, _ in margins if device.path.startswith(prefix)) * 1e3))
+    for check in ("vds", "vgs"):
+        figures.append((f"{check}_min_mv", min(voltage for _, _, rule, voltage in margins if rule.check == check) * 1e3))
+
+    mirror = min(abs(devices.total([device], "vds")) for device in found_by_nets(found, MIRROR_DIODE, "mp7"))
+    figures.append(("mirror_headroom_mv", (mirror - saturation) * 1e3))
+
+    ratios = {side: mirror_ratio(found, *pair, f"PMOS pair {side}") for side, pair in PMOS_MIRRORS.items()}
+    figures += [(f"pmos_mirror_ratio_{side}", ratio) for side, ratio in ratios.items()]
+    figures.append(("pmos_mirror_ratio", max(ratios.values(), key=lambda ratio: abs(math.log(ratio)))))
+
     steering = _single(data, "vs_dc") - _single(data, "vcm_dc")
-    return [("headroom_mv", (smallest - saturation) * 1e3), ("vds_min_mv", smallest * 1e3),
-            ("mirror_headroom_mv", (mirror - saturation) * 1e3), ("vs_offset_mv", abs(steering) * 1e3)]
+    figures.append(("vs_offset_mv", abs(steering) * 1e3))
+
+    # The figures carry numbers only, so the worst device is named in the post's log
+    print(f"worst device {device.path} ({rule.role}), {rule.check} {voltage * 1e3:.1f} mV, "
+          f"margin {worst * 1e3:.1f} mV", file=sys.stderr)
+    return figures
 
 
 def aol(folder, vdd):
@@ -312,6 +394,97 @@ def neural(folder, vdd):
             ("delay_us", delay * 1e6)]
 
 
+# RECOVERY
+
+def _tone_window(time, out, emf, start):
+    """Tone gain in dB and mean of out over one tone period from start."""
+    period = 1 / TONE_HZ
+    grid = start + period * np.arange(RECOVERY_POINTS + 1) / RECOVERY_POINTS
+    phase = 2 * math.pi * TONE_HZ * grid
+    values = np.interp(grid, time, out)
+    tone = np.interp(grid, time, emf)
+    out_amplitude = abs(np.trapezoid(values * np.exp(-1j * phase), grid)) * 2 / period
+    emf_amplitude = abs(np.trapezoid(tone * np.exp(-1j * phase), grid)) * 2 / period
+    if emf_amplitude == 0:
+        raise PostError(f"no {TONE_HZ:g} Hz tone at the input at {start:g} s")
+    gain_db = 20 * math.log10(out_amplitude / emf_amplitude) if out_amplitude > 0 else -math.inf
+    return gain_db, float(np.trapezoid(values, grid) / period)
+
+
+def _edge(time, signal, rising, what):
+    """First time at which signal crosses half its range in the given direction."""
+    low, high = float(np.min(signal)), float(np.max(signal))
+    if high - low <= 0:
+        raise PostError(f"{what} never moves")
+    above = signal > (low + high) / 2
+    changes = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    if len(changes) == 0:
+        raise PostError(f"{what} has no {'rising' if rising else 'falling'} edge")
+    return float(time[changes[0] + 1])
+
+
+def recovery_time(time, out, emf, step, reference, limit):
+    """Time from reference after which every tone period keeps the gain and the mean of out.
+
+    The gain is held within RECOVERY_GAIN_DB of its value in the periods before step, and the
+    mean within RECOVERY_OUT_V of zero. A record that never gets back gives its span after
+    reference, a lower bound, and only where that span already exceeds the limit.
+    """
+    time = np.asarray(time, dtype=float)
+    period = 1 / TONE_HZ
+    if step - RECOVERY_BASELINE_S < time[0] or reference < step:
+        raise PostError("the record holds no settled periods before the step")
+    # The period just before the step is left out, its last point already holds the step
+    count = int(math.floor((step - time[0] - RECOVERY_BASELINE_S) / period)) - 1
+    before = [_tone_window(time, out, emf, step - (index + 2) * period)[0] for index in range(count)]
+    if not before:
+        raise PostError("the record holds no whole tone period before the step")
+    baseline = float(np.mean(before))
+
+    periods = int(math.floor((time[-1] - reference) / period + 1e-9))
+    if periods < 2:
+        raise PostError("the record ends within two tone periods of the reference")
+    back = 0
+    for index in range(periods):
+        gain_db, mean = _tone_window(time, out, emf, reference + index * period)
+        if abs(gain_db - baseline) > RECOVERY_GAIN_DB or abs(mean) > RECOVERY_OUT_V:
+            back = index + 1
+    if back < periods:
+        return back * period * 1e3, baseline
+    span = periods * period * 1e3
+    if span <= limit:
+        raise PostError(f"not back within the record, whose {span:g} ms after the reference "
+                        f"do not exceed the {limit:g} ms limit")
+    return span, baseline
+
+
+def _recovery_case(path):
+    data = read(path, ["vout", "vcm", "vemf", "vstep", "vfs", "vs"])
+    time = data.expect_scale("time")
+    measure.uniform_step(time)
+    return (time, data.real("vout") - data.real("vcm"), data.real("vemf"), data.real("vstep"),
+            data.real("vfs"), data.real("vs") - data.real("vcm"))
+
+
+def recovery(folder, vdd):
+    time, out, emf, step, fs, servo = _recovery_case(folder / "recovery_natural.dat")
+    if vdd is not None and np.max(fs) > 0.1 * vdd:
+        raise PostError("recovery_natural.dat: FS rises in the run without the control")
+    start = _edge(time, step, True, "recovery_natural.dat step")
+    natural, _ = recovery_time(time, out, emf, start, start, NATURAL_LIMIT_MS)
+    natural_servo = float(np.max(np.abs(servo[time >= start])))
+
+    time, out, emf, step, fs, servo = _recovery_case(folder / "recovery_settle.dat")
+    start = _edge(time, step, True, "recovery_settle.dat step")
+    fall = _edge(time, fs, False, "recovery_settle.dat FS")
+    if fall <= start:
+        raise PostError("recovery_settle.dat: FS falls before the step")
+    settle, _ = recovery_time(time, out, emf, start, fall, SETTLE_LIMIT_MS)
+    settle_servo = float(np.max(np.abs(servo[time >= start])))
+    return [("natural_ms", natural), ("settle_ms", settle), ("natural_vs_mv", natural_servo * 1e3),
+            ("settle_vs_mv", settle_servo * 1e3)]
+
+
 BENCHES = {
     "gain": gain,
     "ac": ac,
@@ -324,6 +497,7 @@ BENCHES = {
     "startup": startup,
     "cin": cin,
     "headroom": headroom,
+    "recovery": recovery,
 }
 
 
@@ -347,7 +521,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts to check the decks against (default: $SIGNOFF_VDD)")
-    parser.add_argument("--temp", type=float, help="temperature in C for the headroom bench (default: $SIGNOFF_TEMP)")
+    parser.add_argument("--temp", type=float, help="temperature in C for the headroom and noise benches (default: $SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
 
     def fail(message):
@@ -369,7 +543,7 @@ def main(argv=None):
     if vdd is not None and not (math.isfinite(vdd) and vdd > 0):
         return fail(f"supply {vdd} V is not a positive number")
 
-    extra = {"temp": temp} if args.bench == "headroom" else {}
+    extra = {"temp": temp} if args.bench in ("headroom", "noise") else {}
 
     try:
         figures = BENCHES[args.bench](folder, vdd, **extra)

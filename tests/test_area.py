@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import subprocess
@@ -175,3 +176,26 @@ def test_plate_spacing_matches_the_kit():
     deck = (KIT / "klayout" / "drc" / "sky130A_mr.drc").read_text()
     [line] = [line for line in deck.splitlines() if '.output("capm.2b"' in line]
     assert float(re.search(r"isolated\(([\d.]+)", line)[1]) == area.MIM_PLATE_SPACING
+
+
+def test_called_cell_counts_on_the_callers_nets(tmp_path):
+    write_cell(tmp_path)
+    (tmp_path / "mbf_inner.spice").write_text(
+        ".subckt mbf_inner P Q VSS\nXM1 P Q VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 AS=1 AD=1 PS=1 PD=1\n"
+        ".ends mbf_inner\n")
+    (tmp_path / "outer.spice").write_text(
+        ".subckt outer VDD VSS A\nXI A A VSS mbf_inner\n"
+        "XM2 A A VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1 AS=1 AD=1 PS=1 PD=1\n.ends outer\n")
+    _, devices = area.read_subcircuit(tmp_path / "outer.spice", "outer")
+    assert [(device.name, device.nodes) for device in devices] == [
+        ("XI.XM1", ("A", "A", "VSS", "VSS")), ("XM2", ("A", "A", "VSS", "VSS"))]
+    # Both devices sit in one substrate well: (sqrt(2 * 19.4805) + 2) ** 2
+    assert sum(area.estimate(devices)) == pytest.approx((math.sqrt(2 * 19.4805) + 2) ** 2)
+
+
+def test_called_cell_with_wrong_ports_fails(tmp_path):
+    (tmp_path / "mbf_inner.spice").write_text(
+        ".subckt mbf_inner P Q VSS\nXM1 P Q VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=1\n.ends mbf_inner\n")
+    (tmp_path / "outer.spice").write_text(".subckt outer A\nXI A A mbf_inner\n.ends outer\n")
+    with pytest.raises(AreaError, match="2 nodes for the 3 ports of mbf_inner"):
+        area.read_subcircuit(tmp_path / "outer.spice", "outer")
