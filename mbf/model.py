@@ -25,32 +25,42 @@ class ModelError(Exception):
 
 @dataclass
 class Recovery:
-    gswitch: float          # S, each input node to its reference while FS is high
+    gswitch: list           # S, INNN and INNP to their references while FS is high
     out_low: float          # V, OUT against VCM at its low rail
     out_high: float         # V, OUT against VCM at its high rail
     vs_low: float           # V, VS against VCM at its low rail
     vs_high: float          # V, VS against VCM at its high rail
-    detector: bool          # a detector on OUT fires the fast-settle
-    detect_low: float       # V, OUT against VCM below which the detector fires
-    detect_high: float      # V, OUT against VCM above which the detector fires
-    pulse_s: float          # s, the detector's pulse
-    hold: bool              # the servo holds its state while FS is high
+    tau_hold: float         # s, servo integrator while FS is high
     reset_out: bool         # OUT is held at VCM while FS is high
+    detector: bool          # a detector on OUT fires the fast-settle
+    detect_low: float       # V, OUT against VCM below which the detector fires, None without one
+    detect_high: float      # V, OUT against VCM above which the detector fires, None without one
+    pulse_s: float          # s, the detector's pulse, None without one
 
     def check(self):
+        detector_fields = ("detect_low", "detect_high", "pulse_s")
         for field in fields(self):
             value = getattr(self, field.name)
             if field.type is bool:
                 if not isinstance(value, bool):
                     raise ModelError(f"recovery parameter {field.name} must be true or false ({value!r})")
+            elif field.type is list:
+                if (not isinstance(value, list) or len(value) != 2
+                        or not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in value)):
+                    raise ModelError(f"recovery parameter {field.name} must be two positive numbers ({value!r})")
+            elif value is None and field.name in detector_fields and not self.detector:
+                continue
             elif not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
                 raise ModelError(f"recovery parameter {field.name} is not a finite number ({value!r})")
-        if self.gswitch <= 0 or self.pulse_s <= 0:
-            raise ModelError("recovery parameters gswitch and pulse_s must be positive")
-        if not self.out_low < self.detect_low < 0 < self.detect_high < self.out_high:
-            raise ModelError("recovery levels must lie out_low < detect_low < 0 < detect_high < out_high")
-        if not self.vs_low < 0 < self.vs_high:
-            raise ModelError("recovery levels must lie vs_low < 0 < vs_high")
+        if self.tau_hold <= 0:
+            raise ModelError("recovery parameter tau_hold must be positive")
+        if not self.out_low < 0 < self.out_high or not self.vs_low < 0 < self.vs_high:
+            raise ModelError("recovery rails must lie either side of VCM")
+        if self.detector:
+            if self.pulse_s <= 0:
+                raise ModelError("recovery parameter pulse_s must be positive")
+            if not self.out_low < self.detect_low < 0 < self.detect_high < self.out_high:
+                raise ModelError("recovery levels must lie out_low < detect_low < 0 < detect_high < out_high")
         return self
 
 
@@ -305,7 +315,7 @@ def network(p, fs, out_mode, vs_mode):
     xFk:  Cin (dpF - dxFk) + Cf (dOUT - dxFk) = Cnode,k dxFk + (gnode,k + gpr + FS gswitch) xFk
     xRk:  Cin (dpR - dxRk) = (Cf + Cnode,k) dxRk + (gnode,k + gpr + FS gswitch) xRk
     OUT:  0 = A0 (mean xR - mean xF) + Avs VS - OUT, or OUT = its rail, or OUT = 0 while FS resets it
-    VS:   dVS = -OUT / tau, or dVS = 0 at a rail or while FS holds the servo
+    VS:   dVS = -OUT / tau, -OUT / tau_hold while FS is high, or dVS = 0 at a rail
 
     b has a third column for a constant input, which holds OUT at its rail.
     """
@@ -318,10 +328,10 @@ def network(p, fs, out_mode, vs_mode):
         e[a, a], e[a, pad] = p.cdl, -p.cdl
         m[a, a], m[a, pad], b[a, column] = -1 / p.rs - 1 / p.rct, 1 / p.rct, 1 / p.rs
         e[pad, pad], m[pad, a], b[pad, column] = 2 * p.cin, -1 / p.rs, 1 / p.rs
-        for node, capacitance, conductance in zip(nodes, cnode, gnode):
+        for node, capacitance, conductance, switch in zip(nodes, cnode, gnode, r.gswitch):
             e[pad, node] = -p.cin
             e[node, pad], e[node, node] = -p.cin, p.cin + p.cf + capacitance
-            m[node, node] = -(conductance + p.gpr + (r.gswitch if fs else 0.0))
+            m[node, node] = -(conductance + p.gpr + (switch if fs else 0.0))
             if column == 0:
                 e[node, OUT] = -p.cf
     m[OUT, OUT] = -1.0
@@ -333,8 +343,8 @@ def network(p, fs, out_mode, vs_mode):
     else:
         b[OUT, 2] = r.out_low if out_mode == LOW else r.out_high
     e[VS, VS] = 1.0
-    if vs_mode == LINEAR and not (fs and r.hold):
-        m[VS, OUT] = -1 / p.tau
+    if vs_mode == LINEAR:
+        m[VS, OUT] = -1 / (r.tau_hold if fs else p.tau)
     return e, m, b
 
 
@@ -403,17 +413,17 @@ def recovery_grid(span_s=RECOVERY_SPAN_S):
 
 
 def back_after(t, out, fs, linear, since):
-    """Time from `since` after which OUT stays within BACK_V of VCM, linear and with FS low.
+    """(time from `since` after which OUT stays within BACK_V of VCM, linear and with FS low; True),
+    or (the span after `since`; False) where it is not back by the end, a lower bound.
 
     While OUT is linear and FS is low the channel is its small-signal self, so a tone's gain is back
     to its value before the step whenever OUT is."""
     back = (np.abs(out) <= BACK_V) & linear & ~fs
     if not back[-1]:
-        raise ModelError(f"OUT is not back {t[-1] - since:g} s after the artefact "
-                         f"({out[-1] * 1e3:.1f} mV from VCM)")
+        return float(t[-1] - since), False
     outside = np.nonzero(~back)[0]
     first = t[outside[-1] + 1] if len(outside) else t[0]
-    return float(max(first - since, 0.0))
+    return float(max(first - since, 0.0)), True
 
 
 def artefact(t, volts, at=0.0):
@@ -422,7 +432,7 @@ def artefact(t, volts, at=0.0):
 
 
 def natural_recovery_s(p):
-    """A 20 mV step between the electrodes with FS low"""
+    """A 20 mV step between the electrodes with FS low, as back_after gives it"""
     t = recovery_grid()
     emf = np.vstack((artefact(t, ARTEFACT_V), np.zeros(len(t))))
     out, _, fs, linear = transient(p, t, emf, np.zeros(len(t), dtype=bool))
@@ -430,7 +440,8 @@ def natural_recovery_s(p):
 
 
 def fast_settle_s(p):
-    """A 200 mV step between the electrodes with a 1 ms FS pulse from the step, timed from FS falling"""
+    """A 200 mV step between the electrodes with a 1 ms FS pulse from the step, timed from FS falling,
+    as back_after gives it"""
     t = recovery_grid()
     emf = np.vstack((artefact(t, SETTLE_ARTEFACT_V), np.zeros(len(t))))
     out, _, fs, linear = transient(p, t, emf, t < FS_PULSE_S)
@@ -456,9 +467,13 @@ def long_record(p, seed=RECORD_SEED):
                                          RESIDUAL_TRIM_S, SPIKE_BAND_HZ)
     residual = measure.residual_pct(t[window], emf[window], out[window], gain, delay, RESIDUAL_TRIM_S,
                                     SPIKE_BAND_HZ)
+    natural_s, natural_back = natural_recovery_s(p)
+    settle_s, settle_back = fast_settle_s(p)
     figures = {
-        "natural_ms": natural_recovery_s(p) * 1e3,
-        "settle_ms": fast_settle_s(p) * 1e3,
+        "natural_ms": natural_s * 1e3,
+        "natural_back": float(natural_back),
+        "settle_ms": settle_s * 1e3,
+        "settle_back": float(settle_back),
         "fs_record_s": float(np.sum(fs) / RATE_HZ),
         "spike_residual_pct": residual,
     }

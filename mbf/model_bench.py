@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mbf import devices, measure, model
+from mbf import devices, measure, model, post
 from mbf.devices import DeviceError
 from mbf.measure import MeasurementError
 from mbf.post import MAINS_HZ, PostError, junction_currents
@@ -17,8 +17,9 @@ from mbf.spicedata import SpiceDataError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ("benches/model/feedback.spice", "benches/cin.spice", "benches/model/ota.spice",
-               "benches/model/servo.spice")
+               "benches/model/servo.spice", "benches/model/recovery.spice")
 CHANNEL_DECK = "benches/ac.spice"
+RECOVERY_DECK = "benches/recovery.spice"
 CELLS = ("mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_ota", "mbf_servo", "mbf_hold")
 OTA_NODES = ("inpn", "innn", "inpp", "innp")
 NGSPICE_TIMEOUT_S = 900
@@ -136,6 +137,36 @@ def node_conductance(found, node):
     return devices.total(selected, "gbs") + devices.total(selected, "gbd")
 
 
+SWITCH_OFFSET_V = 10e-3
+SWITCH_READ_S = 1.0e-3
+
+
+def servo_tau(path):
+    """tau of VS/OUT = -1/(s tau), read at SERVO_HZ"""
+    servo = read(path, ["vout", "vsteer"])
+    f = servo.expect_scale("frequency")
+    return 1 / (2 * math.pi * SERVO_HZ * abs(_at(f, servo.complex("vsteer") / servo.complex("vout"), SERVO_HZ)))
+
+
+def recovery(folders):
+    """Rails, reset switches and the servo with FS high, from the recovery and servo decks"""
+    rails = {}
+    for side in ("low", "high"):
+        data = read(folders["recovery"] / f"rails_{side}.dat", ["out_v", "vs_v"])
+        rails[side] = (float(data.real("out_v")[0]), float(data.real("vs_v")[0]))
+
+    switch = read(folders["recovery"] / "switch.dat", ["in", "ip", "vfs"])
+    time = switch.expect_scale("time")
+    if time[-1] < SWITCH_READ_S:
+        raise BenchError(f"switch.dat ends at {time[-1]:g} s, before {SWITCH_READ_S:g} s")
+    gswitch = [float(np.interp(SWITCH_READ_S, time, switch.real(name))) / SWITCH_OFFSET_V for name in ("in", "ip")]
+
+    return model.Recovery(gswitch=gswitch, out_low=rails["low"][0], out_high=rails["high"][0],
+                          vs_low=rails["low"][1], vs_high=rails["high"][1],
+                          tau_hold=servo_tau(folders["servo"] / "servo_fs.dat"), reset_out=False,
+                          detector=False, detect_low=None, detect_high=None, pulse_s=None).check()
+
+
 def parameters(folders, temp):
     fb = read(folders["feedback"] / "feedback.dat", ["cin", "cf", "gpr"])
     cin, cf, gpr = (float(fb.real(name)[0]) for name in ("cin", "cf", "gpr"))
@@ -164,16 +195,14 @@ def parameters(folders, temp):
     noise_v = noise.real("onoise") / gain
     junction = sum(junction_currents(found, nodes=OTA_NODES, within="xota."))
 
-    servo = read(folders["servo"] / "servo.dat", ["vout", "vsteer"])
-    fs = servo.expect_scale("frequency")
-    tau = 1 / (2 * math.pi * SERVO_HZ * abs(_at(fs, servo.complex("vsteer") / servo.complex("vout"), SERVO_HZ)))
+    tau = servo_tau(folders["servo"] / "servo.dat")
 
     return model.Parameters(cin=cin, cf=cf, gpr=gpr, cnode=cnode, cnode_reference=cnode_reference,
                             gnode=[conductance["innn"], conductance["innp"]],
                             gnode_reference=[conductance["inpn"], conductance["inpp"]], a0=a0, f1=f1, f2=f2,
                             acm=acm, steering=steer.real, tau=tau, temp=temp, junction_a=junction,
                             noise_hz=[float(x) for x in noise_hz], noise_v=[float(x) for x in noise_v],
-                            **electrode()).check()
+                            recovery=recovery(folders), **electrode()).check()
 
 
 # TRANSISTORS
@@ -207,6 +236,7 @@ def main(argv=None):
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         temp = float(environment("SIGNOFF_TEMP"))
+        vdd = float(environment("SIGNOFF_VDD"))
 
         folders = {Path(deck).stem: run_deck(deck, folder, header, netlist) for deck in BLOCK_DECKS}
         p = parameters(folders, temp)
@@ -216,6 +246,7 @@ def main(argv=None):
         model.write_record(folder / "record.dat", t, emf, out)
 
         gain_db, flow, fhigh = transistors(run_deck(CHANNEL_DECK, folder, header, netlist))
+        recovered = dict(post.recovery(run_deck(RECOVERY_DECK, folder, header, netlist), vdd))
     except (BenchError, model.ModelError, MeasurementError, SpiceDataError, DeviceError, PostError,
             ValueError) as error:
         print(f"mbf.model_bench: {error}", file=sys.stderr)
@@ -231,8 +262,12 @@ def main(argv=None):
         ("flow_hz", flow),
         ("model_cmrr_db", figures["cmrr_db"]),
         ("model_noise_uvrms", figures["noise_uvrms"]),
-        ("recovery_s", record["recovery_s"]),
-        ("step_peak_mv", record["step_peak_mv"]),
+        ("model_natural_ms", record["natural_ms"]),
+        ("model_natural_back", record["natural_back"]),
+        ("natural_ms", recovered["natural_ms"]),
+        ("model_settle_ms", record["settle_ms"]),
+        ("model_settle_back", record["settle_back"]),
+        ("settle_ms", recovered["settle_ms"]),
         ("spike_residual_pct", record["spike_residual_pct"]),
     ]
     for name, value in values:

@@ -30,8 +30,8 @@ def ideal(**changes):
 
 def switches(**changes):
     """Strong switches, rails at +-0.2 V, a 5 ms detector pulse beyond +-0.15 V, servo held, OUT reset."""
-    given = dict(gswitch=1e-6, out_low=-0.2, out_high=0.2, vs_low=-0.2, vs_high=0.2, detector=True,
-                 detect_low=-0.15, detect_high=0.15, pulse_s=5e-3, hold=True, reset_out=True)
+    given = dict(gswitch=[1e-6, 1e-6], out_low=-0.2, out_high=0.2, vs_low=-0.2, vs_high=0.2, tau_hold=1e9,
+                 reset_out=True, detector=True, detect_low=-0.15, detect_high=0.15, pulse_s=5e-3)
     given.update(changes)
     return model.Recovery(**given).check()
 
@@ -127,23 +127,22 @@ def test_transient_gain_is_the_closed_loop_gain():
 
 def test_detector_pulse_brings_a_bare_electrode_back():
     p = ideal()
-    assert model.natural_recovery_s(p) == pytest.approx(p.recovery.pulse_s, abs=3e-5)
+    assert model.natural_recovery_s(p) == (pytest.approx(p.recovery.pulse_s, abs=3e-5), True)
 
 
 def test_no_detector_and_no_return_never_comes_back():
     p = ideal(recovery=switches(detector=False))
-    with pytest.raises(ModelError, match="not back"):
-        model.natural_recovery_s(p)
+    assert model.natural_recovery_s(p) == (pytest.approx(model.RECOVERY_SPAN_S), False)
 
 
 def test_fs_empties_the_input_nodes_with_the_switch_time_constant():
-    p = ideal(recovery=switches(detector=False, gswitch=1e-9))
+    p = ideal(recovery=switches(detector=False, gswitch=[1e-9, 1e-9]))
     t = model.recovery_grid(0.1)
     emf = np.vstack((model.artefact(t, 5e-3), np.zeros(len(t))))
     fs = (t > 1e-3) & (t < 50e-3)
     out, _, _, linear = model.transient(p, t, emf, fs)
     assert not linear[np.searchsorted(t, 0.5e-3)]
-    tau = (p.cin + p.cf + p.cnode[0]) / (p.recovery.gswitch + p.gnode[0] + p.gpr)
+    tau = (p.cin + p.cf + p.cnode[0]) / (p.recovery.gswitch[0] + p.gnode[0] + p.gpr)
     assert tau == pytest.approx(29.2e-3, rel=0.01)
     after = np.searchsorted(t, 50e-3 + 1e-3)
     # The nodes hold exp(-49 ms / tau) of the step's charge when FS falls, and OUT shows it.
@@ -170,24 +169,30 @@ def test_electrode_tail_after_fs_falls():
 
 def test_settling_waits_for_the_electrode_tail():
     p = real_electrode(recovery=switches(pulse_s=200e-3))
-    settle = model.fast_settle_s(p)
-    assert 0.15 < settle < 0.3
+    settle, back = model.fast_settle_s(p)
+    assert back and 0.15 < settle < 0.3
 
 
 def test_held_servo_keeps_its_state_while_fs_is_high():
-    for hold, moves in ((True, False), (False, True)):
-        p = ideal(tau=0.1, recovery=switches(detector=False, gswitch=1e-9, hold=hold, reset_out=False))
+    for tau_hold, moves in ((1e9, False), (0.1, True)):
+        p = ideal(tau=0.1, recovery=switches(detector=False, gswitch=[1e-9, 1e-9], tau_hold=tau_hold,
+                                             reset_out=False))
         t = model.recovery_grid(0.05)
         emf = np.vstack((model.artefact(t, 20e-3), np.zeros(len(t))))
         _, vs, _, _ = model.transient(p, t, emf, np.ones(len(t), dtype=bool))
         assert (abs(vs[-1]) > 1e-3) == moves
 
 
-@pytest.mark.parametrize("name, value", [("gswitch", 0.0), ("detect_low", -0.3), ("detect_high", 0.25),
-                                         ("pulse_s", -1e-3), ("hold", 1), ("vs_low", 0.1)])
+@pytest.mark.parametrize("name, value", [("gswitch", [0.0, 1e-6]), ("gswitch", 1e-6), ("detect_low", -0.3),
+                                         ("detect_high", 0.25), ("pulse_s", -1e-3), ("reset_out", 1),
+                                         ("vs_low", 0.1), ("tau_hold", 0.0), ("pulse_s", None)])
 def test_bad_recovery_values_fail(name, value):
     with pytest.raises(ModelError):
         switches(**{name: value})
+
+
+def test_no_detector_needs_no_levels():
+    assert not switches(detector=False, detect_low=None, detect_high=None, pulse_s=None).detector
 
 
 # PARAMETER FILE
@@ -254,8 +259,8 @@ def test_command_prints_the_figures(tmp_path):
                              "--record", str(tmp_path / "record.dat")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line]
-    assert names == ["gain_db", "fhigh_hz", "flow_hz", "cmrr_db", "noise_uvrms", "natural_ms", "settle_ms",
-                     "fs_record_s", "spike_residual_pct"]
+    assert names == ["gain_db", "fhigh_hz", "flow_hz", "cmrr_db", "noise_uvrms", "natural_ms", "natural_back",
+                     "settle_ms", "settle_back", "fs_record_s", "spike_residual_pct"]
     header = (tmp_path / "record.dat").read_text().splitlines()[0]
     assert header.split() == ["time_s", "vin_v", "vout_v"]
 

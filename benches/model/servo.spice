@@ -21,7 +21,9 @@ CCTL ctl 0 1
 RCTL ctl 0 1t
 BCTL outdc vcm v = 0.05 * tanh(v(ctl) / 0.05)
 VOUT out outdc 0 ac 1
-XSERVO vdd 0 out vcm vs vbs 0 mbf_servo
+.param fsgate=0
+VFS fs 0 {fsgate*vdd}
+XSERVO vdd 0 out vcm vs vbs fs mbf_servo
 
 * The loop also has states with OUT below ground or VCM pulled off its divider, so the solver
 * starts from mid-supply, with the replica gates 0.1 V above it.
@@ -38,5 +40,16 @@ let vout = v(out)
 let vsteer = v(vs)
 let iout = -i(vout)
 wrdata servo.dat vout vsteer iout
+
+* FS HIGH
+* The same reading with the servo told to hold.
+alterparam fsgate=1
+reset
+op
+ac dec 20 1m 100k
+let vout = v(out)
+let vsteer = v(vs)
+let iout = -i(vout)
+wrdata servo_fs.dat vout vsteer iout
 .endc
 .end
