@@ -16,7 +16,7 @@ CIRCUIT = "circuit"
 # Tables that each document must carry, as (kind, configuration)
 DOCUMENTS = {
     "README.md": [("results", "channel")],
-    "doc/datasheet.rst": [("results", "channel"), ("results", "ota"), ("area", "ota")],
+    "doc/datasheet.rst": [("results", "channel"), ("results", "ota"), ("area", "ota"), ("model", "channel")],
 }
 
 # READER'S TITLES
@@ -76,7 +76,7 @@ STATUS = {"pass": "met", "fail": "missed"}
 
 Value = namedtuple("Value", "corner sample conditions value")
 Row = namedtuple("Row", "name status stretch unit minimum maximum values")
-Run = namedtuple("Run", "name config verdict commit netlist corners rows figures")
+Run = namedtuple("Run", "name config verdict commit netlist corners rows figures folder")
 
 
 class DocsError(Exception):
@@ -285,7 +285,7 @@ def read_run(folder, configurations=CONFIGURATIONS):
     commit = commit_file.read_text().strip() if commit_file.is_file() else ""
     config, netlist = _netlist(report, configurations, where)
     return Run(report["name"], config, report["verdict"], commit or "not recorded", netlist, corners, rows,
-               report["figures"])
+               report["figures"], folder)
 
 
 def find_runs(runs):
@@ -401,7 +401,61 @@ def area_table(run, circuit=CIRCUIT):
     return caption, ["block", "instances", "each (um2)", "total (um2)", "source"], lines
 
 
-TABLES = {"results": results_table, "area": area_table}
+# The model bench prints the model's figures beside the transistors' at each corner, as
+# (title, unit, scale, model figure, transistor figure, model figure that says it came back).
+MODEL_FIGURES = [
+    ("gain at 1 kHz", "dB", 1, "model_gain_db", "gain_db", None),
+    ("upper band edge", "kHz", 1e-3, "model_fhigh_hz", "fhigh_hz", None),
+    ("lower band edge", "Hz", 1, "model_flow_hz", "flow_hz", None),
+    ("CMRR at 50 Hz", "dB", 1, "model_cmrr_db", None, None),
+    ("input noise, 10 Hz to 10 kHz", "uVrms", 1, "model_noise_uvrms", None, None),
+    ("back after a 20 mV step, FS low", "ms", 1, "model_natural_ms", "natural_ms", "model_natural_back"),
+    ("back after FS falls, 200 mV step", "ms", 1, "model_settle_ms", "settle_ms", "model_settle_back"),
+    ("spike-band residual of the long record", "%", 1, "spike_residual_pct", None, None),
+]
+MODEL_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def model_figures(path):
+    """The name = value lines that the model bench printed."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DocsError(f"{path}: file not found") from None
+    figures = {}
+    for line in text.splitlines():
+        match = MODEL_LINE.match(line.strip())
+        if match:
+            figures[match[1]] = _number(match[2], f"{path}: {match[1]}")
+    return figures
+
+
+def model_table(run):
+    printed = {corner: model_figures(run.folder / "spec" / "model" / corner / "command.log")
+               for corner in run.corners}
+    lines = []
+    for title, unit, scale, model_name, transistor_name, back_name in MODEL_FIGURES:
+        for source, name in (("model", model_name), ("transistors", transistor_name)):
+            if name is None:
+                continue
+            cells = [title if source == "model" else "", source, unit]
+            for corner, figures in printed.items():
+                if name not in figures:
+                    raise DocsError(f"{run.folder}: the model bench printed no {name} at {corner}")
+                cell = number(figures[name] * scale)
+                if source == "model" and back_name is not None:
+                    if figures.get(back_name) not in (0.0, 1.0):
+                        raise DocsError(f"{run.folder}: the model bench printed no {back_name} at {corner}")
+                    cell = cell if figures[back_name] else f"more than {cell}"
+                cells.append(cell)
+            lines.append(cells)
+    caption = (f"The model bench's printed figures in ``signoff run {run.config}`` (SIGNOFF {run.verdict}, "
+               f"commit {run.commit}). Transistors: {run.netlist}. A transistor recovery time that equals its "
+               "record's span is a lower bound, the recovery row's limit already exceeded.")
+    return caption, ["figure", "source", "unit"] + list(printed), lines
+
+
+TABLES = {"results": results_table, "area": area_table, "model": model_table}
 
 
 # DOCUMENTS
