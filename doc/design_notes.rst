@@ -1363,3 +1363,26 @@ The whole ``signoff run signoff/channel.toml`` on the final design ends in SIGNO
 recovery rows as its only open items, and both planted faults are caught. Its mismatch rows give
 48.97 mV of servo offset (47.21 mV with the wells) and 281 nA of least MN5 current, and the largest
 input body forward bias is 67.0 mV, at ss_cold.
+
+Model of the recovery
+~~~~~~~~~~~~~~~~~~~~~
+
+The transfer functions of ``mbf/model.py`` cannot show a recovery, because the artefact takes OUT
+to a rail and opens the loop. The model therefore gained a time-domain form of the same network:
+both electrodes, both pads, the four input nodes, OUT and VS, with the OTA quasi-static, OUT and VS
+held at their rails, and FS adding the reset switches' conductance to each input node. It is solved
+by backward Euler, whose first form set OUT straight to its rail when it clipped. That broke the
+charge balance through Cf, and a test of the reset time constant caught it (OUT 0.135 V against the
+0.102 V that the node's charge gives), so a railed OUT is now an algebraic row of the solve.
+
+The model bench takes the new parameters from block decks: the rails of OUT and VS and the
+switches' conductance from ``benches/model/recovery.spice``, and the servo's time constant with FS
+high from a second reading of ``benches/model/servo.spice``. It runs the recovery testbench at the
+same corner and prints both sets of figures, which ``make docs`` types into the datasheet.
+
+The same model, with ideal parts and the plan's figures, gave the reasons that the recovery section
+above records: after a reset OUT keeps the charge that Cf held while FS was high unless OUT is held
+at VCM too, the electrode's 27.5 ms tail needs a reset about 150 ms long before the pad has settled
+within 20 mV at OUT, and a residual that lies inside the detector's thresholds is left to the
+servo, which takes seconds. With a 100 ms reset, OUT held at VCM during it and a detector at
++-170 mV, it gave 100 ms for the 20 mV step at tt.
