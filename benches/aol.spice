@@ -3,6 +3,7 @@ aol: OTA open loop with the channel's loads
 .include circuit/mbf_vcm.spice
 .include circuit/mbf_feedback.spice
 .include circuit/mbf_servo.spice
+.include circuit/mbf_hold.spice
 .include benches/electrode.spice
 
 * CONVERGENCE

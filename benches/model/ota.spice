@@ -3,6 +3,7 @@ model ota: OTA open loop with the channel's loads, differential, common-mode, st
 .include circuit/mbf_vcm.spice
 .include circuit/mbf_feedback.spice
 .include circuit/mbf_servo.spice
+.include circuit/mbf_hold.spice
 .include benches/electrode.spice
 
 * CONVERGENCE

@@ -4,6 +4,7 @@ model recovery: reset switches, output and servo rails, servo with FS high
 .include circuit/mbf_feedback.spice
 .include circuit/mbf_ota.spice
 .include circuit/mbf_servo.spice
+.include circuit/mbf_hold.spice
 .include benches/electrode.spice
 
 * CONVERGENCE

@@ -2,6 +2,7 @@ model servo: integrator from OUT to VS
 .include circuit/mbf_bias.spice
 .include circuit/mbf_vcm.spice
 .include circuit/mbf_servo.spice
+.include circuit/mbf_hold.spice
 .include benches/electrode.spice
 
 * CONVERGENCE
