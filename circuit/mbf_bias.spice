@@ -12,8 +12,8 @@ XMB4 VBS VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=10 L=2 AS=2.9 AD=2.9 PS=20.58
 XMB5 VBS VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=26.7 L=4 AS=7.743 AD=7.743 PS=53.98 PD=53.98
 
 * REFERENCE FILTER
-XRF IREF VBN VSS sky130_fd_pr__res_xhigh_po_0p35 L=175  ; about 1 MOhm
-XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30         ; about 1.8 pF, pole near 90 kHz
+XRF IREF VBN VSS sky130_fd_pr__res_xhigh_po_0p35 L=175  ; about 1.3 MOhm
+XCF VBN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30         ; about 1.8 pF, pole near 70 kHz
 
 * OUTPUT-STAGE REPLICA
 * R is the gate voltage of a copy of MN5 at 0.3 of its current. The OTA's common-mode loop holds

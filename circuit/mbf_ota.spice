@@ -9,7 +9,7 @@ XMNA3 GAP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=51.3 L=4 nf=6 AS=14.877 AD=1
 XMNA1 GAN GAN VSS INPN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58  ; deep n-well, 700 nA for thermal noise, VGS under 0.35 V at ss_cold
 XMNA2 XA GAN VSS INNN sky130_fd_pr__nfet_01v8_lvt W=340 L=2 nf=34 AS=98.6 AD=98.6 PS=680.58 PD=680.58  ; deep n-well, body INNN
 XMPA3 GAN VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=420 L=2 nf=42 AS=121.8 AD=121.8 PS=840.58 PD=840.58  ; 7 times XMB2, body on VBP like its reference
-XMPA4 XA VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=290 L=4 nf=40 AS=84.1 AD=84.1 PS=580.58 PD=580.58  ; bleed, supplies In + I4 - Ip - Is so that MNA4 is not a difference of large currents
+XMPA4 XA VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=290 L=4 nf=40 AS=84.1 AD=84.1 PS=580.58 PD=580.58  ; bleed, supplies In + I4 + Itrim - Ip - Is so that MNA4 is not a difference of large currents
 
 * TRANSCONDUCTOR B, INPUTS SWAPPED
 XMPB1 GBP GBP VDD INNP sky130_fd_pr__pfet_01v8_lvt W=560 L=1 nf=56 AS=162.4 AD=162.4 PS=1120.58 PD=1120.58
@@ -26,7 +26,7 @@ XMNB4 XB VB4 VSS XB sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=
 
 * OFFSET STEERING
 * The servo drives the body of XMSB. VS rests at VCM, where the servo integrator starts, and the
-* junction between VDD and that body loads VS with about 6 nA at ff_hot.
+* junction between VDD and that body loads VS with about 4 nA at ff_hot (0.3 nA extracted).
 XMSR VSP VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=256 L=4 nf=32 AS=74.24 AD=74.24 PS=512.58 PD=512.58  ; replica of the steering pair, 100 nA with its body on VCM
 XMSN VSP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=19 L=4 nf=2 AS=5.51 AD=5.51 PS=38.58 PD=38.58  ; copy of XMB1
 XMSA XA VSP VDD VCM sky130_fd_pr__pfet_01v8_lvt W=512 L=4 nf=64 AS=148.48 AD=148.48 PS=1024.58 PD=1024.58  ; 200 nA at VS = VCM, the body takes the servo

@@ -1,9 +1,9 @@
 .subckt mbf_servo VDD VSS OUT VCM VS VBS FS
 
 * INTEGRATOR AMPLIFIER
-* The amplifier must sink the forward current of the XMSB source junction, which reaches 6 nA on
-* VS at ff_hot, where the 20 nA tail carries 23 nA.
-* The load wells sit on D1. A plain lvt PMOS needs 0.4 V at ss and 0 C, which would leave the pair
+* The amplifier must sink the forward current of the XMSB source junction, which reaches about 4 nA
+* on VS at ff_hot (0.3 nA extracted), where the 20 nA tail carries 23 nA.
+* The load wells sit on D1. A plain lvt PMOS needs 0.45 V at ss and 0 C, which would leave the pair
 * in triode at 0.45 V. Forward body bias keeps D1 near 0.11 V there.
 XMS0 T VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 AS=9.28 AD=9.28 PS=64.58 PD=64.58            ; 20 nA tail, eight units
 XMS1 D1 VCM T VSS sky130_fd_pr__nfet_01v8_lvt W=728 L=1 AS=211.12 AD=211.12 PS=1456.58 PD=1456.58  ; wide, so T keeps 35 mV at ss_cold
@@ -49,7 +49,7 @@ XMR6 P2 H N OUT sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20 AS=0.1218 AD=0.1218 PS=1
 * INTEGRATOR CAPACITOR
 * At ff_hot the chain conductance is set by its junctions and by the replica near 1 UT, not by
 * the feed current, so only this capacitor moves the servo corner there.
-XCS N VS sky130_fd_pr__cap_mim_m3_1 W=224 L=224   ; 100 pF, R times C about 10 s
+XCS N VS sky130_fd_pr__cap_mim_m3_1 W=224 L=224   ; 100 pF, about 45 s against both chains at 27 C
 
 * OUTPUT LOAD
 * The amplifier's noise reaches VS with unity gain above the integrator corner, and VS reaches the
