@@ -22,6 +22,8 @@ ring on its body net:
 - a PMOS gets its own n-well, tapped by its n-tap ring,
 - an NMOS on VSS sits in the substrate inside a p-tap ring.
 
+At commit 24dfcb0 the script draws 30 rows holding 54 segments.
+
 Gates join in pairs under the diffusion, so two fingers of one device share a drain and
 neighbouring pairs share the source. Gate contacts drop on met1 to met2 buses below the row.
 Source, drain and tap contacts rise on met1 to met2 buses above it, drains nearest and the body
@@ -40,8 +42,8 @@ output PMOS                XMP7, XMP8                  n-well Y               1 
 output mirror replica      XMYR                        n-well VCM             1
 NMOS-pair sources          XMPA3, XMPB3                n-well VBP             2 x 2
 bleeds                     XMPA4, XMPB4                n-well VBP             3 x 2
-steering replica           XMSR                        n-well VCM             1
-steering pair              XMSA, XMSB                  n-wells VCM, VS        2 x 2
+steering replica           XMSR                        n-well VCM             1 x 2
+steering pair              XMSA, XMSB                  n-wells VCM, VS        4 x 2
 loop PMOS mirror           XMC3, XMC4                  n-well P               1
 PMOS inputs                XMPA1, XMPA2, XMPB1, XMPB2  n-wells INPP, INNP     2 x 2
 NMOS inputs                XMNA1, XMNA2, XMNB1, XMNB2  p-wells INPN, INNN     4 x 2
@@ -62,17 +64,22 @@ XRCM is the kit's res_xhigh_po_0p35 drawn straight, 70 um of poly between two 2 
 with the urpm, npc, psdm and poly resistor marker layers as Magic's own cell has them. Its far end
 returns on a met2 track below the body.
 
-XMSR shares its n-well net with XMSA but not the pair's common centroid. Its fingers are 8 um
-(W=48, nf=6) against 9.6 um for XMSA and XMSB, so it stands in its own row just above the pair.
+XMSR has the same 8 um fingers and L as XMSA and XMSB and shares its n-well net (VCM) with XMSA.
+It is a replica and not a member of the pair, so the script keeps it out of the pair's common
+centroid. It forms a set of its own, one row of two segments just above the pair's four rows.
 
-The cell that ``make layout`` draws at commit c3c90cf is 196.7 um by 731.3 um. Its area
-(``mbf_ota.area_um2``) is in the area table of ``doc/datasheet.rst``, typed out from the OTA's run.
+The cell that ``make layout`` draws at commit 24dfcb0 is 196.7 um by 763.3 um.
+``signoff run signoff/ota.toml`` at the same commit gives ``mbf_ota.area_um2`` as 150110 um2. The
+area table of ``doc/datasheet.rst`` is typed out by ``make docs`` from the last whole OTA run and
+names its commit.
 
 Finger counts
 -------------
 
 The finger width is W/nf of the netlist, from 1 to 10 um on a 0.01 um step, with an even nf in
-every matched set and one W, L and nf for all devices of a set.
+every matched set and one W, L and nf for all devices of a set. The table gives
+``circuit/mbf_ota.spice`` at commit 24dfcb0, and the merged netlist of ``make extracted`` at that
+commit has the same nf for every device.
 
 ===========================  ==  ========  ====
 Devices                      nf  Finger    L
@@ -80,12 +87,12 @@ Devices                      nf  Finger    L
 XMPA1, XMPA2, XMPB1, XMPB2   56  10 um     1 um
 XMNA1, XMNA2, XMNB1, XMNB2   34  10 um     2 um
 XMPA3, XMPB3                 42  10 um     2 um
-XMPA4, XMPB4                 48  9 um      4 um
+XMPA4, XMPB4                 40  7.25 um   4 um
 XMNA3, XMNB3                 6   8.55 um   4 um
 XMNA4, XMNB4                 2   2 um      2 um
-XMSR                         6   8 um      2 um
-XMSA, XMSB                   10  9.6 um    2 um
-XMSN                         2   4.75 um   4 um
+XMSR                         32  8 um      4 um
+XMSA, XMSB                   64  8 um      4 um
+XMSN                         2   9.5 um    4 um
 XMC1, XMC2, XMC5, XMC6       2   1 um      8 um
 XMC3, XMC4                   2   4 um      4 um
 XMC7, XMC8                   12  10 um     4 um
@@ -97,7 +104,7 @@ XMP7, XMP8                   30  10 um     2 um
 
 Source and drain strips are 0.29 um wide, the licon and 0.06 um to each gate, which is the least
 that the contact rules allow. Shared strips then give each input device about half the junction
-area of ``mbf.tables.junctions``. In ``make extracted`` at commit c3c90cf, Magic reports AS + AD of
+area of ``mbf.tables.junctions``. In ``make extracted`` at commit 24dfcb0, Magic reports AS + AD of
 101.5 to 107.3 um2 for an NMOS input device (197.2 um2 in the schematic) and 165.3 um2 for a PMOS
 input device (324.8 um2).
 
@@ -106,13 +113,17 @@ Merged fingers
 
 Magic writes every finger as its own device. With that netlist ngspice finds no operating point for
 the aol bench at tt or ss_cold, even with the benches' ``rshunt`` of 1e16, so the sign-off simulates
-a merged copy. ``make extracted`` runs ``signoff extract``, and ``python3 -m mbf.fingers`` joins
+a merged copy. In ``signoff sim signoff/ota.toml aol --corner tt,ss_cold,ff_hot --samples 0
+-D merged=build/extracted/mbf_ota.spice`` at commit 24dfcb0, gmin and source stepping fail at tt
+and ss_cold. At ss_cold the transient operating point that ngspice falls back to gives a response
+that never falls through unity, and at tt it had not finished when the run was stopped after
+15 minutes. Only ff_hot gives a gain (59.83 dB). ``make extracted`` runs ``signoff extract``, and ``python3 -m mbf.fingers`` joins
 the fingers that share model, gate, body, L and the pair of source and drain into one device with
 W, AS, AD, PS and PD summed and nf counted. Every capacitor and every other line of Magic's
 netlist is kept. Given the schematic, each device takes the schematic's name, drain and source,
 and place in the netlist, and parallel schematic devices (XMC5, XMC6) share their fingers instead
 of merging. The posts find devices by their drain, gate and source nets, and the operating point
-turned out to depend on node order (see the failures below). ``signoff/ota.toml`` and
+turned out to depend on node order (design notes, Second cut: OTA layout). ``signoff/ota.toml`` and
 ``signoff/channel.toml`` name the result as ``extracted``, which signoff checks against the
 schematic and against Magic's capacitance.
 
@@ -134,7 +145,7 @@ step stops if any device differs, if the deep n-well area disagrees with the GDS
 
 The diodes do not enter the merged netlist, because signoff holds that netlist to the schematic.
 The wells testbench places them (design notes, Well leakage). The areas below are those that
-``make extracted`` writes at commit c3c90cf.
+``make extracted`` writes at commit 24dfcb0, 12 diodes in all.
 
 ==========  =======  ========  ==============
 Net         Well     Area      Perimeter
@@ -142,9 +153,9 @@ Net         Well     Area      Perimeter
 INNN, INPN  p-well   2517 um2  481.5 um
 INNP, INPP  n-well   2102 um2  366.0 um
 R           p-well   237 um2   114.8 um
-VBP         n-well   9029 um2  1669.6 um
-VCM         n-well   1040 um2  265.2 um
-VS          n-well   503 um2   129.2 um
+VBP         n-well   7448 um2  1511.3 um
+VCM         n-well   5825 um2  1172.8 um
+VS          n-well   3690 um2  735.2 um
 xa, xb      p-well   1026 um2  344.9 um
 y           n-well   2061 um2  359.8 um
 p           n-well   216 um2   72.8 um
@@ -153,17 +164,19 @@ p           n-well   216 um2   72.8 um
 Sign-off
 --------
 
-``signoff run signoff/ota.toml`` at commit c3c90cf passes DRC (KLayout and Magic), LVS (40 devices
-and 15 ports) and extraction (SIGNOFF PASS). Its one row, the open-loop gain on the merged
-extracted OTA, is in the OTA results table of ``doc/datasheet.rst``. Magic's netlist finger by
-finger gives no value at tt and ss_cold.
+``signoff run signoff/ota.toml -j 2`` at commit 24dfcb0 passes DRC (KLayout and Magic), LVS (40
+devices and 15 ports) and extraction (SIGNOFF PASS). Its one row, the open-loop gain on the merged
+extracted OTA, gives 61.00 dB at tt, 58.10 dB at ss_cold and 59.84 dB at ff_hot against the 56 dB
+limit. The OTA results table of ``doc/datasheet.rst`` carries the same row from the last whole run
+that ``make docs`` typed out.
 
 In the channel, the cin bench on the extracted OTA gives the largest input node against Cin
-(``input_capacitance_share`` in the results table). At commit c3c90cf that node holds 4.38 pF at
-tt, 4.31 pF at ss_cold and 4.12 pF at ff_hot (``cin.cnode_pf`` in ``signoff run
-signoff/channel.toml``). The extraction keeps the well capacitance as plain capacitors on area,
-with no junction leakage. In ``make extracted`` at commit c3c90cf: INPN 340 fF and INNN 326 fF to
-VDD (deep n-well), INPP 263 fF and INNP 265 fF to VSS (n-well), XA 225 fF and XB 251 fF to VDD,
-Y 260 fF and VBP 1141 fF to VSS. OUT couples 0.35 fF to INNN, 0.30 fF to INPN, 0.18 fF to INNP and
-0.15 fF to INPP. The two NMOS input nodes couple 0.40 fF to each other and the two PMOS input nodes
-1.02 fF. The channel's figures on the extracted OTA are in the README's results table.
+(``input_capacitance_share`` in the results table). With ``signoff sim signoff/channel.toml cin
+--corner tt,ss_cold,ff_hot --samples 0`` at commit 24dfcb0 that node holds 4.39 pF at tt, 4.33 pF
+at ss_cold and 4.12 pF at ff_hot (``cnode_pf``). The extraction keeps the well capacitance as plain
+capacitors on area, with no junction leakage. In ``make extracted`` at commit 24dfcb0: INPN 340 fF
+and INNN 326 fF to VDD (deep n-well), INPP 263 fF and INNP 265 fF to VSS (n-well), XA 236 fF and
+XB 285 fF to VDD, Y 261 fF, VBP 944 fF, VS 457 fF and VCM 723 fF to VSS. OUT couples 0.35 fF to
+INNN, 0.30 fF to INPN, 0.18 fF to INNP and 0.15 fF to INPP. The two NMOS input nodes couple
+0.40 fF to each other and the two PMOS input nodes 1.02 fF. The channel's figures on the extracted
+OTA are in the README's results table.
