@@ -5,14 +5,17 @@ XBIAS VDD VSS IREF VBN VBP VB4 VBS R mbf_bias
 XVCM VDD VSS VNB VCM VPB mbf_vcm
 
 * FEEDBACK NETWORKS
-XFNN ELEC INNN OUT VNB FS VSS mbf_feedback
-XFNP ELEC INNP OUT VPB FS VSS mbf_feedback
-XFPN ELREF INPN VCM VNB FS VSS mbf_feedback
-XFPP ELREF INPP VCM VPB FS VSS mbf_feedback
+XFNN ELEC INNN OUT VNB RH VSS mbf_feedback
+XFNP ELEC INNP OUT VPB RH VSS mbf_feedback
+XFPN ELREF INPN VCM VNB RH VSS mbf_feedback
+XFPP ELREF INPP VCM VPB RH VSS mbf_feedback
+
+* RESET
+XSET VDD VSS FS OUT VCM VNB VPB VBP VBS RS RH mbf_settle
 
 * AMPLIFIER AND SERVO
 * CMF and CMT are the two ends of the OTA's common-mode loop, joined here so that a testbench can
 * open the loop between them.
 XOTA VDD VSS INPN INPP INNN INNP OUT VS VCM VBN VBP VB4 R CM CM mbf_ota
-XSERVO VDD VSS OUT VCM VS VBS FS mbf_servo
+XSERVO VDD VSS OUT VCM VS VBS RS mbf_servo
 .ends mbf_channel

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ("benches/model/feedback.spice", "benches/cin.spice", "benches/model/ota.spice",
                "benches/model/servo.spice")
 CHANNEL_DECK = "benches/ac.spice"
-CELLS = ("mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_ota", "mbf_servo", "mbf_hold")
+CELLS = ("mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_ota", "mbf_servo", "mbf_hold", "mbf_settle")
 OTA_NODES = ("inpn", "innn", "inpp", "innp")
 NGSPICE_TIMEOUT_S = 900
 

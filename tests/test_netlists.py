@@ -6,7 +6,7 @@ from pathlib import Path
 from mbf.size import logical_lines
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_ota", "mbf_servo", "mbf_hold", "mbf_channel"]
+CELLS = ["mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_ota", "mbf_servo", "mbf_hold", "mbf_settle", "mbf_channel"]
 OWN = set(CELLS)
 
 
