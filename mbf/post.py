@@ -76,6 +76,7 @@ BLOCKS = {
     "ota": (OTA,),
     "servo": ("xdut.xservo.",),
     "feedback": ("xdut.xfnn.", "xdut.xfnp.", "xdut.xfpn.", "xdut.xfpp."),
+    "settle": ("xdut.xset.",),
 }
 SPLIT_TOLERANCE = 1e-3  # of the supply power
 

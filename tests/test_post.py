@@ -39,8 +39,9 @@ EXPECTED = {
     # 108 uA for 10 us, a 10 us ramp to 8 uA and 8 uA for 980 us: 9.5 uA over 1 ms at 0.5 V
     # The blocks draw 298, 80, 9119.9, 2.1 and 0 nA at 0.5 V (see make_cases.py)
     "power": {"supply_uw": (4.75, 1e-4), "imn5_na": (2015.0, 0.01), "imn6_na": (310.5, 0.01),
-              "power_bias_nw": (149.0, 1e-3), "power_vcm_nw": (40.0, 1e-3), "power_ota_nw": (4559.95, 1e-3),
-              "power_servo_nw": (1.05, 1e-4), "power_feedback_nw": (0.0, 1e-9)},
+              "power_bias_nw": (147.5, 1e-3), "power_vcm_nw": (40.0, 1e-3), "power_ota_nw": (4559.95, 1e-3),
+              "power_servo_nw": (1.05, 1e-4), "power_feedback_nw": (0.0, 1e-9),
+              "power_settle_nw": (1.5, 1e-4)},
     "aol": {"gain_db": (60 - 10 * math.log10(1.01), 0.01), "gbw_hz": (100 * math.sqrt(1e6 - 1), 100.0)},
     "neural": {"residual_pct": (0.0, 0.1), "gain_fit_db": (40.0, 0.01), "delay_us": (37.0, 1.0)},
 }
@@ -127,12 +128,16 @@ def test_power_split_that_does_not_add_up_is_refused(case, message, cases):
     assert_refused(run_post("power", cases / case), message)
 
 
-def test_power_split_without_a_block_is_refused(cases, tmp_path):
+@pytest.mark.parametrize("block, message", [
+    ("xdut.xvcm.", "no element under xdut.xvcm."),
+    ("xdut.xset.", "shown device m.xdut.xset.x1.msky13 matches 0 devices of the listing"),
+])
+def test_power_split_without_a_block_is_refused(block, message, cases, tmp_path):
     for path in (cases / "power").iterdir():
         shutil.copy(path, tmp_path)
     listing = tmp_path / "listing.txt"
-    listing.write_text("".join(line + "\n" for line in listing.read_text().splitlines() if "xdut.xvcm." not in line))
-    assert_refused(run_post("power", tmp_path), "no element under xdut.xvcm.")
+    listing.write_text("".join(line + "\n" for line in listing.read_text().splitlines() if block not in line))
+    assert_refused(run_post("power", tmp_path), message)
 
 
 def test_garbled_file_is_refused(cases):

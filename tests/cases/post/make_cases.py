@@ -74,13 +74,13 @@ def cmrr_case(folder, dm_gain, vout_dc):
 
 
 def power_case(folder, ota_id=9070.9e-9, stray=False):
-    """MN5 in two fingers, 2015 nA, and MN6, 310.5 nA. The blocks draw 298, 80, 9119.9, 2.1 and 0 nA
-    from VDD and IREF (bias, vcm, ota, servo, feedback), 9.5 uA in all."""
+    """MN5 in two fingers, 2015 nA, and MN6, 310.5 nA. The blocks draw 295, 80, 9119.9, 2.1, 0 and 3 nA
+    from VDD and IREF (bias, vcm, ota, servo, feedback, settle), 9.5 uA in all."""
     supplied = [
         # bias: a diode on IREF and a PMOS source that loses 2 nA to its drain junction
         ("xdut.xbias.x1", "iref", "iref", "0", "0", "nmos", {"id": 100e-9, "ibd": 0.0, "ibs": 0.0, "vds": 0.3}),
         ("xdut.xbias.x2", "xdut.vbp", "xdut.vbp", "vdd", "vdd", "pmos",
-         {"id": 200e-9, "ibd": 2e-9, "ibs": 0.0, "vds": 0.3}),
+         {"id": 197e-9, "ibd": 2e-9, "ibs": 0.0, "vds": 0.3}),
         # ota: a PMOS source and a PMOS whose drain on VDD acts as its source
         ("xdut.xota.x7", "xdut.xota.y", "xdut.xota.vby", "vdd", "vdd", "pmos",
          {"id": ota_id, "ibd": 1e-9, "ibs": 0.0, "vds": 0.25}),
@@ -89,6 +89,9 @@ def power_case(folder, ota_id=9070.9e-9, stray=False):
         # servo: an NMOS drain on VDD with 0.1 nA of junction leakage
         ("xdut.xservo.x9", "vdd", "xdut.vbs", "xdut.xservo.t", "0", "nmos",
          {"id": 2e-9, "ibd": -0.1e-9, "ibs": 0.0, "vds": 0.4}),
+        # settle: a detector bias on VBP
+        ("xdut.xset.x1", "xdut.xset.gl", "xdut.vbp", "vdd", "xdut.vbp", "pmos",
+         {"id": 3e-9, "ibd": 0.0, "ibs": 0.0, "vds": 0.3}),
     ]
     rows = [
         ("xdut.xota.x3", "xdut.xota.y", "xdut.xota.xa", "0", "xdut.xota.xa", {"id": 1e-6}),
