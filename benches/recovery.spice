@@ -25,7 +25,9 @@ set wr_vecnames
 save v(out) v(vcm) v(emfp) v(emfs) v(fs) v(xdut.vs)
 
 * NATURAL RECOVERY
-tran 20u 1.3 0 20u
+* Both runs end 0.3 s or more after the detector's reset pulse, which lasts 160 to 220 ms over the
+* corners, so the record shows OUT back and staying back.
+tran 20u 0.6 0 20u
 linearize v(out) v(vcm) v(emfp) v(emfs) v(fs) v(xdut.vs)
 let vout = v(out)
 let vcm = v(vcm)
@@ -39,7 +41,7 @@ wrdata recovery_natural.dat vout vcm vemf vstep vfs vs
 alterparam step=200m
 alterparam fsgate=1
 reset
-tran 10u 0.25 0 10u
+tran 10u 0.45 0 10u
 linearize v(out) v(vcm) v(emfp) v(emfs) v(fs) v(xdut.vs)
 let vout = v(out)
 let vcm = v(vcm)
