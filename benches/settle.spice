@@ -35,8 +35,9 @@ meas tran rise2 when v(rs)=$&high rise=1 td=$&after
 meas tran rise3 when v(rs)=$&high rise=1 td=1.4
 meas tran low_src find v(src) at=$&rise1
 meas tran high_src find v(src) at=$&rise3
+let start = rise1 + 1m
 let stop = fall1 - 1m
-meas tran rh_min min v(rh) from=$&rise1 to=$&stop
+meas tran rh_min min v(rh) from=$&start to=$&stop
 let low_mv = low_src * 1000
 let high_mv = high_src * 1000
 let pulse_ms = (fall1 - rise1) * 1000
