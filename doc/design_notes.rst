@@ -1009,33 +1009,86 @@ Open points
 Recovery and fast settle
 ------------------------
 
-The channel has a fast-settle input, FS, a logic level from VSS to VDD. While FS is high, a switch
-in each feedback network returns its input node to its reference (on the VNB side only, see
-below), and the servo holds its state.
-Every figure below is from ``signoff sim signoff/channel.toml BENCH --corner tt,ss_cold,ff_hot
---samples 0`` with the OTA extracted and the other blocks as schematics, unless a note says
-otherwise.
+The channel resets itself when OUT reaches a rail, and the FS input starts the same reset from
+outside. During a reset a switch in each feedback network returns its input node to its
+reference, a switch holds OUT on VCM, and the servo holds its state. The reset cell
+``mbf_settle`` contains the rail detector, the pulse timer, the output switch and the gate boost
+for all the switches. Every figure below is from ``signoff sim signoff/channel.toml BENCH --corner
+tt,ss_cold,ff_hot --samples 0`` with the OTA extracted and the other blocks as schematics, unless
+a note says otherwise.
 
 ======  =========  ==================================================================
 pin     direction  function
 ======  =========  ==================================================================
-FS      input      high: INNN and INPN reset to VNB, servo held. Tied to VSS for
-                   normal recording
+FS      input      high: all four input nodes reset to VNB or VPB, OUT held on VCM,
+                   servo held. Tied to VSS for normal recording
 ======  =========  ==================================================================
+
+The reset lasts long, 160 to 220 ms over the corners, because the electrode tail (below) keeps
+moving the pad for about five of its 27.5 ms time constants after a step. Only a reset that
+outlasts the tail leaves OUT near VCM at release, and a long reset lets the switches be weak, so
+their off conductance stays far below the pseudo-resistor's.
+
+Reset cell
+~~~~~~~~~~
+
+Two detectors compare OUT with thresholds taken from the divider taps. On the low side an lvt
+NMOS with its source on OUT runs against a diode copy with its source on VNB, and both carry the
+current of one VBP unit, so DL falls once OUT is below about VNB at any corner and supply. The
+high side is the PMOS mirror image on VPB, fed from VBS units. In normal recording OUT stays
+within about 100 mV of VCM, well clear of both.
+
+A detection sets a latch, and the latch output ORed with FS is the internal reset RS. The pulse
+timer ends the pulse: capacitor A (two 2.5 pF units) rests at VDD and is run down during the pulse
+by a series string of twenty lvt devices (W=1, L=20) at VBS, about 5 pA, until an NMOS at VBS
+density trips against a VBP unit. The trip follows VBS, which falls where the string current
+rises, so the pulse varies less than the current. A second timer of the same build, B, runs after
+each pulse and blocks the next one until as long again has passed. A channel whose OUT stays past
+a threshold after release is therefore reset half of the time, and the servo runs in the other
+half, rather than being held in reset.
+
+The input switch is one lvt NMOS (W=0.42, L=8) from X to Z in each network, with its gate on RH.
+RH is bootstrapped from a 2 pF capacitor to about twice VDD during the reset and held at VSS
+otherwise, so the same device conducts on the VPB side and is held off by VNB or VPB of reverse
+gate drive on both sides. The devices on the boosted nodes are standard-Vt, and RH holds over the
+whole pulse at every corner (table below). A second lvt NMOS on RH (W=1, L=0.5) joins OUT to VCM,
+so that Cf holds its steady-state charge when the reset ends. With the inputs on their
+references and OUT on VCM, the OTA pushes 8.1, 11.2 and 3.0 nA into VCM at tt, ss_cold and ff_hot
+(scratch operating point of the extracted OTA with ideal sources on its inputs and output).
 
 The servo holds rather than returning VS to VCM. While the inputs are reset, OUT says nothing about
 the offset that the servo cancels, so integrating it would only wind VS up. The value held is the
 correction from before the artefact, and it is still right once the input nodes are back at their
 junction equilibrium. Returning to VCM would throw away up to 55.5 mV of correction (the worst
 mismatch sample of the wells testbench) and leave the servo seconds of settling after every pulse.
-FS pulls the gates G and H of the servo's two resistor chains low through two lvt switches in series
-and a 2.5 nA limiter, so both chains are off whichever way OUT sits. These devices form their own
-cell, ``mbf_hold``, called from the servo, so that the servo's sized devices stay those that
-``mbf.size`` holds an intent for.
+RS pulls the gates G and H of the servo's two resistor chains low through two lvt switches in
+series and a 2.5 nA limiter, so both chains are off whichever way OUT sits. These devices form
+their own cell, ``mbf_hold``, called from the servo, so that the servo's sized devices stay those
+that ``mbf.size`` holds an intent for.
 
-The reset switch is one lvt NMOS (W=2, L=1) from X to Z, drawn alike in all four networks. It
-conducts only on the VNB side (INNN, INPN), because the VPB side leaves it VDD - VPB of gate
-drive, 68 to 83 mV over the corners. The VPB side has no switch, for the reasons in attempt 2 below.
+Detector testbench
+~~~~~~~~~~~~~~~~~~
+
+``benches/settle.spice`` places the reset cell with the bias and the divider and drives OUT
+through 10 MOhm, so that the output switch can take OUT to VCM. The source sweeps OUT to the low
+rail at 2.5 V/s, holds it there for two pulses, then sweeps it to the high rail once the low time
+has ended. The deck prints the thresholds (OUT where RS rises), the pulse, the low time and the
+lowest RH during the pulse. It has no row.
+
+=======  ==============  ===============  ==========  =============  ==========
+corner   low threshold   high threshold   pulse (ms)  low time (ms)  RH min (V)
+         (mV)            (mV)
+=======  ==============  ===============  ==========  =============  ==========
+tt       62.7            433.7            218.7       218.7          0.977
+ss_cold  47.9            410.8            199.4       199.4          0.883
+ff_hot   70.7            474.3            160.6       160.6          0.995
+=======  ==============  ===============  ==========  =============  ==========
+
+Over the 30 mismatch samples at tt (``signoff sim signoff/channel.toml settle --corner tt
+--samples 30``) the thresholds lie between 55.3 and 68.3 mV and between 417 and 445 mV, and the
+pulse between 196 and 253 ms. At the crossings (``signoff sim crossings/crossings.toml recovery
+settle --corner ss_cold_lowrc,ff_hot_lowv,sf,fs,fs_hot --samples 0``) the pulse ranges from 118 ms
+(ff_hot_lowv and fs_hot) to 238 ms (sf), and natural_ms from 119 to 239 ms.
 
 Recovery testbench
 ~~~~~~~~~~~~~~~~~~
@@ -1043,25 +1096,50 @@ Recovery testbench
 ``benches/recovery.spice`` holds both cases in one deck, as two transient runs of one ngspice
 call. The second run changes the step and the FS pulse with ``alterparam`` and ``reset``. The
 step is in the EMF behind the electrode model, 50 ms into the run, and a 0.1 mV tone at 1 kHz rides
-on it throughout, so the run keeps a 20 us step (10 us in the second run) and takes about a minute
-at each corner. ``mbf.post recovery`` splits the record after the reference time (the step, or FS
-falling) into tone periods and takes the end of the last period whose gain is more than 1 dB from
-its value before the step, or whose mean lies more than 20 mV from VCM. A record that is never
-back gives its span after the reference as a lower bound, and only where that span already
-exceeds the row's limit.
+on it throughout, so the runs keep a 20 us step (10 us in the second run). Each run ends 0.3 s or
+more after the reset pulse, 0.6 s and 0.45 s in all. ``mbf.post recovery`` splits the record after
+the reference time (the step, or FS falling) into tone periods and takes the end of the last period
+whose gain is more than 1 dB from its value before the step, or whose mean lies more than 20 mV
+from VCM. A record that is never back gives its span after the reference as a lower bound, and
+only where that span already exceeds the row's limit.
 
-======  ==========  =========  ===================  ==================
-corner  natural_ms  settle_ms  VS, natural (mV)     VS, settle (mV)
-======  ==========  =========  ===================  ==================
-tt      > 1249      > 198      250                  240
-ss_cold > 1249      > 198      225                  113
-ff_hot  > 1249      > 198      112                  274
-======  ==========  =========  ===================  ==================
+=======  ==========  =========  ====================  ====================
+corner   natural_ms  settle_ms  VS, natural (mV)      VS, settle (mV)
+=======  ==========  =========  ====================  ====================
+tt       218         217        170.7                 248.0
+ss_cold  200         199        214.7                 223.6
+ff_hot   161         160        66.9                  263.9
+=======  ==========  =========  ====================  ====================
 
-Neither row is met. With FS low nothing but the pseudo-resistors and the servo brings OUT back,
-and with FS high OUT stays on the rail (at tt OUT read 1 mV above VSS during the pulse), because
-INNP and INPP keep the step. VS is held during the pulse (0.3 to 3.8 mV from VCM at the three corners) and
-winds up afterwards.
+The natural row is met at every corner, and both figures are the detector's pulse. A 20 mV step
+drives OUT to the low rail within 20 us, the detector fires, and OUT is back within 20 mV of VCM in
+the first tone period after the pulse. The fast-settle row stays open. The 200 mV step takes OUT
+to the rail before the switches act, so the detector starts its pulse together with FS, and
+settle_ms is the rest of that pulse after FS falls. A 1 ms reset alone would leave the electrode
+tail (17.5 mV at the pad when FS falls, 2.3 V at OUT) to take OUT to the rail again.
+
+At the end of the records OUT sits 7 to 11 mV from VCM at tt and ff_hot and under 2.4 mV at
+ss_cold, and drifts back toward VCM. The drift comes from the input nodes, whose junction
+equilibrium lies about 50 mV from their references. At tt INNN and INPN sat at 24 mV before the
+step against VNB at 76 mV, and INNP and INPP at 479 mV against VPB at 425 mV (a copy of the deck
+that also saved the input nodes and RS). The reset takes them to the references, and they return
+over seconds after it, which the servo takes up.
+
+The VS columns are now set by VCM rather than by VS. When a reset starts with OUT on a rail, the
+output switch joins OUT to VCM while the OTA still drives hard, and VCM falls to between 2 and
+203 mV over the six runs for a few milliseconds, until the input nodes reach their references.
+At ss_cold VCM is back within 3 mV of its rest 50 ms into the pulse. VS itself stays within 2 mV
+of VCM after the pulse in every run.
+
+In the startup testbench the detector fires 0.4 ms after the supply ramp at tt, and the pulse ends
+after 13 ms, short because capacitor A starts discharged. OUT is then 69 mV above VCM and 36 mV
+above it at 0.4 s, and the gain row is met at every corner (a copy of the startup deck at tt that
+also saved RS from 0 s).
+
+Before the reset cell (FS on VNB-side switches only) neither row was met: natural_ms and
+settle_ms were lower bounds of 1249 and 198 ms at all three corners, and VS wound up to 112 to
+274 mV from VCM. With FS low nothing but the pseudo-resistors and the servo brought OUT back, and
+with FS high OUT stayed on the rail because INNP and INPP kept the step.
 
 Electrode tail
 ~~~~~~~~~~~~~~
@@ -1121,8 +1199,8 @@ changes its conductance only about tenfold at this gate drive, against the thous
 reset and an unchanged servo loop need. A gate driven above VDD, or references moved away from the
 rails, would be needed. The VPB side stays open in ``signoff/pending``.
 
-Existing rows after the change
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Existing rows with the VNB-side switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The change costs the servo loop 4 degrees at tt, where the pseudo-resistor is weakest against the
 switch's off conductance, and the worst CMRR sample 7 dB. Figures from the run named at the top of
@@ -1148,3 +1226,72 @@ gain after power-up (dB)       40.30               39.92               40.39
 The worst of the 30 CMRR samples is 57.4 dB (64.3 dB before the change).
 After the hold devices moved into ``mbf_hold``, the loop, power, aol, recovery, model and wells
 testbenches were run again at tt and ff_hot (power and headroom at tt), and gave the same figures.
+
+Attempt 3: rail detector, self-timed pulse and boosted switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is the design described at the top of this section. The cell was first run alone with the
+bias and the divider in a scratch deck like the detector testbench, and these failures were met
+on the way.
+
+- The timer switches. A standard-Vt PMOS (W=0.42, L=1) could not lift A at ss_cold, where A
+  stayed at 17 mV with the gate at VSS. An lvt pair with both gates on the latch then leaked enough
+  with its gate at VDD to hold A at 0.315 V at tt, above its trip, and B at VDD at ff_hot. Each
+  switch is now a long lvt device (L=20) at the capacitor and a short one at VDD, with the node
+  between them pulled to VSS while the switch is off, so the off leakage runs out of the capacitor
+  rather than into it.
+- A switch gated by RH deadlocked. With the pull-up of A gated by RH, the recovery testbench at
+  ff_hot started from an operating point with the latch set and RH at 0.448 V, unboosted because T
+  is only recharged through devices with their gates on RH. A never ran down, and the channel stayed
+  in reset for the whole 0.7 s record with VCM at 0.12 to 0.2 V. The switch is now gated by the
+  latch alone.
+- The pulse length spread over the corners. With a string of eight 0.42 um devices (L=20) and an
+  inverter as trip, the pulse was 119 ms at tt and 58 ms at ff_hot (none at ss_cold, see the first
+  item). Twenty 1 um devices gave 251 ms at ss_cold and 78 ms at ff_hot, because the inverter
+  tripped near 0.36 V at ff_hot. An operating point of single devices at VBS gave ff_hot to ss_cold
+  current ratios of 2.7 (W=0.42, L=20), 1.8 (W=1) and 1.4 (W=4). With the NMOS trip at VBS
+  density the pulse came to 220, 201 and 176 ms at tt, ss_cold and ff_hot, and to 219, 199 and
+  161 ms with the final switches.
+- The threshold ratio. With pull-ups at twice the replica current, the high threshold sat at
+  444 mV at ss_cold against a 450 mV supply. At equal currents it is 411 mV.
+- The testbench's edges. ngspice's ``meas`` found three edges of RS within 3 us of the first
+  rise at tt, and one mismatch sample read RH at 0.44 V on the rising edge, where the trapezoidal
+  integration rings for a few points. Edges are now found at 0.8 and 0.2 of VDD, each search starts
+  1 ms after the edge before, and RH is read from 1 ms into the pulse.
+
+The loop testbench places the blocks without the reset cell, so the servo margin below does not
+include the load of the output switch and the two sense devices on OUT. Every other row below runs
+the whole channel with the cell in it.
+
+Existing rows with the reset cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The input switches now hold the servo margin within 1 degree of the channel without switches,
+and the worst CMRR sample is higher than before FS was added. Figures from the run named at the top
+of this section, the cmrr samples from ``signoff sim signoff/channel.toml cmrr --corner tt
+--samples 30``:
+
+=============================  ==================  ==================  ==================
+row                            tt                  ss_cold             ff_hot
+=============================  ==================  ==================  ==================
+midband gain (dB)              40.33               39.85               40.37
+upper band edge (kHz)          48.2                37.8                50.2
+lower band edge (Hz)           0.0746              0.0301              0.782
+CMRR (dB)                      99.1                89.0                91.4
+input noise (uVrms)            16.0
+phase margin, main (deg)       69.6                79.4                72.5
+phase margin, servo (deg)      67.9                87.6                69.1
+supply power (uW)              2.33                1.89                3.12
+open-loop gain (dB)            60.7                57.7                60.0
+neural residual (%)            1.28                1.60                2.18
+gain after power-up (dB)       40.28               39.92               40.39
+=============================  ==================  ==================  ==================
+
+The worst of the 30 CMRR samples is 67.7 dB (64.3 dB before FS was added, 57.4 dB with the
+VNB-side switch). The reset cell draws 1.4, 0.9 and 33.8 nW at tt, ss_cold and ff_hot. The
+headroom, model and wells rows are met at the three corners (``signoff sim
+signoff/channel.toml settle headroom cin model wells --corner tt,ss_cold,ff_hot --samples 0``),
+and the input capacitance share stays at 16.6 to 17.6 %. The largest input body forward bias is
+66.6 mV at ss_cold, against 59.5 mV before FS was added. At the crossings fs, fs_hot and sf the
+servo margin is 68.4 to 71.4 degrees and the lower edge at most 0.64 Hz (``signoff sim
+crossings/crossings.toml loop ac neural --corner fs,fs_hot,sf --samples 0``).
