@@ -1024,10 +1024,10 @@ FS      input      high: all four input nodes reset to VNB or VPB, OUT held on V
                    servo held. Tied to VSS for normal recording
 ======  =========  ==================================================================
 
-The reset lasts long, 160 to 220 ms over the corners, because the electrode tail (below) keeps
-moving the pad for about five of its 27.5 ms time constants after a step. Only a reset that
-outlasts the tail leaves OUT near VCM at release, and a long reset lets the switches be weak, so
-their off conductance stays far below the pseudo-resistor's.
+A reset that the detector starts lasts 160 to 220 ms over the corners, because the electrode tail
+(below) keeps moving the pad for about five of its 27.5 ms time constants after a step. Only a
+reset that outlasts the tail leaves OUT near VCM at release, and a long reset lets the switches be
+weak, so their off conductance stays far below the pseudo-resistor's.
 
 Reset cell
 ~~~~~~~~~~
@@ -1053,8 +1053,8 @@ otherwise, so the same device conducts on the VPB side and is held off by VNB or
 gate drive on both sides. The devices on the boosted nodes are standard-Vt, and RH holds over the
 whole pulse at every corner (table below). A second lvt NMOS on RH (W=1, L=0.5) joins OUT to VCM,
 so that Cf holds its steady-state charge when the reset ends. With the inputs on their
-references and OUT on VCM, the OTA pushes 8.1, 11.2 and 3.0 nA into VCM at tt, ss_cold and ff_hot
-(scratch operating point of the extracted OTA with ideal sources on its inputs and output).
+references and OUT on VCM, the OTA drives 8.1, 11.2 and 3.0 nA through it at tt, ss_cold and
+ff_hot (scratch operating point of the extracted OTA with ideal sources on its inputs and output).
 
 The servo holds rather than returning VS to VCM. While the inputs are reset, OUT says nothing about
 the offset that the servo cancels, so integrating it would only wind VS up. The value held is the
