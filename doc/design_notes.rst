@@ -1113,7 +1113,9 @@ ff_hot   161         160        66.9                  263.9
 
 The natural row is met at every corner, and both figures are the detector's pulse. A 20 mV step
 drives OUT to the low rail within 20 us, the detector fires, and OUT is back within 20 mV of VCM in
-the first tone period after the pulse. The fast-settle row stays open. The 200 mV step takes OUT
+the first tone period after the pulse. A copy of the deck with a -20 mV step, which takes OUT to
+the high rail, gave 219, 201 and 161 ms at tt, ss_cold and ff_hot through the high-side detector
+(``mbf.post``'s recovery time on its natural record). The fast-settle row stays open. The 200 mV step takes OUT
 to the rail before the switches act, so the detector starts its pulse together with FS, and
 settle_ms is the rest of that pulse after FS falls. A 1 ms reset alone would leave the electrode
 tail (17.5 mV at the pad when FS falls, 2.3 V at OUT) to take OUT to the rail again.
