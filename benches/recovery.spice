@@ -25,8 +25,8 @@ set wr_vecnames
 save v(out) v(vcm) v(emfp) v(emfs) v(fs) v(xdut.vs)
 
 * NATURAL RECOVERY
-* Both runs end 0.3 s or more after the detector's reset pulse, which lasts 160 to 220 ms over the
-* corners, so the record shows OUT back and staying back.
+* The detector's reset pulse ends 160 to 220 ms after the step over the corners. The first run
+* goes on 0.3 s past it and the second 0.18 s, so each record shows OUT back and staying back.
 tran 20u 0.6 0 20u
 linearize v(out) v(vcm) v(emfp) v(emfs) v(fs) v(xdut.vs)
 let vout = v(out)

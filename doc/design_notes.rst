@@ -1096,8 +1096,8 @@ Recovery testbench
 ``benches/recovery.spice`` holds both cases in one deck, as two transient runs of one ngspice
 call. The second run changes the step and the FS pulse with ``alterparam`` and ``reset``. The
 step is in the EMF behind the electrode model, 50 ms into the run, and a 0.1 mV tone at 1 kHz rides
-on it throughout, so the runs keep a 20 us step (10 us in the second run). Each run ends 0.3 s or
-more after the reset pulse, 0.6 s and 0.45 s in all. ``mbf.post recovery`` splits the record after
+on it throughout, so the runs keep a 20 us step (10 us in the second run). The runs last 0.6 s
+and 0.45 s, at least 0.3 s and 0.18 s past the reset pulse. ``mbf.post recovery`` splits the record after
 the reference time (the step, or FS falling) into tone periods and takes the end of the last period
 whose gain is more than 1 dB from its value before the step, or whose mean lies more than 20 mV
 from VCM. A record that is never back gives its span after the reference as a lower bound, and
