@@ -17,10 +17,10 @@ from mbf.spicedata import SpiceDataError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ("benches/model/feedback.spice", "benches/cin.spice", "benches/model/ota.spice",
-               "benches/model/servo.spice", "benches/model/recovery.spice")
+               "benches/model/servo.spice", "benches/model/recovery.spice", "benches/settle.spice")
 CHANNEL_DECK = "benches/ac.spice"
 RECOVERY_DECK = "benches/recovery.spice"
-CELLS = ("mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_ota", "mbf_servo", "mbf_hold")
+CELLS = ("mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_ota", "mbf_servo", "mbf_hold", "mbf_settle")
 OTA_NODES = ("inpn", "innn", "inpp", "innp")
 NGSPICE_TIMEOUT_S = 900
 
@@ -148,8 +148,36 @@ def servo_tau(path):
     return 1 / (2 * math.pi * SERVO_HZ * abs(_at(f, servo.complex("vsteer") / servo.complex("vout"), SERVO_HZ)))
 
 
+HELD_V = 20e-3
+
+
+def printed(path, names):
+    """{name: value} of the deck's echoed `name = value` lines; every name must be there once."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path} ({error.strerror})") from None
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        if match and match[1] in names:
+            if match[1] in found:
+                raise BenchError(f"{path}: {match[1]} printed twice")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise BenchError(f"{path}: {match[1]} = {match[2]} is not a number") from None
+            if not math.isfinite(found[match[1]]):
+                raise BenchError(f"{path}: {match[1]} is not a finite number")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
 def recovery(folders):
-    """Rails, reset switches and the servo with FS high, from the recovery and servo decks"""
+    """Rails, reset switches, the servo with FS high and the detector, from the recovery, servo and
+    detector decks"""
     rails = {}
     for side in ("low", "high"):
         data = read(folders["recovery"] / f"rails_{side}.dat", ["out_v", "vs_v"])
@@ -161,10 +189,16 @@ def recovery(folders):
         raise BenchError(f"switch.dat ends at {time[-1]:g} s, before {SWITCH_READ_S:g} s")
     gswitch = [float(np.interp(SWITCH_READ_S, time, switch.real(name))) / SWITCH_OFFSET_V for name in ("in", "ip")]
 
+    # The detector testbench drives OUT from a rail through 10 MOhm, so OUT held within HELD_V of
+    # VCM during the pulse shows the output switch.
+    detector = printed(folders["settle"] / "run.log", ["low_mv", "high_mv", "pulse_ms", "out_held_mv", "vcm_mv"])
     return model.Recovery(gswitch=gswitch, out_low=rails["low"][0], out_high=rails["high"][0],
                           vs_low=rails["low"][1], vs_high=rails["high"][1],
-                          tau_hold=servo_tau(folders["servo"] / "servo_fs.dat"), reset_out=False,
-                          detector=False, detect_low=None, detect_high=None, pulse_s=None).check()
+                          tau_hold=servo_tau(folders["servo"] / "servo_fs.dat"),
+                          reset_out=abs(detector["out_held_mv"]) * 1e-3 < HELD_V, detector=True,
+                          detect_low=(detector["low_mv"] - detector["vcm_mv"]) * 1e-3,
+                          detect_high=(detector["high_mv"] - detector["vcm_mv"]) * 1e-3,
+                          pulse_s=detector["pulse_ms"] * 1e-3).check()
 
 
 def parameters(folders, temp):

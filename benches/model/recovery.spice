@@ -5,6 +5,7 @@ model recovery: reset switches, output and servo rails, servo with FS high
 .include circuit/mbf_ota.spice
 .include circuit/mbf_servo.spice
 .include circuit/mbf_hold.spice
+.include circuit/mbf_settle.spice
 .include benches/electrode.spice
 
 * CONVERGENCE
@@ -17,20 +18,22 @@ XBIAS vdd 0 iref vbn vbp vb4 vbs r mbf_bias
 XVCM vdd 0 vnb vcm vpb mbf_vcm
 
 * RESET SWITCHES
-* Each network's input node is held 10 mV above its reference, so the source current is the
-* switch's conductance times 10 mV. FS rises with a 1 us edge at 0.1 ms.
+* The reset cell boosts RH when FS rises with a 1 us edge at 0.1 ms. Each network's input node is
+* held 10 mV above its reference, so the source current is the switch's conductance times 10 mV.
 VFS fs 0 pwl(0 0 100u 0 101u {vdd})
+XSET vdd 0 fs outset vcm vnb vpb vbp vbs rs rh mbf_settle
+COUTSET outset 0 1p
 VXN xn vnb 10m
 VXP xp vpb 10m
-XSWN 0 xn 0 vnb fs vdd 0 mbf_feedback
-XSWP 0 xp 0 vpb fs vdd 0 mbf_feedback
+XSWN 0 xn 0 vnb rh 0 mbf_feedback
+XSWP 0 xp 0 vpb rh 0 mbf_feedback
 
 * OUTPUT RAILS
 * The OTA's input nodes are driven straight from the references, offset across the pair.
 VDN innn vnb {offset}
 VDP innp vpb {offset}
-XLN 0 loadn out vnb 0 vdd 0 mbf_feedback
-XLP 0 loadp out vpb 0 vdd 0 mbf_feedback
+XLN 0 loadn out vnb 0 0 mbf_feedback
+XLP 0 loadp out vpb 0 0 mbf_feedback
 CLOAD out 0 1p
 XOTA vdd 0 vnb vpb innn innp out vcm vcm vbn vbp vb4 r cm cm mbf_ota
 
