@@ -148,7 +148,7 @@ def servo_tau(path):
     return 1 / (2 * math.pi * SERVO_HZ * abs(_at(f, servo.complex("vsteer") / servo.complex("vout"), SERVO_HZ)))
 
 
-HELD_V = 20e-3
+HELD_SHARE = 0.1
 
 
 def printed(path, names):
@@ -189,13 +189,14 @@ def recovery(folders):
         raise BenchError(f"switch.dat ends at {time[-1]:g} s, before {SWITCH_READ_S:g} s")
     gswitch = [float(np.interp(SWITCH_READ_S, time, switch.real(name))) / SWITCH_OFFSET_V for name in ("in", "ip")]
 
-    # The detector testbench drives OUT from a rail through 10 MOhm, so OUT held within HELD_V of
-    # VCM during the pulse shows the output switch.
+    # The detector testbench drives OUT from VSS through 10 MOhm, about twice the current that the
+    # OTA drives into the output switch in the channel, so OUT held within HELD_SHARE of the way
+    # from VCM to VSS during the pulse shows the switch.
     detector = printed(folders["settle"] / "run.log", ["low_mv", "high_mv", "pulse_ms", "out_held_mv", "vcm_mv"])
     return model.Recovery(gswitch=gswitch, out_low=rails["low"][0], out_high=rails["high"][0],
                           vs_low=rails["low"][1], vs_high=rails["high"][1],
                           tau_hold=servo_tau(folders["servo"] / "servo_fs.dat"),
-                          reset_out=abs(detector["out_held_mv"]) * 1e-3 < HELD_V, detector=True,
+                          reset_out=abs(detector["out_held_mv"]) < HELD_SHARE * detector["vcm_mv"], detector=True,
                           detect_low=(detector["low_mv"] - detector["vcm_mv"]) * 1e-3,
                           detect_high=(detector["high_mv"] - detector["vcm_mv"]) * 1e-3,
                           pulse_s=detector["pulse_ms"] * 1e-3).check()

@@ -51,7 +51,7 @@ def _chain_node(net):
 
 
 def _switch_gate(net):
-    return net.rsplit(".", 1)[-1] in ("fs", "fsb", "fsn", "fs_b", "fs_n", "nfs")
+    return net.rsplit(".", 1)[-1] in ("fs", "fsb", "fsn", "fs_b", "fs_n", "nfs", "rs", "rh")
 
 
 HEADROOM_RULES = [
@@ -97,9 +97,8 @@ HEADROOM_RULES = [
     Rule("pseudo-resistor replica", None, SERVO, (SERVO + "g", SERVO + "h"), SAME, ("vcm", "out")),
     Rule("pseudo-resistor", None, SERVO, gate=(SERVO + "g", SERVO + "h"), source=_chain_node, body="out"),
     Rule("fast-settle switch", None, SERVO, gate=_switch_gate),
-    # The hold cell's switches take FS, which the benches tie to VSS, and its limiters carry
-    # current only while FS is high, so neither is biased while the channel records.
-    Rule("hold switch", None, HOLD, gate=VSS),
+    # The hold cell's limiters carry current only while the reset is high, so they are not biased
+    # while the channel records. Its switches are fast-settle switches on the reset RS.
     Rule("hold limiter", None, HOLD, gate="xdut.vbs"),
 ]
 HEADROOM_BLOCKS = (BIAS, OTA, SERVO)

@@ -95,8 +95,8 @@ def test_exempt_roles_are_not_judged(tmp_path):
 
 
 def test_idle_hold_devices_are_not_judged(tmp_path):
-    # With FS tied to VSS the hold's switches are off and its limiters carry nothing
-    rows = base() + [device(SERVO + "xh.xmh1", SERVO + "g", "0", SERVO + "xh.ga", vds=0.2, vgs=0.0),
+    # With the reset low the hold's switches are off and its limiters carry nothing
+    rows = base() + [device(SERVO + "xh.xmh1", SERVO + "g", "xdut.rs", SERVO + "xh.ga", vds=0.2, vgs=0.0),
                      device(SERVO + "xh.xmh3", SERVO + "xh.gb", "xdut.vbs", "0", vds=1e-6, vgs=0.2)]
     write(tmp_path, rows)
     assert figures(run_post("headroom", tmp_path, SIGNOFF_TEMP="27"))["headroom_mv"] == \

@@ -318,3 +318,20 @@ def test_bench_outside_signoff_fails(tmp_path):
                             env=env)
     assert result.returncode == 1
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_printed_figures_of_a_deck(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: settle\nlow_mv = 62.7\n  pulse_ms = 218.7\nother = 1\n")
+    assert model_bench.printed(log, ["low_mv", "pulse_ms"]) == {"low_mv": 62.7, "pulse_ms": 218.7}
+
+
+@pytest.mark.parametrize("text, message", [("low_mv = 62.7\n", "no pulse_ms"),
+                                           ("low_mv = 1\nlow_mv = 2\npulse_ms = 3\n", "printed twice"),
+                                           ("low_mv = abc\npulse_ms = 3\n", "not a number"),
+                                           ("low_mv = nan\npulse_ms = 3\n", "not a finite number")])
+def test_printed_figures_refuse_a_missing_or_garbled_line(tmp_path, text, message):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.printed(log, ["low_mv", "pulse_ms"])
