@@ -55,7 +55,7 @@ crossings: extracted
 	signoff sim crossings/crossings.toml cmrr --corner tt --samples 0 -D merged=build/crossings/mbf_ota_merged.spice --out build/crossings/junctions || status=1; \
 	exit $$status
 
-layout:
+layout: packages
 	$(PYTHON) layout/mbf_ota.py --out build/layout/mbf_ota.gds
 
 extracted: layout
@@ -63,16 +63,16 @@ extracted: layout
 	$(PYTHON) -m mbf.fingers build/extracted/mbf_ota.spice build/layout/mbf_ota_merged.spice --schematic circuit/mbf_ota.spice
 	$(PYTHON) -m mbf.wells build/layout/mbf_ota.gds build/extracted/mbf_ota.spice build/layout/mbf_ota_wells.spice --work build/wells
 
-model:
+model: packages
 	signoff sim signoff/channel.toml model --corner tt --out build/model
 	$(PYTHON) -m mbf.model --parameters build/model/spec/model/tt/parameters.json --record build/model/record.dat
 
-area:
+area: packages
 	$(PYTHON) -m mbf.area build/signoff/ota/report.json
 
 plots: layout
 	$(PYTHON) -m mbf.plots $(PLOT_RUN)
 	$(PYTHON_EXE) layout/picture.py --width 320
 
-docs:
+docs: packages
 	$(PYTHON) -m mbf.docs --runs build/signoff
