@@ -12,10 +12,10 @@ XREF vdd iref reference
 XBIAS vdd 0 iref vbn vbp vb4 vbs r mbf_bias
 XVCM vdd 0 vnb vcm vpb mbf_vcm
 VFS fs 0 0
-XDUT vdd 0 fs out vcm vnb vpb vbp vbs rs rh mbf_settle
+XDUT vdd 0 fs out vnb vpb vbp vbs rs rh mbf_settle
 
 * The source sweeps OUT to the low rail and holds it there for two pulses, then sweeps it to the
-* high rail once the low time has ended. The resistor lets the output reset take OUT to VCM.
+* high rail once the low time has ended. The resistor lets the output reset take OUT to mid-supply.
 VSRC src 0 pwl(0 {vdd/2} 20m {vdd/2} 120m 0 0.85 0 0.86 {vdd/2} 1.4 {vdd/2} 1.6 {vdd})
 RSRC src out 10meg
 COUT out 0 1p

@@ -11,7 +11,7 @@ XFPN ELREF INPN VCM VNB RH VSS mbf_feedback
 XFPP ELREF INPP VCM VPB RH VSS mbf_feedback
 
 * RESET
-XSET VDD VSS FS OUT VCM VNB VPB VBP VBS RS RH mbf_settle
+XSET VDD VSS FS OUT VNB VPB VBP VBS RS RH mbf_settle
 
 * AMPLIFIER AND SERVO
 * CMF and CMT are the two ends of the OTA's common-mode loop, joined here so that a testbench can

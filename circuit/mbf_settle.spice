@@ -1,4 +1,4 @@
-.subckt mbf_settle VDD VSS FS OUT VCM VNB VPB VBP VBS RS RH
+.subckt mbf_settle VDD VSS FS OUT VNB VPB VBP VBS RS RH
 
 * LOW-SIDE DETECTOR
 * XDL2 is a copy of the sense device XDL3 with its source on VNB and the same current as the
@@ -136,8 +136,13 @@ XBN1 RH RSB RM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 AS=0.1218 AD=0.1218 PS=1.4
 XBN2 RM RSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 AS=0.1218 AD=0.1218 PS=1.42 PD=1.42
 
 * OUTPUT RESET
-* OUT is held on VCM during the reset, so that Cf holds its steady-state charge when it ends.
-XSO OUT RH VCM VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 AS=0.29 AD=0.29 PS=2.58 PD=2.58
+* OUT is held at VDD/2 during the reset, so that Cf holds its steady-state charge when it ends.
+* The hold has its own divider, on only during the reset. Held on VCM, OUT pulled VCM and with it
+* the bodies of the OTA's steering and output replicas, and the two oscillated from 0.03 to 0.3 V.
+XRH1 VDD VH VSS sky130_fd_pr__res_xhigh_po_0p35 L=90   ; about 0.5 MOhm a half, 0.5 uA during the reset
+XRH2 VH VHB VSS sky130_fd_pr__res_xhigh_po_0p35 L=90   ; 0.26 MOhm seen from OUT, a few mV at the OTA's offset current
+XSH VHB RH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58  ; a few kOhm on the boosted gate, 0.1 % of the lower half
+XSO OUT RH VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 AS=0.29 AD=0.29 PS=2.58 PD=2.58   ; VH rests at VDD, so the off switch sees a reverse VGS
 
 * WIRE ESTIMATES
 CWGL GL VSS 2f
@@ -163,6 +168,8 @@ CWT T VSS 2f
 CWTM TM VSS 2f
 CWRM RM VSS 2f
 CWRH RH VSS 20f   ; runs to the four feedback networks
+CWVH VH VSS 2f
+CWVHB VHB VSS 2f
 CWBM BM VSS 2f
 CWAM AM VSS 2f
 CWXI2M DM VSS 2f

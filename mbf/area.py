@@ -6,7 +6,7 @@ import sys
 from collections import defaultdict, namedtuple
 from pathlib import Path
 
-BLOCKS = ("mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_servo")
+BLOCKS = ("mbf_bias", "mbf_vcm", "mbf_feedback", "mbf_servo", "mbf_settle")
 DRAWN = "mbf_ota"
 AREA_FIGURE = "mbf_ota.area_um2"
 GROUND = "VSS"

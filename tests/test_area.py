@@ -83,7 +83,8 @@ def write_channel(folder, report=True, figure=157169.0):
         "XBIAS VDD VSS A B mbf_bias\nXVCM VDD VSS A B mbf_vcm\n"
         "XFNN VDD VSS A B mbf_feedback\nXFNP VDD VSS A B mbf_feedback\n"
         "XFPN VDD VSS A B mbf_feedback\nXFPP VDD VSS A B mbf_feedback\n"
-        "XOTA VDD VSS A B mbf_ota\nXSERVO VDD VSS A B mbf_servo\n.ends mbf_channel\n")
+        "XOTA VDD VSS A B mbf_ota\nXSERVO VDD VSS A B mbf_servo\nXSET VDD VSS A B mbf_settle\n"
+        ".ends mbf_channel\n")
     if report:
         (folder / "report.json").write_text(json.dumps({"figures": {area.AREA_FIGURE: figure}}))
     return folder / "report.json"
@@ -97,13 +98,13 @@ def run_area(report, circuit):
 def test_channel_total_counts_every_instance(tmp_path):
     report = write_channel(tmp_path)
     assert area.instance_counts(tmp_path / "mbf_channel.spice", area.BLOCKS) == {
-        "mbf_bias": 1, "mbf_vcm": 1, "mbf_feedback": 4, "mbf_servo": 1}
+        "mbf_bias": 1, "mbf_vcm": 1, "mbf_feedback": 4, "mbf_servo": 1, "mbf_settle": 1}
 
     done = run_area(report, tmp_path)
     assert done.returncode == 0, done.stderr
     rows = {line.split()[0]: line.split() for line in done.stdout.splitlines() if line.strip()}
     assert float(rows["mbf_feedback"][-1]) == pytest.approx(4 * CELL_AREA, abs=1)
-    assert float(rows["channel"][-1]) == pytest.approx(7 * CELL_AREA + 157169, abs=1)
+    assert float(rows["channel"][-1]) == pytest.approx(8 * CELL_AREA + 157169, abs=1)
     assert "Estimate from the schematic netlists" in done.stdout
 
 

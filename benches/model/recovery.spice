@@ -21,7 +21,7 @@ XVCM vdd 0 vnb vcm vpb mbf_vcm
 * The reset cell boosts RH when FS rises with a 1 us edge at 0.1 ms. Each network's input node is
 * held 10 mV above its reference, so the source current is the switch's conductance times 10 mV.
 VFS fs 0 pwl(0 0 100u 0 101u {vdd})
-XSET vdd 0 fs outset vcm vnb vpb vbp vbs rs rh mbf_settle
+XSET vdd 0 fs outset vnb vpb vbp vbs rs rh mbf_settle
 COUTSET outset 0 1p
 VXN xn vnb 10m
 VXP xp vpb 10m
