@@ -244,10 +244,14 @@ Fast settle
 -----------
 
 The channel has a fast-settle input, FS, a logic level from VSS to VDD that is tied to VSS for
-normal recording. While FS is high, the reset switch in each ``mbf_feedback`` returns its input
-node to its reference (VNB or VPB), and ``mbf_hold``, called from ``mbf_servo``, holds the servo by
-pulling the gates of both resistor chains low. The servo keeps its correction rather than returning
-VS to VCM, because that correction still holds once the input nodes are back at their junction
-equilibrium. Nothing in the channel drives FS yet, and a detector cell that raises it on an
-artefact may follow. The recovery testbench, its figures and the open recovery rows are in the
+normal recording. ``mbf_settle`` contains a rail detector on OUT, whose thresholds follow VNB and
+VPB, and a latch with a self-timed pulse that outlasts the electrode's tail. The pulse or FS is the
+internal reset RS. During a reset the switch in each ``mbf_feedback`` returns its input node to its
+reference (VNB or VPB), through an NMOS whose gate RH is boosted to about twice VDD. An output hold
+with a divider of its own keeps OUT at VDD/2, so that Cf holds its steady-state charge, and
+``mbf_hold``, called from ``mbf_servo``, holds the servo by pulling the gates of both resistor
+chains low. The servo keeps its correction rather than returning VS to VCM, because that correction
+still holds once the input nodes are back at their junction equilibrium. A low-time timer blocks a
+new pulse for as long again after each one, so the servo runs at least half of the time. The
+recovery testbench, its figures and the open recovery rows are in the
 design notes (Recovery and fast settle) and ``signoff/pending``.

@@ -1064,7 +1064,8 @@ as a diode:
 - the pseudo-resistor chains of the servo;
 - their replica diodes (XMS7 to XMS9, XMS12), whose gate voltage sets the conductance of a square
   in a chain that runs at a drain-source voltage near zero;
-- the fast-settle switches, found by a gate on FS or its complement.
+- the fast-settle switches, found by a gate on FS, on the internal reset RS or on the boosted gate
+  RH, and the limiters of ``mbf_hold``, which carry current only during a reset.
 
 The post's log names the worst device. The same testbench gives ``pmos_mirror_ratio``, the
 current of XMPA2 over XMPA1 (or of the B side), whichever is farther from 1.
@@ -1199,8 +1200,8 @@ Recovery and fast settle
 
 The channel resets itself when OUT reaches a rail, and the FS input starts the same reset from
 outside. During a reset a switch in each feedback network returns its input node to its
-reference, a switch holds OUT on VCM, and the servo holds its state. The reset cell
-``mbf_settle`` contains the rail detector, the pulse timer, the output switch and the gate boost
+reference, a switch holds OUT at mid-supply, and the servo holds its state. The reset cell
+``mbf_settle`` contains the rail detector, the pulse timer, the output hold and the gate boost
 for all the switches. Every figure below is from ``signoff sim signoff/channel.toml BENCH --corner
 tt,ss_cold,ff_hot --samples 0`` with the OTA extracted and the other blocks as schematics, unless
 a note says otherwise.
@@ -1208,7 +1209,7 @@ a note says otherwise.
 ======  =========  ==================================================================
 pin     direction  function
 ======  =========  ==================================================================
-FS      input      high: all four input nodes reset to VNB or VPB, OUT held on VCM,
+FS      input      high: all four input nodes reset to VNB or VPB, OUT held at VDD/2,
                    servo held. Tied to VSS for normal recording
 ======  =========  ==================================================================
 
@@ -1239,10 +1240,17 @@ The input switch is one lvt NMOS (W=0.42, L=8) from X to Z in each network, with
 RH is bootstrapped from a 2 pF capacitor to about twice VDD during the reset and held at VSS
 otherwise, so the same device conducts on the VPB side and is held off by VNB or VPB of reverse
 gate drive on both sides. The devices on the boosted nodes are standard-Vt, and RH holds over the
-whole pulse at every corner (table below). A second lvt NMOS on RH (W=1, L=0.5) joins OUT to VCM,
-so that Cf holds its steady-state charge when the reset ends. With the inputs on their
-references and OUT on VCM, the OTA drives 8.1, 11.2 and 3.0 nA through it at tt, ss_cold and
-ff_hot (scratch operating point of the extracted OTA with ideal sources on its inputs and output).
+whole pulse at every corner (table below).
+
+The output hold keeps OUT at VDD/2 during the reset, so that Cf holds its steady-state charge when
+the reset ends. It has a divider of its own, two xhigh_po resistors of about 0.5 MOhm each, whose
+lower end an lvt NMOS on RH (W=2, L=0.5) connects to VSS only during the reset, so it draws 0.5 uA
+then and nothing otherwise. A second lvt NMOS on RH (W=1, L=0.5) joins OUT to the tap VH. Between
+resets VH rests at VDD, so the off switch sees a reverse gate drive. The tap's 0.26 MOhm against the
+OTA's current (below) leaves OUT a few mV from mid-supply. With the inputs on their references and
+OUT on VCM, the OTA drives 8.1, 11.2 and 3.0 nA into the hold at tt, ss_cold and ff_hot (scratch
+operating point of the extracted OTA with ideal sources on its inputs and output). The hold first
+joined OUT to VCM itself, which oscillated (Output hold on VCM, below).
 
 The servo holds rather than returning VS to VCM. While the inputs are reset, OUT says nothing about
 the offset that the servo cancels, so integrating it would only wind VS up. The value held is the
@@ -1258,7 +1266,7 @@ Detector testbench
 ~~~~~~~~~~~~~~~~~~
 
 ``benches/settle.spice`` places the reset cell with the bias and the divider and drives OUT
-through 10 MOhm, so that the output switch can take OUT to VCM. The source sweeps OUT to the low
+through 10 MOhm, so that the output hold can take OUT to mid-supply. The source sweeps OUT to the low
 rail at 2.5 V/s, holds it there for two pulses, then sweeps it to the high rail once the low time
 has ended. The deck prints the thresholds (OUT where RS rises), the pulse, the low time and the
 lowest RH during the pulse. It has no row.
@@ -1267,10 +1275,14 @@ lowest RH during the pulse. It has no row.
 corner   low threshold   high threshold   pulse (ms)  low time (ms)  RH min (V)
          (mV)            (mV)
 =======  ==============  ===============  ==========  =============  ==========
-tt       62.7            433.7            218.7       218.7          0.977
-ss_cold  47.9            410.8            199.4       199.4          0.883
-ff_hot   70.7            474.3            160.6       160.6          0.995
+tt       62.6            433.7            218.7       218.7          0.977
+ss_cold  47.9            410.8            199.4       199.4          0.884
+ff_hot   70.7            474.3            160.6       160.7          0.991
 =======  ==============  ===============  ==========  =============  ==========
+
+During the first pulse the source pulls about 25 nA out of OUT, two to eight times what the OTA
+drives into the hold in the channel, and OUT sits 8.2, 8.9 and 7.6 mV below VCM at tt, ss_cold and
+ff_hot.
 
 Over the 30 mismatch samples at tt (``signoff sim signoff/channel.toml settle --corner tt
 --samples 30``) the thresholds lie between 55.3 and 68.3 mV and between 417 and 445 mV, and the
@@ -1291,54 +1303,41 @@ whose gain is more than 1 dB from its value before the step, or whose mean lies 
 from VCM. A record that is never back gives its span after the reference as a lower bound, and
 only where that span already exceeds the row's limit.
 
-corner  natural_ms  settle_ms  VS, natural (mV)     VS, settle (mV)
-======  ==========  =========  ===================  ==================
-tt      > 1249      > 198      250                  238
-ss_cold > 1249      > 198      225                  110
-ff_hot  > 1249      > 198      111                  75
-======  ==========  =========  ===================  ==================
-
-Neither row is met. With FS low nothing but the pseudo-resistors and the servo brings OUT back,
-and the servo winds VS to the rail within 0.3 s. With FS high every input node is back at its
-reference within 0.5 ms, VS stays within 8.6 mV of VCM, and OUT leaves the rail. 0.1 ms
-before FS falls OUT sits -9.5, +66 and +4.3 mV from VCM at tt, ss_cold and ff_hot, still
-moving at ss_cold, because the OTA then runs open loop on its own offset. Within 4 ms of FS
-falling the electrode tail drives OUT back to the rail, and the servo winds up again.
-=======
 =======  ==========  =========  ====================  ====================
 corner   natural_ms  settle_ms  VS, natural (mV)      VS, settle (mV)
 =======  ==========  =========  ====================  ====================
-tt       218         217        170.7                 248.0
-ss_cold  200         199        214.7                 223.6
-ff_hot   161         160        66.9                  263.9
+tt       220         219        7.4                   8.6
+ss_cold  200         199        9.2                   7.2
+ff_hot   161         160        3.7                   15.2
 =======  ==========  =========  ====================  ====================
+
+The VS columns give the largest distance of VS from VCM after the step.
 
 The natural row is met at every corner, and both figures are the detector's pulse. A 20 mV step
 drives OUT to the low rail within 20 us, the detector fires, and OUT is back within 20 mV of VCM in
 the first tone period after the pulse. A copy of the deck with a -20 mV step, which takes OUT to
-the high rail, gave 219, 201 and 161 ms at tt, ss_cold and ff_hot through the high-side detector
+the high rail, gave 220, 201 and 161 ms at tt, ss_cold and ff_hot through the high-side detector
 (``mbf.post``'s recovery time on its natural record). The fast-settle row stays open. The 200 mV step takes OUT
 to the rail before the switches act, so the detector starts its pulse together with FS, and
 settle_ms is the rest of that pulse after FS falls. A 1 ms reset alone would leave the electrode
 tail (17.5 mV at the pad when FS falls, 2.3 V at OUT) to take OUT to the rail again.
 
-At the end of the records OUT sits 7 to 11 mV from VCM at tt and ff_hot and under 2.4 mV at
-ss_cold, and drifts back toward VCM. The drift comes from the input nodes, whose junction
+At the end of the records OUT sits 3.0 to 5.8 mV below VCM at tt and ss_cold and 8.0 to 9.1 mV
+above it at ff_hot, and drifts back toward VCM. The drift comes from the input nodes, whose junction
 equilibrium lies about 50 mV from their references. At tt INNN and INPN sat at 24 mV before the
 step against VNB at 76 mV, and INNP and INPP at 479 mV against VPB at 425 mV (a copy of the deck
 that also saved the input nodes and RS). The reset takes them to the references, and they return
 over seconds after it, which the servo takes up.
 
-The VS columns are now set by VCM rather than by VS. When a reset starts with OUT on a rail, the
-output switch joins OUT to VCM while the OTA still drives hard, and VCM falls to between 2 and
-203 mV over the six runs for a few milliseconds, until the input nodes reach their references.
-At ss_cold VCM is back within 3 mV of its rest 50 ms into the pulse. VS itself stays within 2 mV
-of VCM after the pulse in every run.
+VS stays within 15.2 mV of VCM in every run and ends within 0.6 mV of it. VCM itself moves by at
+most 8 mV below its rest during a reset and, in the fast-settle runs, by up to 18 mV above it while
+the 200 mV step drives the input nodes, and it is back at rest after the pulse (the records of the
+run above).
 
-In the startup testbench the detector fires 0.4 ms after the supply ramp at tt, and the pulse ends
-after 13 ms, short because capacitor A starts discharged. OUT is then 69 mV above VCM and 36 mV
-above it at 0.4 s, and the gain row is met at every corner (a copy of the startup deck at tt that
-also saved RS from 0 s).
+In the startup testbench the detector fires 0.45 ms after the supply ramp at tt, and the pulse ends
+after 13 ms, short because capacitor A starts discharged. OUT is then 147 mV above VCM, 43 mV above
+it at 0.4 s, where the testbench starts to measure, and the gain row is met at every corner (a copy
+of the startup deck at tt that also saved RS from 0 s).
 
 Before the reset cell (FS on VNB-side switches only) neither row was met: natural_ms and
 settle_ms were lower bounds of 1249 and 198 ms at all three corners, and VS wound up to 112 to
@@ -1522,6 +1521,26 @@ and the input capacitance share stays at 16.6 to 17.6 %. The largest input body 
 66.6 mV at ss_cold, against 59.5 mV before FS was added. At the crossings fs, fs_hot and sf the
 servo margin is 68.4 to 71.4 degrees and the lower edge at most 0.64 Hz (``signoff sim
 crossings/crossings.toml loop ac neural --corner fs,fs_hot,sf --samples 0``).
+
+Output hold on VCM
+~~~~~~~~~~~~~~~~~~
+
+The first output hold was one lvt NMOS on RH (W=1, L=0.5) from OUT to VCM. With it the fast-settle
+run at tt gave 398 ms. A copy of the recovery deck with a 0.1 us step (trapezoidal) showed OUT and
+VCM swinging together between 0.03 and 0.3 V, with a period of 25 to 50 us, for as long as the
+reset lasted. Gear integration at 0.5 us showed the same, and only a 10 us step damped it, which is
+numerical. VCM sets the bodies of the steering and output replicas XMSR, XMSA and XMYR, and VNB and
+VPB through the divider, so tying OUT to VCM closed a loop through the OTA's open-loop gain. With
+the testbench's 10 us step the swing also cleared the pulse latch at 50.94 ms while FS was high. The
+low-time timer then blocked the detector, and a late pulse gave the 398 ms.
+
+- FS was also fed into the set side of the latch, so that FS cannot clear it. The pulse then
+  ran to about 265 ms and settle_ms to about 214 ms at tt, but the swing stayed, and every FS pulse
+  would start a full detector pulse. Not kept.
+- The hold got a divider of its own (Reset cell, above), and VCM no longer connects to the reset
+  cell. A copy of the recovery deck at tt with a 0.5 us step (trapezoidal) kept VCM within 0.2475
+  and 0.2519 V through the reset, the latch stayed set through FS, and OUT reached 0.251 V 1.1 ms
+  after the step. This is the design.
 
 Model of the recovery
 ~~~~~~~~~~~~~~~~~~~~~

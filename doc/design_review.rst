@@ -257,9 +257,10 @@ names the row or test that holds it.
        servo winds VS to its rail, and the input nodes return only through their pseudo-resistors,
        so one artefact blinds the channel far longer than the model's recovery.
      - high
-     - A fast-settle input (FS) returns the input nodes to their references and holds the servo at
-       VCM while it is asserted, through switches whose leakage with FS low moves neither the lower
-       edge nor the noise. The natural recovery without FS has its own row.
+     - A fast-settle input (FS) returns the input nodes to their references and holds the servo's
+       state while it is asserted, through switches whose leakage with FS low moves neither the lower
+       edge nor the noise. A rail detector starts the same reset, self-timed to outlast the
+       electrode's tail, when OUT reaches a rail. The natural recovery without FS has its own row.
      - ``recovery_natural`` and ``recovery_fast_settle`` of the recovery bench, at every corner
    * - U2
      - Diode-connected devices and the servo's tail leave their region at the corners, so the
@@ -305,3 +306,92 @@ names the row or test that holds it.
      - The next step, which draws the whole channel: one well per body net, filled rows, MIM over
        devices where the kit allows, and less well on the input nodes with Cin recentred.
      - the drawn area of every block and of the channel, once the next step has drawn them
+
+
+Recovery plan
+-------------
+
+The plan that answers U1 to U3 (fast-settle switches on the four input nodes, a servo hold, a rail
+detector with a self-timed reset, an output hold, and the headroom and mirror-ratio rows) went to
+one more reviewer who had only the specification and that changed plan (V1 to V10). The reviewer
+worked the cases by hand and in small ngspice decks with ideal parts. Each row names the run, row
+or test that now holds it; the figures of those runs are in the design notes (Recovery and fast
+settle, Device regions and servo range), not retyped here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The 10 ms fast-settle row cannot be met by a 1 ms reset: the electrode's charge-transfer
+       tail, Rct(Cdl + 2 Cin) = 27.5 ms, still moves the pad when FS falls, and the closed-loop
+       gain carries the rest of it to the rail.
+     - high
+     - None within the row: a lower edge raised to hundreds of hertz after the pulse was not
+       built. The detector's self-timed pulse outlasts the tail, and the row stays open with its
+       figure at each corner.
+     - ``recovery_fast_settle`` in ``signoff/pending``; design notes, Electrode tail
+   * - V2
+     - Resetting only the input nodes leaves Cf holding the charge of the railed OUT, so OUT stays
+       on the rail when the reset ends.
+     - high
+     - The reset cell holds OUT at VDD/2 for the whole reset, through a switch on the boosted gate
+       RH to a divider of its own that draws current only during the reset.
+     - ``recovery_natural`` at every corner
+   * - V3
+     - A detector that fires while OUT is past a threshold can hold the channel in reset for
+       ever if the offset alone drives OUT there, and the servo then never runs.
+     - high
+     - A low-time timer of the same build as the pulse timer blocks a new pulse for as long again
+       after each one, so the servo runs at least half of the time.
+     - ``benches/settle.spice`` (pulse and low time), ``recovery_natural``
+   * - V4
+     - Without FS the recovery is set by the servo, which winds VS to its rail while OUT sits on
+       the other one, so the 1 s row fails at ss_cold.
+     - high
+     - The detector starts the same reset as FS, and the servo holds its state during it.
+     - ``recovery_natural`` at every corner
+   * - V5
+     - The recovery rows run at the corners only; mismatch moves the detector thresholds and the
+       pulse length.
+     - medium
+     - The thresholds and the pulse over 30 samples are taken from the detector testbench and
+       recorded in the design notes. The recovery rows stay corner rows, to keep their runs short.
+     - design notes, Detector testbench
+   * - V6
+     - A PMOS switch on the VPB side needs a gate below VSS to turn off, and its off leakage at
+       ff_hot moves the lower band edge.
+     - high
+     - One NMOS switch per node, with its gate RH boosted to about twice VDD during the reset and
+       held at VSS otherwise, so that VNB or VPB gives reverse gate drive on both sides.
+     - ``lower_band_edge``, ``noise`` and ``cmrr`` at every corner with the switches in place
+   * - V7
+     - A replica cannot set the body of the PMOS-pair diode XMPA1, because its body is an input
+       node, so the PMOS mirror ratio is not held at ff_hot.
+     - high
+     - None in this cut: the row stays open with its figure.
+     - ``pmos_mirror_ratio`` in ``signoff/pending``
+   * - V8
+     - The servo range under mismatch is judged at tt only.
+     - medium
+     - The 30 samples run at tt, as the locked mismatch rows do; the corners shift VS by their
+       own operating point, which the corner rows hold.
+     - ``servo_headroom_half_mismatch`` and ``servo_headroom``
+   * - V9
+     - New body replicas for the diodes would add loops whose stability no bench looks at.
+     - medium
+     - No new body-replica loop was built.
+     - none
+   * - V10
+     - A recovery run must outlast the self-timed pulse and show OUT staying back, or a late pulse
+       passes unseen.
+     - medium
+     - The natural run spans 0.6 s and the fast-settle run 0.45 s, at least 0.3 s and 0.18 s past
+       the pulse, and ``mbf.post recovery`` takes the end of the last tone period that is not
+       back.
+     - ``recovery_natural``, ``recovery_fast_settle``
