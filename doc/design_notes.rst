@@ -1285,8 +1285,8 @@ drives into the hold in the channel, and OUT sits 8.2, 8.9 and 7.6 mV below VCM 
 ff_hot.
 
 Over the 30 mismatch samples at tt (``signoff sim signoff/channel.toml settle --corner tt
---samples 30``) the thresholds lie between 55.3 and 68.3 mV and between 417 and 445 mV, and the
-pulse between 196 and 253 ms. At the crossings (``signoff sim crossings/crossings.toml recovery
+--samples 30``) the thresholds lie between 56.8 and 69.1 mV and between 418 and 446 mV, the
+pulse between 196 and 253 ms, and OUT during the pulse between 4.5 and 10.7 mV below VCM. At the crossings (``signoff sim crossings/crossings.toml recovery
 settle --corner ss_cold_lowrc,ff_hot_lowv,sf,fs,fs_hot --samples 0``) the pulse ranges from 118 ms
 (ff_hot_lowv and fs_hot) to 238 ms (sf), and natural_ms from 119 to 239 ms.
 
