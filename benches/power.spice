@@ -7,6 +7,10 @@ power: idle supply current and output-stage currents from a transient
 * nodes float on their junction currents. It moves the input nodes by 2.5 mV at ss_cold.
 .option rshunt=1e16
 
+* Mismatch sample 27 at tt found no operating point without a start for VBN. Every stepping
+* method failed under signoff's compatibility mode, and the transient op left VBN at -2.6e12 V.
+.nodeset v(xdut.vbn)=0.2
+
 VDD vdd 0 {vdd}
 XREF vdd iref reference
 VCMS emfn 0 0

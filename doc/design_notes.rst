@@ -1540,7 +1540,43 @@ low-time timer then blocked the detector, and a late pulse gave the 398 ms.
 - The hold got a divider of its own (Reset cell, above), and VCM no longer connects to the reset
   cell. A copy of the recovery deck at tt with a 0.5 us step (trapezoidal) kept VCM within 0.2475
   and 0.2519 V through the reset, the latch stayed set through FS, and OUT reached 0.251 V 1.1 ms
-  after the step. This is the design.
+  after the step. This is the design. The same copy at ss_cold and ff_hot with a 0.2 us step
+  through the first 25 ms of the reset kept VCM within 1.4 mV of its rest, with no swing, and RS
+  held throughout. At ss_cold OUT took about 20 ms to rise from 32 mV to mid-supply, while the
+  slew-limited input switches brought the input nodes to their references.
+
+Recovery under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The recovery rows are corner rows. The recovery testbench over the 30 mismatch samples at tt
+(``signoff sim signoff/channel.toml recovery --corner tt --samples 30``) shows that the release
+of the reset moves OUT. The reset takes the two input nodes of each pair to one reference, while
+the servo holds the correction it made for the pair's mismatch at the nodes' junction equilibrium.
+When the switches open, the loop takes up that difference, and OUT steps away from mid-supply by
+the OTA's input imbalance times the closed-loop gain. The input nodes then drift back to their
+equilibrium over seconds, and OUT with them.
+
+In 26 of the 30 samples natural_ms lies between 194 and 243 ms. In samples 9, 18, 20 and 28 OUT
+settles 20.7 to 30.0 mV from VCM after the pulse and is not back within the 549 ms that the record
+spans after the step, and the fast-settle case of the same samples is not back either. At the end
+of the natural records OUT sits 13.6 mV RMS from VCM, so about one channel in seven needs more
+than the pulse to come within 20 mV. VS stays within 34.8 mV of VCM in every sample. Resetting
+the two nodes of a pair to one voltage removes the pair's own mismatch, so this step is inherent to
+the reset. Only a servo that corrects the OTA during the reset, from the current that it drives
+into the output hold, would take it up, and that was not built. The item is listed in
+``signoff/pending`` as ``recovery_mismatch``.
+
+Power testbench at one mismatch sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the whole run mismatch sample 27 of the power testbench at tt found no operating point. Dynamic
+and true gmin stepping and source stepping failed, and the transient op left VBN at -2.6e12 V. The
+same deck converged by hand, but not under the compatibility mode that signoff's ngspice runs with
+(``ngbehavior=hsa``), and the circuit before the output hold's divider failed the same way. A
+``.nodeset`` of 0.2 V on VBN now starts the operating point, and the sample gives 4.67 uA, near
+the nominal 4.66 uA. The power testbench over the 30 samples at the three corners gives an MN5
+current of 267.6 to 389.9 nA and an MN6 current of 261.5 to 395.6 nA (``signoff sim
+signoff/channel.toml power --corner tt,ss_cold,ff_hot --samples 30``).
 
 Model of the recovery
 ~~~~~~~~~~~~~~~~~~~~~

@@ -395,3 +395,80 @@ settle, Device regions and servo range), not retyped here.
        the pulse, and ``mbf.post recovery`` takes the end of the last tone period that is not
        back.
      - ``recovery_natural``, ``recovery_fast_settle``
+
+
+Output hold
+-----------
+
+The first output hold joined OUT to VCM and oscillated with it (design notes, Output hold on VCM).
+Its replacement, a divider of its own on only during the reset, went to one more reviewer who had
+only the specification and the changed plan (W1 to W8). The reviewer worked the cases by hand and
+in small ngspice decks of the switch and divider devices and of an ideal transconductor in place
+of the OTA. The real OTA, servo, detector and boost were not simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The OTA drives its imbalance current into the hold during the reset. When the hold opens,
+       the loop takes that imbalance up and OUT steps by about the current over the OTA's
+       transconductance and the feedback factor, and mismatch adds to it.
+     - high
+     - None built. The corner rows are met, with OUT within 20 mV of VCM one tone period after the
+       pulse. Over the 30 samples at tt four samples settle beyond 20 mV after the reset. A servo
+       that corrects the OTA from the hold current during the reset would take the step up.
+     - ``recovery_natural`` at every corner; ``recovery_mismatch`` in ``signoff/pending``; design
+       notes, Recovery under mismatch
+   * - W2
+     - A release step beyond the detector's threshold would fire the detector again after each
+       low time.
+     - medium
+     - None needed. The thresholds lie 177 to 205 mV from VCM over the corners, far beyond the
+       largest release step of the mismatch run, and no second pulse appears in any record.
+     - ``recovery_natural`` and ``recovery_fast_settle`` records, which run at least 0.18 s past the
+       pulse
+   * - W3
+     - Leakage of the off switch into OUT at ff_hot moves the output offset and the lower edge.
+     - low
+     - None needed. About 11 pA at worst with OUT at VSS, 4 fA at mid-supply.
+     - ``lower_band_edge`` and ``gain`` at ff_hot
+   * - W4
+     - Charge injection of the output switch when RH falls steps OUT.
+     - low
+     - None needed. 0.4 to 1.3 mV at OUT, 2 % of the servo's bound.
+     - ``recovery_natural`` at every corner
+   * - W5
+     - The hold's divider and the analog ground's divider do not match, so Cf keeps their
+       difference as a step at OUT.
+     - low
+     - None in this cut. Both dividers from one interleaved resistor unit are left to the layout
+       of the whole channel. The detector testbench holds OUT 4.5 to 10.7 mV below VCM over the
+       30 samples with its 25 nA source.
+     - ``benches/settle.spice`` (out_held_mv); design notes, Detector testbench
+   * - W6
+     - The divider draws 0.5 uA during a reset, so a power testbench that starts inside a reset
+       reads about 0.25 uW more.
+     - low
+     - None needed. The power testbench starts from an operating point with the latch clear. The
+       reset cell draws at most 47.6 nW in it over the corners and the 30 samples, as the supply
+       split prints.
+     - ``supply_power`` and the supply split of the power testbench
+   * - W7
+     - VH at VDD while the hold is off could forward-bias a junction or stress a gate.
+     - none
+     - None needed. Every junction on OUT and VH stays reversed, and RH reaches about 1.1 V on a
+       1.8 V oxide.
+     - none
+   * - W8
+     - The fine-step check of the hold ran at tt only, with a 0.5 us step against the hold's
+       0.3 us time constant.
+     - low
+     - Rerun at ss_cold and ff_hot with a 0.2 us step through the first 25 ms of the fast-settle
+       reset. VCM stayed within 1.4 mV of its rest and showed no swing, and RS held throughout.
+     - design notes, Output hold on VCM
