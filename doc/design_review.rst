@@ -362,7 +362,7 @@ settle, Device regions and servo range), not retyped here.
      - medium
      - The thresholds and the pulse over 30 samples are taken from the detector testbench and
        recorded in the design notes. The recovery rows stay corner rows, to keep their runs short.
-     - design notes, Detector testbench
+     - design notes, Detector testbench and Recovery under mismatch
    * - V6
      - A PMOS switch on the VPB side needs a gate below VSS to turn off, and its off leakage at
        ff_hot moves the lower band edge.
