@@ -1,6 +1,6 @@
 PYTHON ?= python3
 BENCHES = gain ac cmrr noise loop power aol neural startup headroom cin model wells
-CROSSING_BENCHES = gain aol ac loop power headroom
+CROSSING_BENCHES = gain aol ac loop power headroom recovery settle
 CROSSING_CORNERS = ss_cold_lowrc,ff_hot_lowv,sf,fs,fs_hot
 PLOT_RUN ?= build/signoff/channel/spec
 PYTHON_EXE ?= $(PYTHON)
