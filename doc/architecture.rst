@@ -10,8 +10,12 @@ later resized for the servo's range under mismatch, and the channel gained a fas
 Unless a note says otherwise, currents and voltages of the operating point below come from
 ``signoff sim signoff/channel.toml power headroom --corner tt --samples 0`` and ``signoff sim
 signoff/channel.toml headroom --corner ss_cold,ff_hot --samples 0`` at commit 24dfcb0, with the OTA
-extracted and the other blocks as schematics ("the operating point at 24dfcb0"). Design values come
-from ``python3 -m mbf.size --tables build/tables`` and sizes from the netlists in ``circuit/``.
+extracted and the other blocks as schematics ("the operating point at 24dfcb0"). From 24dfcb0 to
+c583c10 the OTA, bias and servo netlists and the OTA's layout changed only in comments, and the
+channel gained the reset cell. The whole ``signoff run signoff/channel.toml`` at c583c10 gives the
+currents of the tables below within 1 nA at tt and the same headroom figures within 0.3 mV. Design
+values come from ``python3 -m mbf.size --tables build/tables`` and sizes from the netlists in
+``circuit/``.
 
 Blocks and ports
 ----------------

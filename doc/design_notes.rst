@@ -1070,9 +1070,8 @@ as a diode:
 The post's log names the worst device. The same testbench gives ``pmos_mirror_ratio``, the
 current of XMPA2 over XMPA1 (or of the B side), whichever is farther from 1.
 
-The figures below come from ``signoff sim signoff/channel.toml ... --corner tt,ss_cold,ff_hot
---samples 0`` and from ``make crossings``, with the OTA extracted and the other blocks as
-schematics. Trial figures marked "schematic trial" come from the same testbenches run with
+The figures below come from the whole ``signoff run signoff/channel.toml`` and from ``make
+crossings``, both at commit c583c10, with the OTA extracted and the other blocks as schematics. Trial figures marked "schematic trial" come from the same testbenches run with
 ``--schematic`` on a trial netlist at the corner named.
 
 .. list-table::
@@ -1085,12 +1084,12 @@ schematics. Trial figures marked "schematic trial" come from the same testbenche
      - PMOS mirror ratio
    * - tt
      - XMS0 (servo tail)
-     - 4.1
+     - 4.4
      - none
      - 1.03
    * - ss_cold
      - XMS0 (servo tail)
-     - -56.8
+     - -56.6
      - XMS1
      - 0.87
    * - ff_hot
@@ -1100,7 +1099,7 @@ schematics. Trial figures marked "schematic trial" come from the same testbenche
      - 1.77
    * - ss_cold_lowrc
      - XMS0
-     - -56.7
+     - -56.6
      -
      - 0.87
    * - ff_hot_lowv
@@ -1110,22 +1109,22 @@ schematics. Trial figures marked "schematic trial" come from the same testbenche
      - 1.68
    * - sf
      - XMS1 (servo pair)
-     - -72.4
+     - -72.6
      -
      - 0.95
    * - fs
      - XMYR
-     - -55.1
+     - -55.0
      -
-     - 1.32
+     - 1.33
    * - fs_hot
      - XMYR
      - -107.5
      -
-     - 3.48
+     - 3.51
 
-Over the 30 samples at tt the smallest margin is 1.6 mV (XMS0) and the mirror ratio stays
-between 1.016 and 1.066. ``bias_headroom`` and ``pmos_mirror_ratio`` are open.
+Over the 30 samples at tt (the same headroom run at c583c10) the smallest margin is 0.31 mV (XMS0)
+and the mirror ratio stays between 1.013 and 1.065. ``bias_headroom`` and ``pmos_mirror_ratio`` are open.
 
 PMOS diodes
 ~~~~~~~~~~~
@@ -1180,6 +1179,10 @@ their source would take four times their area, so the steering was made stronger
 The steering replica now carries 100 nA and XMSA and XMSB 200 nA, all at L = 4 um, and the bleed is
 cut to 290 um so that XA and XB carry the same sum at tt. Over the 30 samples VS - VCM now has an
 RMS of 10.5 mV and a worst of 22.4 mV (sample 21), so the 60 mV bound lies 5.7 sigma out.
+The reset cell's devices take their own mismatch draws, which moves every sample. In the headroom
+testbench over the 30 samples at commit c583c10 (``signoff sim signoff/channel.toml headroom
+--corner tt --samples 30``) VS - VCM has an RMS of 9.3 mV and a worst of 27.7 mV (sample 2), 2.3 mV
+inside the 30 mV half-range row.
 
 - Three times the steering current on 2 um devices gave 6.6 mV RMS and 15.4 mV at worst, but the
   open-loop gain at fs_hot fell to 54.99 dB against the 56 dB row. At the fast PMOS corners the
@@ -1286,9 +1289,8 @@ ff_hot.
 
 Over the 30 mismatch samples at tt (``signoff sim signoff/channel.toml settle --corner tt
 --samples 30``) the thresholds lie between 56.8 and 69.1 mV and between 418 and 446 mV, the
-pulse between 196 and 253 ms, and OUT during the pulse between 4.5 and 10.7 mV below VCM. At the crossings (``signoff sim crossings/crossings.toml recovery
-settle --corner ss_cold_lowrc,ff_hot_lowv,sf,fs,fs_hot --samples 0``) the pulse ranges from 118 ms
-(ff_hot_lowv and fs_hot) to 238 ms (sf), and natural_ms from 119 to 239 ms.
+pulse between 196 and 253 ms, and OUT during the pulse between 4.5 and 10.7 mV below VCM. At the crossings (``make crossings`` at commit c583c10) the pulse ranges from 118 ms
+(ff_hot_lowv and fs_hot) to 238 ms (sf), and natural_ms from 119 to 240 ms.
 
 Recovery testbench
 ~~~~~~~~~~~~~~~~~~

@@ -4,8 +4,8 @@ Planted faults
 Three slips are planted as ``[[fault]]`` entries. Each is a patch in ``tests/faults/`` that signoff
 applies to a copy of the project, and each must turn a row or check that passes on the clean tree
 into one that fails. The figures below come from the faults check of the whole runs
-``signoff run signoff/channel.toml`` and ``signoff run signoff/ota.toml`` at commit c3c90cf (both
-SIGNOFF PASS), read from each fault's own run folder. Every channel figure is on the extracted OTA,
+``signoff run signoff/channel.toml`` (SIGNOFF OPEN) and ``signoff run signoff/ota.toml`` (SIGNOFF
+PASS) at commit c583c10, read from each fault's own run folder. Every channel figure is on the extracted OTA,
 with the other blocks as schematics.
 
 .. list-table::
@@ -22,13 +22,13 @@ with the other blocks as schematics.
      - ``input_units_as_ratio.patch``
      - ``UNITS_IN`` typed as the Cin/Cf ratio (130) instead of 390, in the generator and its netlist
      - ``spec:midband_gain``
-     - 31.90, 31.69 and 31.89 dB at tt, ss_cold and ff_hot (40.33 dB clean at tt)
+     - 31.92, 31.72 and 31.90 dB at tt, ss_cold and ff_hot (40.38 dB clean at tt)
    * - fault_circuit
      - channel.toml
      - ``replica_unscaled.patch``
      - replica XMB7 given MN5's own size (W=60 nf=6) instead of 0.3 of it
      - ``spec:output_stage_current_mn5``
-     - 96.8, 96.8 and 82.7 nA at tt, ss_cold and ff_hot (327.5 nA clean at tt)
+     - 96.2, 95.8 and 83.0 nA at tt, ss_cold and ff_hot (325.2 nA clean at tt)
    * - fault_layout
      - ota.toml
      - ``lvtn_nmos_only.patch``
@@ -39,8 +39,8 @@ with the other blocks as schematics.
 The first fault moves Cin, a parameter of the channel model. The gain falls by about 8.5 dB and
 not the 9.5 dB of the ratio alone, because the smaller Cin raises the loop factor and the loop
 takes less of the gain. The second fault leaves supply power within its row (2.11, 1.70 and
-2.83 uW at tt, ss_cold and ff_hot) and is caught only by the output-stage current rows, with MN6 at
-96 to 100 nA beside MN5.
+2.96 uW at tt, ss_cold and ff_hot) and is caught only by the output-stage current rows, with MN6 at
+96 to 99 nA beside MN5.
 
 The layout fault's run applies the patch, redraws the GDS with ``make layout`` and runs the lvs
 check alone, which fails on the device kinds. DRC is not run on the patched layout, so the entry
@@ -49,8 +49,8 @@ shows only that LVS catches the slip.
 Run times
 ---------
 
-Each row is rerun at the three corners. In the whole runs at commit c3c90cf the faults check took
-6.4 s on the channel configuration and 3.1 s on the OTA configuration, as their reports give. The
+Each row is rerun at the three corners. In the whole runs at commit c583c10 the faults check took
+14.3 s on the channel configuration and 5.5 s on the OTA configuration, as their reports give. The
 times below come from the runs recorded with this note at commit 478c669. Under ``-j 2`` the
 faulted gain runs took 16 s and the power runs 8 s. ``--only faults`` on the OTA configuration took
 9 s, with the clean LVS, ``make layout`` in the copy and the faulted LVS.

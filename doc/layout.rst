@@ -9,6 +9,10 @@ with a message on a device it cannot place, a missing nf, an odd nf in a matched
 devices of different size or source, more than two bodies in one set, a MIM side over 40 um, or a
 resistor whose body is not VSS.
 
+The figures of this note name commit 24dfcb0. Up to commit c583c10 the OTA's netlist changed only in
+comments and its layout script not at all, and ``signoff run signoff/ota.toml`` at c583c10 gives the
+same area (150110 um2) and SIGNOFF PASS.
+
 Floorplan
 ---------
 

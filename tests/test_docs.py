@@ -138,6 +138,26 @@ def test_note_that_disagrees_with_the_inputs_is_refused(run):
         read(run)
 
 
+def test_note_on_part_of_the_schematic_cells_is_accepted(run):
+    configurations = run.parent / "signoff"
+    configurations.mkdir()
+    (configurations / "channel.toml").write_text(
+        '[library]\ncells = ["mbf_bias", "mbf_vcm", "mbf_servo", "mbf_ota"]\n'
+        'layout = "build/layout/{cell}.gds"\n')
+    edit_report(run, lambda report: report["checks"]["spec"]["notes"].__setitem__(
+        0, "mbf_bias, mbf_vcm and 1 more: simulated from the SPICE netlist, with no layout extracted"))
+    edit_report(run, lambda report: report["checks"]["spec"]["notes"].append(
+        "mbf_servo: simulated from the SPICE netlist, with no layout extracted"))
+    assert docs.read_run(run, configurations).netlist == "OTA extracted, other blocks schematic"
+
+
+def test_note_on_more_cells_than_lack_a_layout_is_refused(run):
+    edit_report(run, lambda report: report["checks"]["spec"]["notes"].append(
+        "mbf_bias, mbf_vcm and 20 more: simulated from the SPICE netlist, with no layout extracted"))
+    with pytest.raises(DocsError, match="simulates mbf_bias, mbf_vcm and 20 more from schematics"):
+        read(run)
+
+
 # AREA
 
 def test_area_takes_the_drawn_figure():
