@@ -21,7 +21,7 @@ XMPB3 GBN VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=420 L=2 nf=42 AS=121.8 AD=12
 XMPB4 XB VBP VDD VBP sky130_fd_pr__pfet_01v8_lvt W=290 L=4 nf=40 AS=84.1 AD=84.1 PS=580.58 PD=580.58
 
 * BODY-DIODE LOADS
-XMNA4 XA VB4 VSS XA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58  ; deep n-well, 20 nA set by the XMB9 replica
+XMNA4 XA VB4 VSS XA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58  ; deep n-well, set by the XMB9 replica, 20 nA by design and 23.5 nA at tt
 XMNB4 XB VB4 VSS XB sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=2 AS=1.16 AD=1.16 PS=8.58 PD=8.58
 
 * OFFSET STEERING
@@ -56,7 +56,7 @@ XCCM4 CMZ VSS sky130_fd_pr__cap_mim_m3_1 W=35.5 L=35.5
 * CLASS-AB OUTPUT
 XMN5 Y XA VSS XA sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; gate and body on XA, copied by XMB7 in mbf_bias
 XMN6 OUT XB VSS XB sky130_fd_pr__nfet_01v8_lvt W=60 L=4 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58
-XMYR VBY VBY VDD VCM sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; replica of MP7 at 44 nA with its body on VCM
+XMYR VBY VBY VDD VCM sky130_fd_pr__pfet_01v8_lvt W=60 L=2 nf=6 AS=17.4 AD=17.4 PS=120.58 PD=120.58  ; replica of MP7, sized for 44 nA, 36 nA at tt from XMYN, body on VCM
 XMYN VBY VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8.4 L=4 nf=2 AS=2.436 AD=2.436 PS=17.38 PD=17.38  ; 0.44 of XMB1
 XMP7 Y VBY VDD Y sky130_fd_pr__pfet_01v8_lvt W=300 L=2 nf=30 AS=87 AD=87 PS=600.58 PD=600.58  ; 5 times XMYR, so Y sits below VCM and MP7 keeps 4 UT where XMYR falls under 1 UT (fs, 70 C)
 XMP8 OUT VBY VDD Y sky130_fd_pr__pfet_01v8_lvt W=300 L=2 nf=30 AS=87 AD=87 PS=600.58 PD=600.58

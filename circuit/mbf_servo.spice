@@ -6,7 +6,7 @@
 * The load wells sit on D1. A plain lvt PMOS needs 0.45 V at ss and 0 C, which would leave the pair
 * in triode at 0.45 V. Forward body bias keeps D1 near 0.11 V there.
 XMS0 T VBS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=4 AS=9.28 AD=9.28 PS=64.58 PD=64.58            ; 20 nA tail, eight units
-XMS1 D1 VCM T VSS sky130_fd_pr__nfet_01v8_lvt W=728 L=1 AS=211.12 AD=211.12 PS=1456.58 PD=1456.58  ; wide, so T keeps 35 mV at ss_cold
+XMS1 D1 VCM T VSS sky130_fd_pr__nfet_01v8_lvt W=728 L=1 AS=211.12 AD=211.12 PS=1456.58 PD=1456.58  ; wide, so T keeps 38 mV at ss_cold
 XMS2 VS N T VSS sky130_fd_pr__nfet_01v8_lvt W=728 L=1 AS=211.12 AD=211.12 PS=1456.58 PD=1456.58
 XMS3 D1 D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=7.2 L=4 AS=2.088 AD=2.088 PS=14.98 PD=14.98
 XMS4 VS D1 VDD D1 sky130_fd_pr__pfet_01v8_lvt W=7.2 L=4 AS=2.088 AD=2.088 PS=14.98 PD=14.98

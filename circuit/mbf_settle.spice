@@ -141,7 +141,7 @@ XBN2 RM RSB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 AS=0.1218 AD=0.1218 PS=1.
 * the bodies of the OTA's steering and output replicas, and the two oscillated from 0.03 to 0.3 V.
 XRH1 VDD VH VSS sky130_fd_pr__res_xhigh_po_0p35 L=90   ; about 0.5 MOhm a half, 0.5 uA during the reset
 XRH2 VH VHB VSS sky130_fd_pr__res_xhigh_po_0p35 L=90   ; 0.26 MOhm seen from OUT, a few mV at the OTA's offset current
-XSH VHB RH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58  ; a few kOhm on the boosted gate, 0.1 % of the lower half
+XSH VHB RH VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 AS=0.58 AD=0.58 PS=4.58 PD=4.58  ; about 2 kOhm on the boosted gate, VH about 0.5 mV above VDD/2
 XSO OUT RH VH VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 AS=0.29 AD=0.29 PS=2.58 PD=2.58   ; VH rests at VDD, so the off switch sees a reverse VGS
 
 * WIRE ESTIMATES

@@ -1047,9 +1047,13 @@ the commit that ``make signoff`` records beside the report ("not recorded" for a
 Every row of the report's spec check appears, stretch rows included, and the script refuses a
 report whose items it cannot parse or whose ``values.csv`` disagrees with an item's count, worst
 value or range. The netlist label comes from the configuration's cells and the report's inputs,
-and is checked against the report's note on cells simulated from schematics. The figures that
-stay hand-written (model bench, power split, crossings, layout) name their run. The tables committed
-now are those of the runs at commit c3c90cf, and the next whole run replaces them.
+and is checked against the report's notes on cells simulated from schematics. signoff writes one
+such note for each group of testbenches, naming only the cells that those testbenches use, and ends
+a long list in "and N more". The first form of the check asked each note for every cell without
+layout and refused the run at c583c10, whose recovery and model testbenches add the reset cell and
+the servo hold. A note must now name only cells without layout, and no more of them than there are.
+The figures that stay hand-written (power split, crossings, layout) name their run. The tables
+committed now are those of the runs at commit c583c10.
 
 Device regions and servo range
 ------------------------------
@@ -1064,8 +1068,8 @@ as a diode:
 - the pseudo-resistor chains of the servo;
 - their replica diodes (XMS7 to XMS9, XMS12), whose gate voltage sets the conductance of a square
   in a chain that runs at a drain-source voltage near zero;
-- the fast-settle switches, found by a gate on FS, on the internal reset RS or on the boosted gate
-  RH, and the limiters of ``mbf_hold``, which carry current only during a reset.
+- the fast-settle switches, found by a gate on FS or on the internal reset RS, and the limiters of
+  ``mbf_hold``, which carry current only during a reset.
 
 The post's log names the worst device. The same testbench gives ``pmos_mirror_ratio``, the
 current of XMPA2 over XMPA1 (or of the B side), whichever is farther from 1.

@@ -290,13 +290,13 @@ names the row or test that holds it.
    * - U5
      - Stale figures in the fault note and this table, the junction constant 2nUT of the noise
        estimate taken at one temperature, no record of the crossing run, plot footnotes naming a
-       folder that every run empties, a claim of clean DRC under the layout fault, and "we" in the
-       documents.
+       folder that every run empties, a claim of clean DRC under the layout fault, and documents written in
+       the first person.
      - medium
      - The fault figures come from the named run, and the earlier findings name their run or their
        row. 2nUT follows the bench temperature. ``doc/crossings.rst`` names its command and commit,
        the plots name the run's configuration, verdict and commit, and the layout fault's entry
-       says that it runs LVS alone. The documents speak without "we".
+       says that it runs LVS alone. The documents speak of the project in the third person.
      - ``test_noise_junctions_follow_the_temperature`` in ``tests/test_post.py``,
        ``tests/test_plots.py``, ``doc/faults.rst``, ``doc/crossings.rst``, this table
    * - U6

@@ -8,7 +8,8 @@ import tomllib
 from collections import namedtuple
 from pathlib import Path
 
-from mbf import area
+from mbf import area, spicedata
+from mbf.spicedata import SpiceDataError
 
 RUNS = "build/signoff"
 CONFIGURATIONS = "signoff"
@@ -426,21 +427,12 @@ MODEL_FIGURES = [
     ("back after FS falls, 200 mV step", "ms", 1, "model_settle_ms", "settle_ms", "model_settle_back"),
     ("spike-band residual of the long record", "%", 1, "spike_residual_pct", None, None),
 ]
-MODEL_LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
 def model_figures(path):
     """The name = value lines that the model bench printed."""
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DocsError(f"{path}: file not found") from None
-    figures = {}
-    for line in text.splitlines():
-        match = MODEL_LINE.match(line.strip())
-        if match:
-            figures[match[1]] = _number(match[2], f"{path}: {match[1]}")
-    return figures
+        return spicedata.printed(path)
+    except SpiceDataError as error:
+        raise DocsError(str(error)) from None
 
 
 def model_table(run):

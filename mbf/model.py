@@ -131,20 +131,20 @@ def load(path):
         raise ModelError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
     if not isinstance(given, dict):
         raise ModelError(f"{path}: expected an object of parameters")
-    names = {field.name for field in fields(Parameters)}
-    missing = sorted(names - set(given))
-    unknown = sorted(set(given) - names)
-    if missing or unknown:
-        raise ModelError(f"{path}: missing {missing or 'nothing'}, unknown {unknown or 'nothing'}")
+    _same_fields(Parameters, given, f"{path}")
     recovery = given["recovery"]
     if not isinstance(recovery, dict):
         raise ModelError(f"{path}: recovery must be an object of parameters")
-    names = {field.name for field in fields(Recovery)}
-    missing = sorted(names - set(recovery))
-    unknown = sorted(set(recovery) - names)
-    if missing or unknown:
-        raise ModelError(f"{path}: recovery misses {missing or 'nothing'}, has unknown {unknown or 'nothing'}")
+    _same_fields(Recovery, recovery, f"{path}: recovery")
     return Parameters(**dict(given, recovery=Recovery(**recovery))).check()
+
+
+def _same_fields(kind, given, where):
+    names = {field.name for field in fields(kind)}
+    missing = sorted(names - set(given))
+    unknown = sorted(set(given) - names)
+    if missing or unknown:
+        raise ModelError(f"{where}: missing {missing or 'nothing'}, unknown {unknown or 'nothing'}")
 
 
 def save(parameters, path):

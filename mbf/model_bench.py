@@ -13,6 +13,7 @@ from mbf import devices, measure, model, post
 from mbf.devices import DeviceError
 from mbf.measure import MeasurementError
 from mbf.post import MAINS_HZ, PostError, junction_currents
+from mbf import spicedata
 from mbf.spicedata import SpiceDataError, read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -154,25 +155,9 @@ HELD_SHARE = 0.1
 def printed(path, names):
     """{name: value} of the deck's echoed `name = value` lines; every name must be there once."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path} ({error.strerror})") from None
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if match and match[1] in names:
-            if match[1] in found:
-                raise BenchError(f"{path}: {match[1]} printed twice")
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise BenchError(f"{path}: {match[1]} = {match[2]} is not a number") from None
-            if not math.isfinite(found[match[1]]):
-                raise BenchError(f"{path}: {match[1]} is not a finite number")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{path}: no {', '.join(missing)}")
-    return found
+        return spicedata.printed(path, names)
+    except SpiceDataError as error:
+        raise BenchError(str(error)) from None
 
 
 def recovery(folders):

@@ -51,7 +51,7 @@ def _chain_node(net):
 
 
 def _switch_gate(net):
-    return net.rsplit(".", 1)[-1] in ("fs", "fsb", "fsn", "fs_b", "fs_n", "nfs", "rs", "rh")
+    return net.rsplit(".", 1)[-1] in ("fs", "rs")
 
 
 HEADROOM_RULES = [
@@ -322,9 +322,13 @@ def power(folder, vdd):
     return figures
 
 
+def _saturation(temp):
+    return SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
+
+
 def headroom_margins(found, temp):
     """[(margin in V, device, rule, voltage in V)] of every checked device, smallest first."""
-    saturation = SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
+    saturation = _saturation(temp)
     margins = []
     for device, rule in devices.classify(found, HEADROOM_RULES, HEADROOM_BLOCKS):
         if rule.check is None:
@@ -348,7 +352,6 @@ def headroom(folder, vdd, temp):
     data = read(folder / "headroom.dat", ["vdd", "vs_dc", "vcm_dc"])
     _check_vdd(_single(data, "vdd"), vdd, "headroom.dat")
     found = devices.load(folder / "listing.txt", folder / "show.txt")
-    saturation = SATURATION_UT * BOLTZMANN_OVER_Q * (temp + 273.15)
 
     margins = headroom_margins(found, temp)
     worst, device, rule, voltage = margins[0]
@@ -360,7 +363,7 @@ def headroom(folder, vdd, temp):
         figures.append((f"{check}_min_mv", min(voltage for _, _, rule, voltage in margins if rule.check == check) * 1e3))
 
     mirror = min(abs(devices.total([device], "vds")) for device in found_by_nets(found, MIRROR_DIODE, "mp7"))
-    figures.append(("mirror_headroom_mv", (mirror - saturation) * 1e3))
+    figures.append(("mirror_headroom_mv", (mirror - _saturation(temp)) * 1e3))
 
     ratios = {side: mirror_ratio(found, *pair, f"PMOS pair {side}") for side, pair in PMOS_MIRRORS.items()}
     figures += [(f"pmos_mirror_ratio_{side}", ratio) for side, ratio in ratios.items()]

@@ -1,4 +1,5 @@
 import math
+import re
 from collections.abc import Mapping
 
 import numpy as np
@@ -141,3 +142,39 @@ def read(path, names=()):
     for name in names:
         data[name]
     return data
+
+
+PRINTED_LINE = re.compile(r"\s*(\w+) = (\S+)\s*")
+
+
+def printed(path, names=None):
+    """{name: value} of the `name = value` lines that a deck or script echoed.
+
+    With names, only those lines are read and each must be there. A name printed twice, a value
+    that is not a number and a value that is not finite are refused.
+    """
+    try:
+        text = open(path).read()
+    except FileNotFoundError:
+        raise SpiceDataError(f"{path}: file not found") from None
+    except OSError as error:
+        raise SpiceDataError(f"cannot read {path} ({error.strerror})") from None
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED_LINE.fullmatch(line)
+        if not match or (names is not None and match[1] not in names):
+            continue
+        name, field = match[1], match[2]
+        if name in found:
+            raise SpiceDataError(f"{path}: {name} printed twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise SpiceDataError(f"{path}: {name}: '{field}' is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceDataError(f"{path}: {name}: {field} is not a finite number")
+        found[name] = value
+    missing = [name for name in names or () if name not in found]
+    if missing:
+        raise SpiceDataError(f"{path}: no {', '.join(missing)}")
+    return found

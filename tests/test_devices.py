@@ -1,12 +1,9 @@
-import os
-import shutil
-import subprocess
-
 import pytest
 
 from mbf import devices
 from mbf.devices import DeviceError
 from mbf.spicedata import read
+from tests.ngspice_case import run_case
 from tests.test_size import ROOT
 
 CASES = ROOT / "tests" / "cases" / "devices"
@@ -14,13 +11,7 @@ CASES = ROOT / "tests" / "cases" / "devices"
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("devices")
-    shutil.copy(CASES / "deck.spice", folder)
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                          env=environment, timeout=120)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return folder
+    return run_case(CASES / "deck.spice", tmp_path_factory.mktemp("devices"))
 
 
 def test_devices_found_by_their_nets(simulated):
@@ -85,13 +76,7 @@ def test_bad_tables_fail(tmp_path):
 
 @pytest.fixture(scope="module")
 def supplied(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("supply")
-    shutil.copy(CASES / "supply.spice", folder)
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    done = subprocess.run(["ngspice", "-b", "supply.spice"], cwd=folder, capture_output=True, text=True,
-                          env=environment, timeout=120)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return folder
+    return run_case(CASES / "supply.spice", tmp_path_factory.mktemp("supply"))
 
 
 def supply_files(folder):

@@ -1,12 +1,9 @@
-import os
-import shutil
-import subprocess
-
 import pytest
 
 from mbf import devices
 from mbf.devices import DeviceError
 from tests.device_tables import write_device_tables
+from tests.ngspice_case import run_case
 from tests.test_post import assert_refused, figures, run_post
 from tests.test_size import ROOT
 
@@ -18,13 +15,7 @@ OTA, BIAS, SERVO = "xdut.xota.", "xdut.xbias.", "xdut.xservo."
 # PLANTED DEVICE
 @pytest.fixture(scope="module")
 def planted(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("headroom")
-    shutil.copy(CASES / "planted.spice", folder)
-    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    done = subprocess.run(["ngspice", "-b", "planted.spice"], cwd=folder, capture_output=True, text=True,
-                          env=environment, timeout=120)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return folder
+    return run_case(CASES / "planted.spice", tmp_path_factory.mktemp("headroom"))
 
 
 def test_planted_device_is_named(planted):

@@ -231,7 +231,7 @@ def test_missing_and_unknown_parameters_fail(tmp_path):
 def test_missing_recovery_parameter_fails(tmp_path):
     values = asdict(ideal())
     del values["recovery"]["pulse_s"]
-    with pytest.raises(ModelError, match="recovery misses \\['pulse_s'\\]"):
+    with pytest.raises(ModelError, match="recovery: missing \\['pulse_s'\\]"):
         model.load(write(tmp_path / "p.json", values))
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from mbf import spicedata
 from mbf.spicedata import SpiceDataError, read
 
 CASES = Path(__file__).parent / "cases" / "spicedata"
@@ -90,3 +91,16 @@ def test_new_plot_scale_is_first_vector(rc):
     assert not np.iscomplexobj(data["ij_inpn"])
     assert data["ij_inpn"][0] == pytest.approx(1.5e-12)
     assert data["cin"][0] == pytest.approx(6e-12)
+
+
+def test_printed_lines_without_names_are_all_read(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("model of parameters.json\ngain_db = 40.4\n  flow_hz = 0.06\n")
+    assert spicedata.printed(log) == {"gain_db": 40.4, "flow_hz": 0.06}
+
+
+def test_printed_line_given_twice_is_refused(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("gain_db = 40.4\ngain_db = 40.5\n")
+    with pytest.raises(SpiceDataError, match="gain_db printed twice"):
+        spicedata.printed(log)
